@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan of the dual-band LNA was reviewed before design work by reviewers
+who had no part in it, working concrete cases through the requirements and
+the plan. A second reading of the plan and the specification added findings
+11 and 12. The table keeps each finding with its failing case, its severity,
+the fix (or the reason for none) and the bench and specification row that
+cover it. "Open" marks a finding whose run belongs to work not built yet,
+which is also listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 50 uA weak-inversion detector near 55 um wide, behind Cc = 50 fF,
+       passes 0.38 of the swing and rises 2 to 6 mV at slow_hot with
+       -25 dBm in, against the 10 mV limit.
+     - high
+     - 3/0.13 um follower held by a 5 uA sink, Cc of 135 fF, gate share
+       0.94 to 0.96 over the corners.
+     - detector bench at every corner, rows detector_2g45 and
+       detector_5g25.
+   * - 2
+     - Noise at 5.25 GHz was not budgeted. The first plan's sizing gave
+       5.8 to 6.0 dB at slow_hot against 5.5 dB.
+     - high
+     - M1 biased near 5 mA at typical. The noise bench prints the share of
+       every element at both frequencies.
+     - noise bench at every corner, rows nf_2g45 and nf_5g25, with the
+       breakdown in its log.
+   * - 3
+     - With rfmode=1 each instance carries 40 ohm of gate resistance
+       divided only by m. One multi-finger M1 has about 41 ohm and gives
+       5.8 to 6.2 dB at 5.25 GHz.
+     - high
+     - M1 is eight repeated instances (5 ohm). The comparison with the
+       extracted netlist is open until lna_core is drawn.
+     - noise bench on the eight-instance M1, rows nf_2g45 and nf_5g25.
+   * - 4
+     - A Q = 12 load has a bandwidth of 2%. The cap corners lose 3.5 to
+       4.6 dB at the band centres, and the matched input makes S21 at
+       2.45 GHz about 6.6 dB above 5.25 GHz.
+     - high
+     - Rd (rppd) in series with Ld damps the low band harder. S21 is 15.0
+       and 14.0 dB at tt.
+     - sparam bench at every corner, rows s21_2g45 and s21_5g25. The
+       crossings are open.
+   * - 5
+     - "Within 10% of final" passes a loop stuck at zero current, and M1's
+       gate charging through 100 kohm onto 4.4 pF would take 2.2 us
+       unseen.
+     - high
+     - startup_us compares M1's current (through Ls) with its
+       operating-point value and reads 100 when the bias is dead or never
+       settles. A 100 us ramp is run too. Rb*(Cin + C) is near 60 ns.
+     - startup bench, rows startup, startup_mismatch and slow_ramp.
+   * - 6
+     - At slow_cold the TG thresholds add up to about 1.15 V, so a level
+       between 0.50 and 0.57 V passes neither device.
+     - medium
+     - det idles at 0.2 V and the tester forces 0.2 V for irep. Each TG
+       has 0.36 to 0.62 kohm at 0.2 to 0.3 V at slow_cold (block run).
+     - idle_v (detector bench) and irep_ua (startup bench) at every
+       corner.
+   * - 7
+     - Normal-mode benches loaded TEST with 1 Mohm, so irep's path through
+       TG2 was never exercised at the tester's level.
+     - low
+     - Every normal-mode bench holds TEST at 0.2 V through 1 kohm.
+     - startup bench, irep_ua.
+   * - 8
+     - The cap corners scale the notch by 1.054 and 0.954, so a notch at
+       3.70 GHz at tt reaches 3.90 GHz at fast_cold.
+     - medium
+     - Notch at 3.58 GHz at tt, found by a parabola through the lowest
+       5 MHz step. A minimum on the edge of 3.2 to 4.0 GHz prints no notch.
+     - sparam bench, row notch_frequency at every corner.
+   * - 9
+     - The input tank's pole keeps the S21 minimum at 3.54 to 3.63 GHz
+       whatever C2 is, so a C2 fault named after notch_frequency would not
+       be caught.
+     - medium
+     - Each planted fault names the row that a run shows it breaking.
+     - open: the planted faults are not built yet.
+   * - 10
+     - The detector's worst case is slow and hot with bcs capacitors,
+       which no CI corner runs.
+     - medium
+     - A divider that hardly depends on Cc (finding 1), and that crossing
+       in the run outside CI.
+     - open: the crossings run is not built yet.
+   * - 11
+     - The whole circuit is never drawn, checked or extracted. With the
+       five leaves clean, every extracted row could pass with the nets
+       between blocks still at 10 to 20 fF estimates, and a swapped or
+       open connection between cells would meet no check.
+     - high
+     - A top layout of dualband_lna, with the inductor terminals as pins,
+       in a second configuration that judges the extracted rows.
+     - open: the top layout is not built yet.
+   * - 12
+     - Raising every L and C by 10% moves the notch to 3.27 GHz while S21
+       stays 13.9 and 14.3 dB at 2.45 and 5.25 GHz (tt, schematic,
+       scratch S-parameter run), so in-band tones pass a band-shifted die.
+     - high
+     - Sort tones at 3.3 and 3.9 GHz, -10 dBm, on each side of the notch.
+       A shift moves the notch towards one of them, so the ratio of their
+       rises moves.
+     - detector bench, figures rise_3g3_mv, rise_3g9_mv and sort_ratio_db,
+       rows sort_tone_3g3 and sort_tone_3g9. The ratio limit waits for the
+       screening model and is open.

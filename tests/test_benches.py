@@ -1,0 +1,312 @@
+"""Bench measurements on ideal devices."""
+
+import math
+import os
+import re
+import subprocess
+
+import numpy as np
+import pytest
+from scipy.optimize import minimize_scalar
+
+TESTS = os.path.dirname(os.path.abspath(__file__))
+BENCHES = os.path.join(os.path.dirname(TESTS), "benches")
+CASES = os.path.join(TESTS, "cases")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+KELVIN = 300.15
+Z0 = 50.0
+SUPPLY = 1.2
+SUPPLY_RESISTANCE = 0.5
+
+# ideal amplifier defaults
+AMPLIFIER = dict(rin=100.0, lin=3e-9, cin=1e-6, gain_in=4.0, gain_out=2.0, trap_hz=3.6022e9,
+                 trap_l=2e-9, trap_r=1.0, feedback=10e3, detector_load=2e3)
+INPUTS = {
+    "inductive": {},
+    "capacitive": dict(lin=1e-12, cin=0.7e-12),
+}
+OPEN_TRAP = dict(trap_r=1e6)
+
+# ideal bias defaults
+BIAS = dict(bias_gm=1e-3, bias_r=200e3, bias_c=1e-12, supply_load=12e3, irep_current=50e-6)
+
+# ideal detector defaults
+DETECTOR = dict(input_c=1e-12, detector_gain=10.0, idle_level=0.25)
+
+
+class Result:
+    def __init__(self, figures, errors, log):
+        self.figures = figures
+        self.errors = errors
+        self.log = log
+
+    def __getitem__(self, name):
+        assert name in self.figures, f"no value for {name}\n{self.log}"
+        return self.figures[name]
+
+    def missing(self, name):
+        return name not in self.figures
+
+
+def run_bench(tmp_path, bench, case, **params):
+    """Run a bench on an ideal device and return the figures it prints."""
+    with open(os.path.join(BENCHES, bench + ".sp")) as handle:
+        lines = handle.read().splitlines()
+
+    # swap the chip for the ideal device and point the other includes home
+    deck = [lines[0], f".param vdd={SUPPLY}", ".temp 27"]
+    for line in lines[1:]:
+        words = line.split()
+        if words[:2] == [".include", "chip.inc"]:
+            deck.append(".include " + os.path.join(CASES, case))
+            deck += [f".param {name}={value!r}" for name, value in params.items()]
+        elif words[:1] == [".include"]:
+            deck.append(".include " + os.path.join(BENCHES, words[1]))
+        else:
+            deck.append(line)
+    path = tmp_path / (bench + ".sp")
+    path.write_text("\n".join(deck) + "\n")
+
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    log = done.stdout + done.stderr
+
+    # keep finite numbers only, so -INF or nan counts as no value
+    figures = {}
+    for text in done.stdout.splitlines():
+        match = FIGURE.match(text.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        if math.isfinite(value):
+            figures[match.group(1)] = value
+    errors = [text for text in log.splitlines() if "error" in text.lower()]
+    if done.returncode:
+        errors.append(f"ngspice exit status {done.returncode}")
+    print(f"{bench} on {case} {params}: {figures}")
+    return Result(figures, errors, log)
+
+
+def db(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def amplifier_y(frequency, params, detector=True, pad=0.0):
+    """Y-parameters of the ideal amplifier, with the bench's pads when given."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    branch = 1 / (params["rin"] + s * params["lin"] + 1 / (s * params["cin"]))
+    trap_c = 1 / ((2 * np.pi * params["trap_hz"]) ** 2 * params["trap_l"])
+    trap = params["trap_r"] + s * params["trap_l"] + 1 / (s * trap_c)
+    if detector:
+        trap = 1 / (1 / trap + 1 / params["detector_load"])
+    transfer = params["gain_in"] * params["gain_out"] * trap / (50 + trap) / 50
+    reverse = 1 / params["feedback"]
+    return (branch + reverse + s * pad, -reverse + 0 * s,
+            -reverse - transfer, 1 / 50 + reverse + s * pad)
+
+
+def s_from_y(y):
+    y11, y12, y21, y22 = (Z0 * value for value in y)
+    determinant = (1 + y11) * (1 + y22) - y12 * y21
+    return (((1 - y11) * (1 + y22) + y12 * y21) / determinant,
+            -2 * y12 / determinant,
+            -2 * y21 / determinant,
+            ((1 + y11) * (1 - y22) + y12 * y21) / determinant)
+
+
+def amplifier(variant, **changes):
+    return {**AMPLIFIER, **INPUTS[variant], **changes}
+
+
+def s21_db(frequency, params):
+    return db(s_from_y(amplifier_y(frequency, params))[2])
+
+
+def source_amplitude(dbm):
+    """Open-circuit amplitude of a 50 ohm source with the given available power."""
+    return math.sqrt(8 * Z0 * 1e-3 * 10 ** (dbm / 10))
+
+
+@pytest.mark.parametrize("variant", INPUTS)
+def test_sparam_gain_and_notch(tmp_path, variant):
+    params = amplifier(variant)
+    result = run_bench(tmp_path, "sparam", "ideal_amplifier.spice", **INPUTS[variant])
+    assert result["s21_2g45_db"] == pytest.approx(s21_db(2.45e9, params), abs=0.001)
+    assert result["s21_5g25_db"] == pytest.approx(s21_db(5.25e9, params), abs=0.001)
+
+    # place the exact minimum over 1 MHz off the grid, so a wrong shift shows
+    notch = minimize_scalar(lambda ghz: s21_db(ghz * 1e9, params), bounds=(3.2, 4.0),
+                            method="bounded", options=dict(xatol=1e-9))
+    assert abs(notch.x * 200 - round(notch.x * 200)) * 5 > 1
+    assert result["notch_ghz"] == pytest.approx(notch.x, abs=2e-4)
+    assert result["notch_depth_db"] == pytest.approx(s21_db(2.45e9, params) - notch.fun, abs=0.002)
+
+
+@pytest.mark.parametrize("variant, edge", [("inductive", -1), ("capacitive", 0)])
+def test_sparam_worst_match_in_each_band(tmp_path, variant, edge):
+    params = amplifier(variant)
+    result = run_bench(tmp_path, "sparam", "ideal_amplifier.spice", **INPUTS[variant])
+    for name, low, high, points in (("s11_low_band_db", 2.40e9, 2.4835e9, 18),
+                                    ("s11_high_band_db", 5.15e9, 5.35e9, 41)):
+        s11 = db(s_from_y(amplifier_y(np.linspace(low, high, points), params))[0])
+        assert np.argmax(s11) == edge % points
+        assert s11.max() - s11.min() > 0.05
+        assert result[name] == pytest.approx(s11.max(), abs=0.001)
+
+
+@pytest.mark.parametrize("variant, index", [("inductive", -1), ("capacitive", 0)])
+def test_sparam_least_stability_factor(tmp_path, variant, index):
+    frequency = np.linspace(0.1e9, 15e9, 2981)
+    s11, s12, s21, s22 = s_from_y(amplifier_y(frequency, amplifier(variant)))
+    delta = s11 * s22 - s12 * s21
+    rollett = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    assert np.argmin(rollett) == index % len(frequency)
+
+    result = run_bench(tmp_path, "sparam", "ideal_amplifier.spice", **INPUTS[variant])
+    assert result["k_min"] == pytest.approx(rollett.min(), abs=2e-3)
+
+
+@pytest.mark.parametrize("trap_hz", [3.0e9, 4.5e9])
+def test_sparam_notch_outside_window_gives_no_frequency(tmp_path, trap_hz):
+    params = amplifier("inductive", trap_hz=trap_hz)
+    result = run_bench(tmp_path, "sparam", "ideal_amplifier.spice", trap_hz=trap_hz)
+    assert result["s21_2g45_db"] == pytest.approx(s21_db(2.45e9, params), abs=0.001)
+    assert result.missing("notch_ghz"), f"notch_ghz = {result.figures['notch_ghz']} with no notch"
+
+
+def test_sparam_open_output_gives_no_gain(tmp_path):
+    result = run_bench(tmp_path, "sparam", "ideal_open_output.spice")
+    for name in ("s21_2g45_db", "s21_5g25_db", "notch_ghz", "notch_depth_db", "k_min"):
+        assert result.missing(name)
+
+
+@pytest.mark.parametrize("variant, lesser", [("inductive", "gain_2g45_db"),
+                                             ("capacitive", "gain_5g25_db")])
+def test_function_gain_takes_the_lesser_tone(tmp_path, variant, lesser):
+    params = amplifier(variant, **OPEN_TRAP)
+    expected = {"gain_2g45_db": s21_db(2.45e9, params), "gain_5g25_db": s21_db(5.25e9, params)}
+    assert min(expected, key=expected.get) == lesser
+
+    result = run_bench(tmp_path, "function", "ideal_amplifier.spice",
+                       **INPUTS[variant], **OPEN_TRAP)
+    for name, value in expected.items():
+        assert result[name] == pytest.approx(value, abs=0.02)
+    assert result["gain_min_db"] == pytest.approx(expected[lesser], abs=0.02)
+
+
+def test_function_open_output_gives_no_gain(tmp_path):
+    result = run_bench(tmp_path, "function", "ideal_open_output.spice")
+    for name in ("gain_2g45_db", "gain_5g25_db", "gain_min_db"):
+        assert result.missing(name)
+
+
+@pytest.mark.parametrize("detector_load", [2e3, -2e3])
+def test_loading_change_of_s21(tmp_path, detector_load):
+    params = amplifier("inductive", detector_load=detector_load)
+    frequency = [2.45e9, 5.25e9]
+    loaded = db(s_from_y(amplifier_y(frequency, params))[2])
+    bare = db(s_from_y(amplifier_y(frequency, params, detector=False, pad=80e-15))[2])
+    change = abs(loaded - bare)
+    assert abs(change[1] - change[0]) > 0.005
+
+    result = run_bench(tmp_path, "loading", "ideal_amplifier.spice", detector_load=detector_load)
+    assert result["ds21_2g45_db"] == pytest.approx(change[0], abs=0.002)
+    assert result["ds21_5g25_db"] == pytest.approx(change[1], abs=0.002)
+
+
+def test_loading_open_output_gives_no_change(tmp_path):
+    result = run_bench(tmp_path, "loading", "ideal_open_output.spice")
+    assert result.missing("ds21_2g45_db")
+    assert result.missing("ds21_5g25_db")
+
+
+def test_noise_figure_of_the_input_branch(tmp_path):
+    result = run_bench(tmp_path, "noise", "ideal_amplifier.spice")
+    for name, frequency in (("nf_2g45_db", 2.45e9), ("nf_5g25_db", 5.25e9)):
+        s = 2j * np.pi * frequency
+        branch = 1 / (AMPLIFIER["rin"] + s * AMPLIFIER["lin"] + 1 / (s * AMPLIFIER["cin"]))
+        factor = 1 + KELVIN / 290 * Z0 * branch.real
+        assert result[name] == pytest.approx(10 * math.log10(factor), abs=0.001)
+    assert result["nf_2g45_db"] - result["nf_5g25_db"] > 0.3
+    assert (tmp_path / "noise_2g45.txt").exists() and (tmp_path / "noise_5g25.txt").exists()
+
+
+def test_noise_without_gain_gives_no_figure(tmp_path):
+    result = run_bench(tmp_path, "noise", "ideal_open_output.spice")
+    for name in ("nf_2g45_db", "nf_5g25_db"):
+        assert result.missing(name), f"{name} = {result.figures[name]} with no path to RFOUT"
+
+
+def settling_time(ramp, tau, band=0.1):
+    """Last time an RC-filtered supply ramp lies outside the band, after the ramp ends."""
+    time = tau * math.log((tau / ramp) * (math.exp(ramp / tau) - 1) / band)
+    assert time > ramp
+    return time
+
+
+def bias_supply_current(params):
+    load = 1 / params["supply_load"] + params["bias_gm"]
+    vdd = (SUPPLY - SUPPLY_RESISTANCE * params["irep_current"]) / (1 + SUPPLY_RESISTANCE * load)
+    return vdd * load + params["irep_current"]
+
+
+@pytest.mark.parametrize("irep_current", [50e-6, -20e-6])
+def test_startup_after_fast_ramp(tmp_path, irep_current):
+    params = {**BIAS, "irep_current": irep_current}
+    result = run_bench(tmp_path, "startup", "ideal_startup.spice", irep_current=irep_current)
+    tau = params["bias_r"] * params["bias_c"]
+    assert result["startup_us"] == pytest.approx(settling_time(1e-6, tau) * 1e6, abs=0.005)
+    assert result["slow_ramp_us"] == 0
+    assert result["power_mw"] == pytest.approx(SUPPLY * bias_supply_current(params) * 1e3, rel=1e-4)
+    assert result["irep_ua"] == pytest.approx(irep_current * 1e6, rel=1e-4)
+
+
+def test_startup_after_slow_ramp(tmp_path):
+    result = run_bench(tmp_path, "startup", "ideal_startup.spice", bias_c=60e-12)
+    tau = BIAS["bias_r"] * 60e-12
+    assert result["startup_us"] == 100
+    assert result["slow_ramp_us"] == pytest.approx((settling_time(100e-6, tau) - 100e-6) * 1e6,
+                                                   abs=0.03)
+
+
+def test_startup_with_low_current_gives_100(tmp_path):
+    result = run_bench(tmp_path, "startup", "ideal_startup.spice", bias_gm=0.5e-3)
+    assert result["iop"] == pytest.approx(0.6e-3, rel=1e-3)
+    assert result["startup_us"] == 100
+    assert result["slow_ramp_us"] == 100
+
+
+def test_startup_without_coil_gives_no_time(tmp_path):
+    result = run_bench(tmp_path, "startup", "ideal_amplifier.spice")
+    assert any("lcoil#branch" in line for line in result.errors)
+    assert result.missing("startup_us")
+    assert result.missing("slow_ramp_us")
+
+
+def detector_rise_mv(dbm, frequency, params):
+    node = 1 / (1 / 100 + 2j * np.pi * frequency * params["input_c"])
+    amplitude = source_amplitude(dbm) * abs(node / (Z0 + node))
+    return params["detector_gain"] * amplitude ** 2 / 2 * 1e3
+
+
+def test_detector_rises_in_each_window(tmp_path):
+    result = run_bench(tmp_path, "detector", "ideal_detector.spice")
+    expected = {"rise_2g45_mv": detector_rise_mv(-25, 2.45e9, DETECTOR),
+                "rise_5g25_mv": detector_rise_mv(-25, 5.25e9, DETECTOR),
+                "rise_3g3_mv": detector_rise_mv(-10, 3.3e9, DETECTOR),
+                "rise_3g9_mv": detector_rise_mv(-10, 3.9e9, DETECTOR)}
+    assert result["idle_v"] == pytest.approx(DETECTOR["idle_level"], abs=1e-6)
+    for name, value in expected.items():
+        assert result[name] == pytest.approx(value, rel=0.01)
+    ratio = 10 * math.log10(expected["rise_3g3_mv"] / expected["rise_3g9_mv"])
+    assert ratio > 0.3
+    assert result["sort_ratio_db"] == pytest.approx(ratio, abs=0.03)
+
+
+def test_dead_detector_gives_no_sort_ratio(tmp_path):
+    result = run_bench(tmp_path, "detector", "ideal_detector.spice", detector_gain=0)
+    assert result.missing("sort_ratio_db")
