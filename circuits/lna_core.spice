@@ -2,16 +2,21 @@
 
 .subckt lna_core RFIN lg_in tank_in gate src out ld_in l2_in ibias VDD VSS
 
-* input DC block, part of the series capacitance of the match
+* block DC at the input
+* 2.4 pF, five times the gate-side capacitance, so it shifts the match little
 xcin RFIN lg_in cap_cmim w=40u l=40u
 
-* tank capacitor, pole with L1 near 3.6 GHz
+* resonate the input tank
+* 0.79 pF, pole with L1 (2.4 nH) near 3.6 GHz, between the bands
 xc1 tank_in gate cap_cmim w=23u l=23u
 
-* gate-source capacitance added to Cgs so the match needs no more inductance
+* add gate-source capacitance
+* 0.12 pF, brings C near 0.5 pF so Lg + Ls stays near 4 nH
 xcgs gate src cap_cmim w=9u l=9u
 
-* M1, eight instances so the RF model's 40 ohm gate resistance drops to 5 ohm
+* amplify, M1
+* Eight instances cut the RF model's 40 ohm gate resistance to 5 ohm. 256 um
+* at 0.13 um carries about 5 mA at 20 uA/um, where gm*Ls/C is near 40 ohm.
 xm1a mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
 xm1b mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
 xm1c mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
@@ -21,29 +26,44 @@ xm1f mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
 xm1g mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
 xm1h mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
 
-* replica of M1 at 1/25 of its width
+* bias M1 from a replica
+* 1/25 of M1's width, so 220 uA from bias_gen sets about 5.5 mA
 xmrep ibias ibias VSS VSS sg13_lv_nmos w=10.24u l=0.13u ng=5
+* 1.35 pF, filters the replica's noise before Rb
 xcrep ibias VSS cap_cmim w=30u l=30u
-
-* gate bias, Rb*(Cin+C) well under 250 ns
+* 19.4 kohm, Rb*(Cin + C) near 60 ns, well under the 250 ns budget
 xrb ibias gate VSS rppd w=0.5u l=38u b=0
 
-* cascode, four instances to split the gate resistance
+* cascode, M2
+* Four instances split the gate resistance. 192 um keeps M1's drain near 0.5 V.
 xm2a out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=24 rfmode=1
 xm2b out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=24 rfmode=1
 xm2c out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=24 rfmode=1
 xm2d out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=24 rfmode=1
 
-* cascode gate decoupled to VSS, fed from VDD through a damping resistor
+* hold the cascode gate at VDD
+* 1.1 kohm damps the supply path into the gate
 xrcas VDD cas VSS rppd w=1u l=4u b=0
+* 2.4 pF, RF ground for the gate
 xccas cas VSS cap_cmim w=40u l=40u
 
-* load de-Q resistor in series with Ld
+* de-Q the load
+* 36.6 ohm in series with Ld damps the 2.45 GHz pole about 4.6 times harder
+* than the 5.25 GHz pole, which brings the two bands within about 1 dB at tt
 xrd ld_in VDD VSS rppd w=9u l=1u b=0
 
-* load zero between the bands, with L2
+* place the load zero
+* 0.21 pF, series resonance with L2 (9 nH) near 3.6 GHz
 xc2 out l2_in cap_cmim w=11.9u l=11.9u
 
-* supply decoupling
+* decouple the supply
+* 15 pF, holds VDD at RF against the 0.5 nH bond wire
 xcdec VDD VSS cap_cmim w=100u l=100u
+
+* damp the supply resonance
+* Without it the bond wire and xcdec resonate at 1.8 GHz with Q near 5
+* (29 ohm peak). Another 15 pF through about 7 ohm brings the peak to 9 ohm
+* at 1.45 GHz, Q near 2.
+xcdamp VDD damp cap_cmim w=100u l=100u
+xrdamp damp VSS VSS rppd w=45u l=1u b=0
 .ends lna_core

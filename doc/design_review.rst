@@ -32,7 +32,9 @@ which is also listed in ``signoff/pending``.
        5.8 to 6.0 dB at slow_hot against 5.5 dB.
      - high
      - M1 biased near 5 mA at typical. The noise bench prints the share of
-       every element at both frequencies.
+       every element at both frequencies, and rppd and the inductor model's
+       resistors appear in it (at tt and 2.45 GHz, Rd 7.4% and Lg 14% of
+       the output noise).
      - noise bench at every corner, rows nf_2g45 and nf_5g25, with the
        breakdown in its log.
    * - 3

@@ -310,3 +310,34 @@ def test_detector_rises_in_each_window(tmp_path):
 def test_dead_detector_gives_no_sort_ratio(tmp_path):
     result = run_bench(tmp_path, "detector", "ideal_detector.spice", detector_gain=0)
     assert result.missing("sort_ratio_db")
+
+
+SUPPLY_LOAD = dict(supply_c=15e-12, supply_r=3.0, supply_shunt=500.0)
+
+
+def supply_impedance(frequency, params):
+    """VDD node impedance: bond wire in parallel with the ideal supply load."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    wire = SUPPLY_RESISTANCE + s * 0.5e-9
+    load = 1 / (1 / (params["supply_r"] + 1 / (s * params["supply_c"])) + 1 / params["supply_shunt"])
+    return np.abs(1 / (1 / wire + 1 / load))
+
+
+@pytest.mark.parametrize("changes", [{}, dict(supply_c=60e-12, supply_r=0.5)])
+def test_supply_peak(tmp_path, changes):
+    params = {**SUPPLY_LOAD, **changes}
+    result = run_bench(tmp_path, "supply", "ideal_supply.spice", **changes)
+
+    # the bench steps 200 points a decade, 1.2% apart, so the peak is read to one step
+    dense = np.geomspace(0.1e9, 15e9, 20001)
+    impedance = supply_impedance(dense, params)
+    assert result["supply_peak_ohm"] == pytest.approx(impedance.max(), rel=2e-3)
+    assert result["supply_peak_ghz"] == pytest.approx(dense[impedance.argmax()] / 1e9, rel=0.012)
+
+
+def test_supply_without_the_device_fails(tmp_path):
+    (tmp_path / "no_device.spice").write_text("* no device under test\n")
+    result = run_bench(tmp_path, "supply", str(tmp_path / "no_device.spice"))
+    assert result.missing("supply_peak_ohm")
+    assert result.missing("supply_peak_ghz")
+    assert result.errors
