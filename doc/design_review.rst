@@ -7,7 +7,9 @@ the plan. A second reading of the plan and the specification added findings
 11 and 12. The table keeps each finding with its failing case, its severity,
 the fix (or the reason for none) and the bench and specification row that
 cover it. "Open" marks a finding whose run belongs to work not built yet,
-which is also listed in ``signoff/pending``.
+which is also listed in ``signoff/pending``. Figures are from the schematic,
+in the sign-off run named in the README (commit 64b1cda), unless the row names
+a block run of one cell or a one-off run.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +25,9 @@ which is also listed in ``signoff/pending``.
        passes 0.38 of the swing and rises 2 to 6 mV at slow_hot with
        -25 dBm in, against the 10 mV limit.
      - high
-     - 3/0.13 um follower held by a 5 uA sink, Cc of 135 fF, gate share
-       0.94 to 0.96 over the corners.
+     - 3/0.13 um follower held by a 5 uA sink and Cc of 135 fF, with a
+       gate share of 0.94 to 0.96 over the corners (block run). The rise
+       is 51 to 91 mV over the corners.
      - detector bench at every corner, rows detector_2g45 and
        detector_5g25.
    * - 2
@@ -33,7 +36,7 @@ which is also listed in ``signoff/pending``.
      - high
      - M1 biased near 5 mA at typical. The noise bench prints the share of
        every element at both frequencies, and rppd and the inductor model's
-       resistors appear in it (at tt and 2.45 GHz, Rd 7.4% and Lg 14% of
+       resistors appear in it (at tt and 2.45 GHz, Rd 7.0% and Lg 14% of
        the output noise).
      - noise bench at every corner, rows nf_2g45 and nf_5g25, with the
        breakdown in its log.
@@ -50,8 +53,8 @@ which is also listed in ``signoff/pending``.
        4.6 dB at the band centres, and the matched input makes S21 at
        2.45 GHz about 6.6 dB above 5.25 GHz.
      - high
-     - Rd (rppd) in series with Ld damps the low band harder. S21 is 15.0
-       and 14.0 dB at tt.
+     - Rd (rppd) in series with Ld damps the low band harder. S21 is 15.1
+       and 13.8 dB at tt.
      - sparam bench at every corner, rows s21_2g45 and s21_5g25. The
        crossings are open.
    * - 5

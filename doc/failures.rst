@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry gives what went wrong while the first cut was built, its cause and
-the fix. Figures are from the schematic, in the scratch or bench runs named.
+the fix. Every figure is from the schematic, in the scratch or bench run that
+the entry names.
 
 Starved M1 replica
 ------------------
@@ -17,15 +18,16 @@ With Lg = 3.5 nH, L2 = 6.5 nH and C2 = 0.29 pF the high-band S11 minimum sat
 at 5.38 GHz and the load's upper pole at 5.66 GHz, leaving S21 at 12.7 dB at
 5.25 GHz against 15.8 dB at 2.45 GHz (3.1 dB apart). Lg was raised to 3.7 nH,
 L2 to 9 nH with C2 cut to 0.21 pF to keep the load zero near 3.6 GHz, and Rd
-was set to 36.6 ohm. The sparam bench at tt then gives 15.0 and 14.0 dB.
+was set to 36.6 ohm. The sparam bench at tt then gave 15.0 and 14.0 dB.
 
 Supply resonance near the low band
 ----------------------------------
 The 15 pF supply decoupling capacitor and the 0.5 nH bond wire resonated at
 1.8 GHz with a 29 ohm peak (Q near 5) in a one-off AC run of the supply node
 at tt. A second 15 pF in series with about 7 ohm of rppd damps it. The supply
-bench now prints the peak, 9.1 ohm at 1.45 GHz at tt, and the least Rollett
-factor at tt rose from 9.6 to 14.2 in the sparam bench.
+bench, run with ``signoff sim signoff/dualband_lna.toml supply --corner tt``,
+now prints a peak of 9.1 ohm at 1.45 GHz, and the least Rollett factor at tt
+rose from 9.6 to 14.2 in the sparam bench.
 
 Too much bias current
 ---------------------

@@ -28,40 +28,44 @@ voltmeter.
 
 Worst case over the corners tt, slow_cold (ss, wcs, 1.08 V, -40 C), slow_hot
 (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -40 C), from
-`signoff run signoff/dualband_lna.toml` on 2026-12-21 at commit 0b8c9dd. Every
-figure is from the schematic, with junction areas and estimated wire loads.
-No block is drawn yet, so no figure is from an extracted layout, and the rows
-that the specification requires after extraction are not yet met in that
-sense.
+`signoff run signoff/dualband_lna.toml` on 2026-12-21 at commit 64b1cda, run
+by `.ci/run` in a clean clone. Every figure is from the schematic, with
+junction areas and estimated wire loads. No block is drawn yet, so no figure
+is from an extracted layout, and the rows that the specification requires
+after extraction are met on the schematic only.
 
 | Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| S21 at 2.45 GHz | at least 8 dB | 15.0 dB | 11.3 dB (slow_cold) |
-| S21 at 5.25 GHz | at least 8 dB | 14.0 dB | 11.2 dB (slow_cold) |
-| Noise figure at 2.45 GHz | at most 5.0 dB | 2.33 dB | 2.92 dB (slow_hot) |
-| Noise figure at 5.25 GHz | at most 5.5 dB | 3.77 dB | 4.40 dB (slow_hot) |
-| Worst S11, 2.40 to 2.4835 GHz | at most -7 dB | -16.6 dB | -13.4 dB (fast_cold) |
-| Worst S11, 5.15 to 5.35 GHz | at most -7 dB | -13.9 dB | -10.4 dB (slow_cold) |
+| S21 at 2.45 GHz | at least 8 dB | 15.1 dB | 11.3 dB (slow_cold) |
+| S21 at 5.25 GHz | at least 8 dB | 13.8 dB | 11.1 dB (slow_cold) |
+| Noise figure at 2.45 GHz | at most 5.0 dB | 2.32 dB | 2.92 dB (slow_hot) |
+| Noise figure at 5.25 GHz | at most 5.5 dB | 3.78 dB | 4.40 dB (slow_hot) |
+| Worst S11, 2.40 to 2.4835 GHz | at most -7 dB | -16.9 dB | -13.9 dB (fast_cold) |
+| Worst S11, 5.15 to 5.35 GHz | at most -7 dB | -14.0 dB | -10.4 dB (slow_cold) |
 | Notch frequency | 3.3 to 3.9 GHz | 3.58 GHz | 3.42 to 3.77 GHz |
-| Notch depth below S21 at 2.45 GHz | at least 12 dB | 35.8 dB | 35.0 dB (slow_hot) |
-| Least Rollett K, 0.1 to 15 GHz | above 1 | 9.6 | 8.6 (fast_cold) |
-| Detector rise, -25 dBm at 2.45 GHz | at least 10 mV | 74.0 mV | 51.6 mV (slow_cold) |
-| Detector rise, -25 dBm at 5.25 GHz | at least 10 mV | 65.2 mV | 51.8 mV (slow_hot) |
-| S21 change from detector and switches, 2.45 GHz | under 0.3 dB | 0.05 dB | 0.10 dB (slow_cold) |
-| S21 change from detector and switches, 5.25 GHz | under 0.3 dB | 0.01 dB | 0.15 dB (slow_hot) |
+| Notch depth below S21 at 2.45 GHz | at least 12 dB | 35.1 dB | 34.2 dB (slow_hot) |
+| Least Rollett K, 0.1 to 15 GHz | above 1 | 14.2 | 12.2 (fast_cold) |
+| Detector rise, -25 dBm at 2.45 GHz | at least 10 mV | 74.4 mV | 51.6 mV (slow_cold) |
+| Detector rise, -25 dBm at 5.25 GHz | at least 10 mV | 63.5 mV | 50.7 mV (slow_hot) |
+| S21 change from detector and switches, 2.45 GHz | under 0.3 dB | 0.06 dB | 0.11 dB (slow_cold) |
+| S21 change from detector and switches, 5.25 GHz | under 0.3 dB | 0.02 dB | 0.15 dB (slow_hot) |
 | Supply power, normal mode | at most 14 mW at tt | 10.9 mW | |
 | Bias start-up, 1 us ramp | at most 2 us | 0.92 us | 0.98 us (slow_hot) |
 | Bias settled after a 100 us ramp | at most 2 us | 0 us | 0 us |
-| Least gain of two concurrent tones, -30 dBm each | at least 8 dB | 13.7 dB | 10.8 dB (slow_cold) |
-| S21 over 10 mismatch samples at tt, 2.45 / 5.25 GHz | at least 8 dB | | 14.6 / 13.5 dB |
+| Least gain of two concurrent tones, -30 dBm each | at least 8 dB | 13.5 dB | 10.7 dB (slow_cold) |
+| S21 over 10 mismatch samples at tt, 2.45 / 5.25 GHz | at least 8 dB | | 14.9 / 13.6 dB |
 | Start-up over 10 mismatch samples at tt | at most 2 us | | 0.92 us |
 | IIP3 in each band (model) | at least -12 dBm | not built yet | |
 | Model S21 against the transistors | within 1 dB | not built yet | |
 
+In normal mode TEST carries 50.8 uA at tt (30.9 uA at slow_cold, because the
+reference current follows the constant-gm bias). In test mode TEST idles
+between 0.14 V (slow_cold) and 0.23 V (slow_hot).
+
 The detector bench also applies two sort tones of -10 dBm at 3.3 and 3.9 GHz,
-one on each side of the notch. Their rises at TEST are 13.8 and 23.4 mV at tt
-and move strongly with band position (from 2.1 and 61.4 mV at slow_hot to
-71.1 and 4.7 mV at fast_cold), which in-band tones cannot show. The tester's
+one on each side of the notch. Their rises at TEST are 13.4 and 24.3 mV at tt
+and move strongly with band position (2.2 and 62.3 mV at slow_hot, 69.0 and
+5.0 mV at fast_cold, in the same run), which in-band tones cannot show. The tester's
 limits on them come with the screening run of the model.
 
 The verdict of that run is SIGNOFF OPEN: what is not met or not built yet is
@@ -97,7 +101,7 @@ SIGNOFF PASS is signed off. `.ci/run` installs the Python packages and runs
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file: the five leaf cells (lna_core, sf_buffer, bias_gen, power_detector, test_switch), the inductor model ind_q12, and the levels above, lna_rf and dualband_lna |
-| `benches/` | ngspice decks: sparam, noise, loading, startup, function and detector |
+| `benches/` | ngspice decks: sparam, noise, loading, startup, function and detector, which the specification's rows judge, and supply, which prints the supply impedance peak and has no row |
 | `measure/` | the noise breakdown printed after the noise bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code on ideal devices, with their inputs in `tests/cases/` |
