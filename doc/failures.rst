@@ -33,28 +33,29 @@ Too much bias current
 ---------------------
 A square-law estimate put the beta multiplier's resistor near 3 kohm, which
 gave about four times the intended current (0.92 mA into the core replica at
-tt). The kit's long NMOS is stronger than the hand estimate of its
+tt, in a block run of bias_gen alone). The kit's long NMOS is stronger than the hand estimate of its
 transconductance parameter. The rppd length was swept with ``.op`` and checked
 in a transient. 23.4 um (6.1 kohm) gives 220 uA.
 
 Beta-multiplier NMOS near the triode edge
 -----------------------------------------
 With NMOS units of W/L = 1 (4/4 um) the degenerated device kept only 42 mV
-above Vdsat at slow_hot, because the resistor drop and the PMOS source-gate
+above Vdsat at slow_hot in a block run of bias_gen, because the resistor drop and the PMOS source-gate
 voltage took the headroom. Units of W/L = 2 (8/4 um) halve the resistor drop
 to 0.12 V and leave 122 mV.
 
 Start-up runs that could not fail
 ---------------------------------
-Ramps from every node at 0 V and at VDD started the beta multiplier even with
-the start-up device removed, because the ramp itself kicks the loop. A run
+In block runs of bias_gen, ramps from every node at 0 V and at VDD started
+the beta multiplier even with the start-up device removed, because the ramp itself kicks the loop. A run
 that clamps the loop off from a consistent operating point until 0.5 us shows
 the difference. Without the start-up device the loop stays dead, and with it
 the loop runs within 0.08 us.
 
 Detector sink below 5 uA
 ------------------------
-A 3/0.13 um sink mirrored from a 3/0.13 um diode carried 3.9 uA, because it
+In a block run of power_detector, a 3/0.13 um sink mirrored from a 3/0.13 um
+diode carried 3.9 uA, because it
 runs at 0.22 V of drain voltage against 0.45 V on the diode, and the settling
 time constant was 99 ns. The sink is 4 um wide, which gives 5.2 to 5.5 uA and
 73 to 85 ns.
@@ -62,17 +63,18 @@ time constant was 99 ns. The sink is 4 um wide, which gives 5.2 to 5.5 uA and
 Detector filter too slow
 ------------------------
 A 3.75 pF filter capacitor at the follower's source gave a 123 ns settling
-time constant into the tester's 10 pF. The 10 pF at TEST already filters the
+time constant into the tester's 10 pF in a block run of power_detector. The 10 pF at TEST already filters the
 ripple, so the capacitor is 1 pF, still an RF ground for the source.
 
 Detector rise at 50 mV of drive
 -------------------------------
-At block level, with 50 mV at ``out`` and slow_hot, the 3/0.13 um follower
+In a block run of power_detector, with 50 mV at ``out`` and slow_hot, the 3/0.13 um follower
 rises by 7.1 mV, against the 13 mV aimed at for the weaker band. At 5 uA the
 device is in moderate inversion (slope factor about 1.22), and a wider
 follower would load ``out`` beyond 10 fF. The follower was kept, because the
 core delivers several times 50 mV at ``out`` at -25 dBm. The detector bench
-measures the rise through the whole circuit.
+measures the rise through the whole circuit, 51 to 91 mV over the corners
+in the sign-off run named in the README.
 
 Bench measures lost between analyses
 ------------------------------------
