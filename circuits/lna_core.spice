@@ -27,7 +27,7 @@ xm1g mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
 xm1h mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
 
 * bias M1 from a replica
-* 1/25 of M1's width, so 220 uA from bias_gen sets about 5.5 mA
+* 1/25 of M1's width, so 220 uA from bias_gen sets about 5 mA (5.06 mA at tt)
 xmrep ibias ibias VSS VSS sg13_lv_nmos w=10.24u l=0.13u ng=5
 * 1.35 pF, filters the replica's noise before Rb
 xcrep ibias VSS cap_cmim w=30u l=30u

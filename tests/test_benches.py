@@ -18,6 +18,7 @@ KELVIN = 300.15
 Z0 = 50.0
 SUPPLY = 1.2
 SUPPLY_RESISTANCE = 0.5
+SUPPLY_INDUCTANCE = 0.5e-9
 
 # ideal amplifier defaults
 AMPLIFIER = dict(rin=100.0, lin=3e-9, cin=1e-6, gain_in=4.0, gain_out=2.0, trap_hz=3.6022e9,
@@ -318,7 +319,7 @@ SUPPLY_LOAD = dict(supply_c=15e-12, supply_r=3.0, supply_shunt=500.0)
 def supply_impedance(frequency, params):
     """VDD node impedance: bond wire in parallel with the ideal supply load."""
     s = 2j * np.pi * np.asarray(frequency, float)
-    wire = SUPPLY_RESISTANCE + s * 0.5e-9
+    wire = SUPPLY_RESISTANCE + s * SUPPLY_INDUCTANCE
     load = 1 / (1 / (params["supply_r"] + 1 / (s * params["supply_c"])) + 1 / params["supply_shunt"])
     return np.abs(1 / (1 / wire + 1 / load))
 
