@@ -6,7 +6,7 @@ MAIN_BENCHES := sparam noise function
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim test pytest signoff layout
+.PHONY: sim test pytest signoff layout linearity crossings FORCE
 
 # run the main benches at typical and print their figures
 sim: layout
@@ -40,3 +40,44 @@ signoff:
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# two-tone intercept of the transistors at every corner, outside CI
+LINEARITY_CORNERS := tt slow_cold slow_hot fast_cold
+
+linearity: layout
+	@mkdir -p build/linearity
+	@for corner in $(LINEARITY_CORNERS); do \
+		printf 'include = "signoff/dualband_lna.toml"\n' > build/linearity/$$corner.toml; \
+	done
+	@$(MAKE) --no-print-directory $(LINEARITY_CORNERS:%=build/linearity/%.txt)
+	@cat $(LINEARITY_CORNERS:%=build/linearity/%.txt)
+
+build/linearity/%.txt: FORCE
+	@echo "== linearity at $*"
+	@signoff sim build/linearity/$*.toml linearity --corner $* > build/linearity/$*.log 2>&1 || { cat build/linearity/$*.log; exit 1; }
+	@grep -E "^linearity $*:" build/linearity/$*.log > $@ || { cat build/linearity/$*.log; echo "no figures at $*"; exit 1; }
+
+# each block's shortest bench and the two-tone at the crossings, outside CI
+CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_low fast_cold_wcs
+CROSSING_BENCHES := sparam noise zero_state startup detector sort_tones linearity
+
+crossings: layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		printf 'include = "benches/crossings.toml"\n' > build/crossings/$$corner.toml; \
+	done
+	@$(MAKE) --no-print-directory $(CROSSINGS:%=build/crossings/%.txt)
+	@cat $(CROSSINGS:%=build/crossings/%.txt)
+
+build/crossings/%.txt: FORCE
+	@rm -f $@.part
+	@for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench at $*"; \
+		signoff sim build/crossings/$*.toml $$bench --corner $* > build/crossings/$*.$$bench.log 2>&1 \
+			|| { cat build/crossings/$*.$$bench.log; exit 1; }; \
+		grep -E "^$$bench $*:" build/crossings/$*.$$bench.log >> $@.part \
+			|| { cat build/crossings/$*.$$bench.log; echo "no figures from $$bench at $*"; exit 1; }; \
+	done
+	@mv $@.part $@
+
+FORCE:

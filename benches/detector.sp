@@ -1,4 +1,4 @@
-Test-mode detector response at the TEST pin
+Test-mode detector response to the in-band tones
 .include chip.inc
 .include supply.inc
 xdut RFIN RFOUT TEST TEST_EN VDD 0 dualband_lna
@@ -10,35 +10,40 @@ ren enable_drive TEST_EN 1k
 rmeter TEST 0 1meg
 cmeter TEST 0 10p
 
-* tones from 50 ohm, each for five time constants after a window with no RF:
-* -25 dBm at 2.45 and 5.25 GHz, then the sort tones at -10 dBm at 3.3 and 3.9 GHz
-.param window=400n band_tone=35.57m sort_tone=200m
-btone source 0 v = (time > {window} && time <= {2*window}) ? {band_tone}*sin(2*pi*2.45e9*(time - {window}))
-+ : (time > {2*window} && time <= {3*window}) ? {band_tone}*sin(2*pi*5.25e9*(time - {2*window}))
-+ : (time > {3*window} && time <= {4*window}) ? {sort_tone}*sin(2*pi*3.3e9*(time - {3*window}))
-+ : (time > {4*window}) ? {sort_tone}*sin(2*pi*3.9e9*(time - {4*window})) : 0
+* -25 dBm from 50 ohm after an idle window, one tone a run
+.param tone_freq=2.45e9 tone=35.57m idle=10n
+btone source 0 v = (time > {idle}) ? {tone}*sin(2*pi*tone_freq*(time - {idle})) : 0
 rsource source RFIN 50
+
+* Trapezoidal integration, because gear damps the notch branch and moved the sort-tone rises by
+* 10 to 20% between 20 and 2.5 ps steps.
+.options method=trap
 
 .control
 set num_threads=1
-tran 5p 2000n 0 20p
+save v(TEST)
 
-* average the last 20 ns of each window
-meas tran idle_v avg v(TEST) from=380n to=400n
-meas tran level_2g45 avg v(TEST) from=780n to=800n
-meas tran level_5g25 avg v(TEST) from=1180n to=1200n
-meas tran level_3g3 avg v(TEST) from=1580n to=1600n
-meas tran level_3g9 avg v(TEST) from=1980n to=2000n
-let rise_2g45_mv = (level_2g45 - idle_v)*1e3
-let rise_5g25_mv = (level_5g25 - idle_v)*1e3
-let rise_3g3_mv = (level_3g3 - idle_v)*1e3
-let rise_3g9_mv = (level_3g9 - idle_v)*1e3
-let sort_ratio_db = 10*log10(rise_3g3_mv/rise_3g9_mv)
+* Each tone starts from the operating point and is held 110 ns, about six time constants of
+* the follower and switch into the 10 pF meter, which leaves it within 0.2 mV of its final level.
+set stop = 120n
+
+* idle level, then the rise at 2.45 GHz over its last ten periods
+tran 5p $stop 0 5p
+meas tran idle_v avg v(TEST) from=2n to=10n
+let from = $stop - 10/2.45e9
+meas tran level_v avg v(TEST) from=$&from to=$stop
+let rise_2g45_mv = (level_v - idle_v)*1e3
 echo "idle_v = $&idle_v"
 echo "rise_2g45_mv = $&rise_2g45_mv"
+set idle_v = "$&idle_v"
+
+* the same from rest at 5.25 GHz
+alterparam tone_freq=5.25e9
+reset
+tran 5p $stop 0 5p
+let from = $stop - 21/5.25e9
+meas tran level_v avg v(TEST) from=$&from to=$stop
+let rise_5g25_mv = (level_v - $idle_v)*1e3
 echo "rise_5g25_mv = $&rise_5g25_mv"
-echo "rise_3g3_mv = $&rise_3g3_mv"
-echo "rise_3g9_mv = $&rise_3g9_mv"
-echo "sort_ratio_db = $&sort_ratio_db"
 .endc
 .end

@@ -9,30 +9,43 @@ vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 
-* sweep the whole range in 5 MHz steps
-sp lin 2981 0.1e9 15e9
+* sweep the whole range in 25 MHz steps, which holds both band centres
+sp lin 597 0.1e9 15e9
 let s21 = db(S_2_1)
 meas sp s21_2g45_db find s21 at=2.45e9
 meas sp s21_5g25_db find s21 at=5.25e9
+echo "s21_2g45_db = $&s21_2g45_db"
+echo "s21_5g25_db = $&s21_5g25_db"
+set s21_2g45 = "$&s21_2g45_db"
 
-* refine the notch with a parabola through the lowest step and its neighbours
-let band = (frequency ge 3.2e9) & (frequency le 4.0e9)
-let masked = s21 + 1000*(1 - band)
-let lowest = vecmin(masked)
+* least Rollett factor over the whole sweep
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
+let k_min = vecmin(rollett)
+echo "k_min = $&k_min"
+
+* least Edwards-Sinsky factor, which alone shows stability
+let cross_re = real(S_2_2) - real(delta)*real(S_1_1) - imag(delta)*imag(S_1_1)
+let cross_im = imag(S_2_2) - imag(delta)*real(S_1_1) + real(delta)*imag(S_1_1)
+let edwards = (1 - mag(S_1_1)^2)/(sqrt(cross_re^2 + cross_im^2) + mag(S_1_2*S_2_1))
+let mu_min = vecmin(edwards)
+echo "mu_min = $&mu_min"
+
+* find the notch in 5 MHz steps, refined by a parabola through the lowest step and its neighbours
+sp lin 161 3.2e9 4.0e9
+let s21 = db(S_2_1)
+let lowest = vecmin(s21)
 let index = 0
-let count = length(masked)
+let count = length(s21)
 let k = 0
 while k lt count
-  if masked[k] eq lowest
+  if s21[k] eq lowest
     let index = k
   end
   let k = k + 1
 end
 * a minimum on the window's edge is no notch, so print no notch figures then
 let inside = (index gt 0) & (index lt count - 1)
-if inside
-  let inside = (band[index - 1] gt 0) & (band[index + 1] gt 0)
-end
 if inside
   let ym = s21[index - 1]
   let y0 = s21[index]
@@ -41,20 +54,12 @@ if inside
   let shift = 0.5*(ym - yp)/(ym - 2*y0 + yp)
   let notch_ghz = (real(frequency[index]) + shift*step)/1e9
   let notch_min_db = y0 - 0.25*(ym - yp)*shift
-  let notch_depth_db = s21_2g45_db - notch_min_db
+  let notch_depth_db = $s21_2g45 - notch_min_db
   echo "notch_ghz = $&notch_ghz"
   echo "notch_depth_db = $&notch_depth_db"
 else
   echo "notch: lowest step on the edge of 3.2 to 4.0 GHz"
 end
-
-* least Rollett factor over the whole sweep
-let delta = S_1_1*S_2_2 - S_1_2*S_2_1
-let rollett = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
-let k_min = vecmin(rollett)
-echo "s21_2g45_db = $&s21_2g45_db"
-echo "s21_5g25_db = $&s21_5g25_db"
-echo "k_min = $&k_min"
 
 * worst input match inside each band
 sp lin 18 2.40e9 2.4835e9

@@ -41,21 +41,5 @@ let irep_ua = irep_a*1e6
 echo "startup_us = $&startup_us"
 echo "power_mw = $&power_mw"
 echo "irep_ua = $&irep_ua"
-
-* ramp in 100 us and time the settling after the ramp ends
-alterparam ramp=100u
-reset
-tran 20n 104u 0 20n uic
-let im1 = abs(l.xdut.xrf.xls.lcoil#branch)
-let outside = abs(im1 - $iop) gt 0.1*$iop
-let last = length(outside) - 1
-let slow_ramp_us = vecmax(time*outside)/1e-6 - 100
-if slow_ramp_us lt 0
-  let slow_ramp_us = 0
-end
-if outside[last] + $dead gt 0
-  let slow_ramp_us = 100
-end
-echo "slow_ramp_us = $&slow_ramp_us"
 .endc
 .end

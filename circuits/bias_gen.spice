@@ -32,12 +32,12 @@ XSTART gate_p sense VSS VSS sg13_lv_nmos w=0.5u l=1u
 XCORE ibias_core gate_p VDD VDD sg13_lv_pmos w=88u l=1u ng=44
 
 * Source the buffer bias
-* 10 units for 100 uA, one instance of 20 fingers
-XBUF ibias_buf gate_p VDD VDD sg13_lv_pmos w=40u l=1u ng=20
+* 12.5 units for 125 uA, one instance of 25 fingers
+XBUF ibias_buf gate_p VDD VDD sg13_lv_pmos w=50u l=1u ng=25
 
 * Source the detector bias
-* One unit for 10 uA
-XDET ibias_det gate_p VDD VDD sg13_lv_pmos w=4u l=1u ng=2
+* 10 units for 100 uA, one instance of 20 fingers
+XDET ibias_det gate_p VDD VDD sg13_lv_pmos w=40u l=1u ng=20
 
 * Copy the reference for TEST
 * 5 units for 50 uA, 2.5 times the reference branch, one instance of 10 fingers

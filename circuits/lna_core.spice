@@ -4,7 +4,11 @@
 
 * block DC at the input
 * 2.4 pF, five times the gate-side capacitance, so it shifts the match little
-xcin RFIN lg_in cap_cmim w=40u l=40u
+* Four 20 um squares, because the cmim generator stops at 30 um.
+xcin1 RFIN lg_in cap_cmim w=20u l=20u
+xcin2 RFIN lg_in cap_cmim w=20u l=20u
+xcin3 RFIN lg_in cap_cmim w=20u l=20u
+xcin4 RFIN lg_in cap_cmim w=20u l=20u
 
 * resonate the input tank
 * 0.79 pF, pole with L1 (2.4 nH) near 3.6 GHz, between the bands
@@ -27,8 +31,9 @@ xm1g mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
 xm1h mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
 
 * bias M1 from a replica
-* 1/25 of M1's width, so 220 uA from bias_gen sets about 5 mA (5.06 mA at tt)
-xmrep ibias ibias VSS VSS sg13_lv_nmos w=10.24u l=0.13u ng=5
+* 1/25 of M1's width, so 220 uA from bias_gen sets about 5 mA (5.06 mA at tt).
+* Five 2.05 um fingers, the nearest on the 5 nm grid to 10.24 um.
+xmrep ibias ibias VSS VSS sg13_lv_nmos w=10.25u l=0.13u ng=5
 * 1.35 pF, filters the replica's noise before Rb
 xcrep ibias VSS cap_cmim w=30u l=30u
 * 19.4 kohm, Rb*(Cin + C) near 60 ns, well under the 250 ns budget
@@ -44,8 +49,11 @@ xm2d out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=24 rfmode=1
 * hold the cascode gate at VDD
 * 1.1 kohm damps the supply path into the gate
 xrcas VDD cas VSS rppd w=1u l=4u b=0
-* 2.4 pF, RF ground for the gate
-xccas cas VSS cap_cmim w=40u l=40u
+* 2.4 pF, RF ground for the gate, as four 20 um squares
+xccas1 cas VSS cap_cmim w=20u l=20u
+xccas2 cas VSS cap_cmim w=20u l=20u
+xccas3 cas VSS cap_cmim w=20u l=20u
+xccas4 cas VSS cap_cmim w=20u l=20u
 
 * de-Q the load
 * 36.6 ohm in series with Ld damps the 2.45 GHz pole about 4.6 times harder
@@ -57,13 +65,43 @@ xrd ld_in VDD VSS rppd w=9u l=1u b=0
 xc2 out l2_in cap_cmim w=11.9u l=11.9u
 
 * decouple the supply
-* 15 pF, holds VDD at RF against the 0.5 nH bond wire
-xcdec VDD VSS cap_cmim w=100u l=100u
+* 15 pF, holds VDD at RF against the 0.5 nH bond wire, as sixteen 25 um squares
+xcdec1 VDD VSS cap_cmim w=25u l=25u
+xcdec2 VDD VSS cap_cmim w=25u l=25u
+xcdec3 VDD VSS cap_cmim w=25u l=25u
+xcdec4 VDD VSS cap_cmim w=25u l=25u
+xcdec5 VDD VSS cap_cmim w=25u l=25u
+xcdec6 VDD VSS cap_cmim w=25u l=25u
+xcdec7 VDD VSS cap_cmim w=25u l=25u
+xcdec8 VDD VSS cap_cmim w=25u l=25u
+xcdec9 VDD VSS cap_cmim w=25u l=25u
+xcdec10 VDD VSS cap_cmim w=25u l=25u
+xcdec11 VDD VSS cap_cmim w=25u l=25u
+xcdec12 VDD VSS cap_cmim w=25u l=25u
+xcdec13 VDD VSS cap_cmim w=25u l=25u
+xcdec14 VDD VSS cap_cmim w=25u l=25u
+xcdec15 VDD VSS cap_cmim w=25u l=25u
+xcdec16 VDD VSS cap_cmim w=25u l=25u
 
 * damp the supply resonance
 * Without it the bond wire and xcdec resonate at 1.8 GHz with Q near 5
 * (29 ohm peak). Another 15 pF through about 7 ohm brings the peak to 9 ohm
-* at 1.45 GHz, Q near 2.
-xcdamp VDD damp cap_cmim w=100u l=100u
+* at 1.45 GHz, Q near 2. Sixteen 25 um squares make the 15 pF.
+xcdamp1 VDD damp cap_cmim w=25u l=25u
+xcdamp2 VDD damp cap_cmim w=25u l=25u
+xcdamp3 VDD damp cap_cmim w=25u l=25u
+xcdamp4 VDD damp cap_cmim w=25u l=25u
+xcdamp5 VDD damp cap_cmim w=25u l=25u
+xcdamp6 VDD damp cap_cmim w=25u l=25u
+xcdamp7 VDD damp cap_cmim w=25u l=25u
+xcdamp8 VDD damp cap_cmim w=25u l=25u
+xcdamp9 VDD damp cap_cmim w=25u l=25u
+xcdamp10 VDD damp cap_cmim w=25u l=25u
+xcdamp11 VDD damp cap_cmim w=25u l=25u
+xcdamp12 VDD damp cap_cmim w=25u l=25u
+xcdamp13 VDD damp cap_cmim w=25u l=25u
+xcdamp14 VDD damp cap_cmim w=25u l=25u
+xcdamp15 VDD damp cap_cmim w=25u l=25u
+xcdamp16 VDD damp cap_cmim w=25u l=25u
 xrdamp damp VSS VSS rppd w=45u l=1u b=0
 .ends lna_core

@@ -9,7 +9,7 @@ xbias VDD VSS ibias_core ibias_buf ibias_det irep bias_gen
 xlg lg_in tank_in ind_q12 l=3.7n
 xl1 tank_in gate ind_q12 l=2.4n
 xls src VSS ind_q12 l=0.4n
-xld out ld_in ind_q12 l=4n
+xld out ld_in ind_q12 l=3.7n
 xl2 l2_in VDD ind_q12 l=9n
 
 * estimated wiring, 20 fF an inductor terminal

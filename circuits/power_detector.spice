@@ -3,43 +3,46 @@
 .subckt power_detector out det TEST_EN ibias_det VDD VSS
 
 * couple out to the follower gate
-* 135 fF, gate share about 0.95 against 7 fF at the gate
-XCc out gate cap_cmim w=10u l=9u
-* 31 kohm, far above the 0.5 kohm of Cc at 2.45 GHz
-XRg gate ibias_det VSS rppd w=0.5u l=60u b=0
+* 0.3 pF, gate share above 0.9 against about 15 fF at the gate, top plate on the gate so
+* that the bottom plate's substrate capacitance hangs on out
+XCc gate out cap_cmim w=14.1u l=14.1u
+* 40 kohm, because in normal mode ibias_det sits at VDD and a lower value loads out
+* through Cc (9.6 kohm cost 0.1 dB of S21 at 5.25 GHz at slow_cold)
+XRg gate ibias_det VSS rppd w=0.5u l=77u b=0
 
 * follow and filter
-* small gate, near weak inversion at 5 uA
-XMf VDD gate det VSS sg13_lv_nmos w=3u l=0.13u ng=1
-* 1 pF, RF ground at the source, 10 pF at TEST sets the settling
-XCf det VSS cap_cmim w=26u l=26u
+* 6 um at 50 uA, five times the first cut's density. A wider follower settles faster but
+* its gate loads out, and 30 um moved S21 at 5.25 GHz by 0.47 dB at slow_cold.
+XMf VDD gate det VSS sg13_lv_nmos w=6u l=0.13u ng=1
+* 1.35 pF, the largest single cap_cmim, RF ground at the source
+XCf det VSS cap_cmim w=30u l=30u
 
-* sink 5 uA in test mode
+* sink 50 uA in test mode
 * The sink is 4/3 as wide as its diode because it runs at 0.2 V against 0.45 V on the diode, and
-* DIBL of the short channel would leave it near 4 uA.
+* DIBL of the short channel would leave it near 40 uA.
 * matched length to the diode
-XMs det mirror sink_tail VSS sg13_lv_nmos w=4u l=0.13u ng=1
-* 10 mV at 5 uA, same as the diode's switch
-XSs sink_tail TEST_EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMs det mirror sink_tail VSS sg13_lv_nmos w=40u l=0.13u ng=4
+* 10 mV at 50 uA, same as the diode's switch
+XSs sink_tail TEST_EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * set the gate bias with a replica
 * The replica copies the follower at the same current, so det idles at its resistor drop. In
 * normal mode the switches open both branches and ibias_det rises to VDD with no current.
 * copy of the follower
-XMr ibias_det ibias_det replica VSS sg13_lv_nmos w=3u l=0.13u ng=1
-* 40 kohm, 0.2 V idle at 5 uA
-XRr replica replica_tail VSS rppd w=0.5u l=77u b=0
+XMr ibias_det ibias_det replica VSS sg13_lv_nmos w=6u l=0.13u ng=1
+* 4 kohm, 0.2 V idle at 50 uA
+XRr replica replica_tail VSS rppd w=1u l=15.2u b=0
 * cuts the branch in normal mode
-XSr replica_tail TEST_EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XSr replica_tail TEST_EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 * split off the sink reference
 * Resistor above and diode below match the replica branch in reverse order, which divides
 * ibias_det about evenly over the corners.
 * equal to the replica resistor
-XRm ibias_det mirror VSS rppd w=0.5u l=77u b=0
+XRm ibias_det mirror VSS rppd w=1u l=15.2u b=0
 * same device as the replica
-XMm mirror mirror mirror_tail VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XMm mirror mirror mirror_tail VSS sg13_lv_nmos w=30u l=0.13u ng=4
 * cuts the branch in normal mode
-XSm mirror_tail TEST_EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XSm mirror_tail TEST_EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 
 .ends power_detector

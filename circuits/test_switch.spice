@@ -3,8 +3,11 @@
 .subckt test_switch det irep TEST TEST_EN VDD VSS
 
 * hold an open pin low
-* 1.3 to 4.1 uA, 4 mV across the 1 kohm drive
-XMpd TEST_EN VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+* 1.3 to 4.4 uA, 4 mV across the 1 kohm drive
+* Two 0.3/10 um halves in series stand in for 0.15/10 um, where the kit's generator
+* puts the drain contact too close to the gate contact.
+XMpd1 TEST_EN VDD pulldown_mid VSS sg13_lv_nmos w=0.3u l=10u ng=1
+XMpd2 pulldown_mid VDD VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1
 
 * invert the mode select
 * threshold 0.55 to 0.69 V

@@ -160,15 +160,18 @@ def test_sparam_worst_match_in_each_band(tmp_path, variant, edge):
 
 
 @pytest.mark.parametrize("variant, index", [("inductive", -1), ("capacitive", 0)])
-def test_sparam_least_stability_factor(tmp_path, variant, index):
-    frequency = np.linspace(0.1e9, 15e9, 2981)
+def test_sparam_least_stability_factors(tmp_path, variant, index):
+    frequency = np.linspace(0.1e9, 15e9, 597)
     s11, s12, s21, s22 = s_from_y(amplifier_y(frequency, amplifier(variant)))
     delta = s11 * s22 - s12 * s21
     rollett = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    edwards = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
     assert np.argmin(rollett) == index % len(frequency)
+    assert np.argmin(edwards) == index % len(frequency)
 
     result = run_bench(tmp_path, "sparam", "ideal_amplifier.spice", **INPUTS[variant])
     assert result["k_min"] == pytest.approx(rollett.min(), abs=2e-3)
+    assert result["mu_min"] == pytest.approx(edwards.min(), abs=2e-3)
 
 
 @pytest.mark.parametrize("trap_hz", [3.0e9, 4.5e9])
@@ -181,7 +184,7 @@ def test_sparam_notch_outside_window_gives_no_frequency(tmp_path, trap_hz):
 
 def test_sparam_open_output_gives_no_gain(tmp_path):
     result = run_bench(tmp_path, "sparam", "ideal_open_output.spice")
-    for name in ("s21_2g45_db", "s21_5g25_db", "notch_ghz", "notch_depth_db", "k_min"):
+    for name in ("s21_2g45_db", "s21_5g25_db", "notch_ghz", "notch_depth_db", "k_min", "mu_min"):
         assert result.missing(name)
 
 
@@ -261,31 +264,66 @@ def test_startup_after_fast_ramp(tmp_path, irep_current):
     result = run_bench(tmp_path, "startup", "ideal_startup.spice", irep_current=irep_current)
     tau = params["bias_r"] * params["bias_c"]
     assert result["startup_us"] == pytest.approx(settling_time(1e-6, tau) * 1e6, abs=0.005)
-    assert result["slow_ramp_us"] == 0
     assert result["power_mw"] == pytest.approx(SUPPLY * bias_supply_current(params) * 1e3, rel=1e-4)
     assert result["irep_ua"] == pytest.approx(irep_current * 1e6, rel=1e-4)
 
 
-def test_startup_after_slow_ramp(tmp_path):
+def test_startup_past_the_run_gives_100(tmp_path):
     result = run_bench(tmp_path, "startup", "ideal_startup.spice", bias_c=60e-12)
-    tau = BIAS["bias_r"] * 60e-12
     assert result["startup_us"] == 100
+
+
+def test_slow_ramp_settles_after_the_ramp(tmp_path):
+    result = run_bench(tmp_path, "slow_ramp", "ideal_startup.spice", bias_c=60e-12)
+    tau = BIAS["bias_r"] * 60e-12
     assert result["slow_ramp_us"] == pytest.approx((settling_time(100e-6, tau) - 100e-6) * 1e6,
                                                    abs=0.03)
 
 
-def test_startup_with_low_current_gives_100(tmp_path):
-    result = run_bench(tmp_path, "startup", "ideal_startup.spice", bias_gm=0.5e-3)
+def test_slow_ramp_inside_the_ramp_gives_0(tmp_path):
+    result = run_bench(tmp_path, "slow_ramp", "ideal_startup.spice")
+    assert result["slow_ramp_us"] == 0
+
+
+@pytest.mark.parametrize("bench, figure", [("startup", "startup_us"), ("slow_ramp", "slow_ramp_us")])
+def test_low_current_gives_100(tmp_path, bench, figure):
+    result = run_bench(tmp_path, bench, "ideal_startup.spice", bias_gm=0.5e-3)
     assert result["iop"] == pytest.approx(0.6e-3, rel=1e-3)
-    assert result["startup_us"] == 100
-    assert result["slow_ramp_us"] == 100
+    assert result[figure] == 100
 
 
-def test_startup_without_coil_gives_no_time(tmp_path):
-    result = run_bench(tmp_path, "startup", "ideal_amplifier.spice")
+@pytest.mark.parametrize("bench, figure", [("startup", "startup_us"), ("slow_ramp", "slow_ramp_us")])
+def test_no_coil_gives_no_time(tmp_path, bench, figure):
+    result = run_bench(tmp_path, bench, "ideal_amplifier.spice")
     assert any("lcoil#branch" in line for line in result.errors)
-    assert result.missing("startup_us")
-    assert result.missing("slow_ramp_us")
+    assert result.missing(figure)
+
+
+# ideal loop released from its clamp, gate_n charged through bias_r
+LOOP = dict(bias_gm=10e-3, bias_r=100e3, bias_c=2e-12)
+
+# The switch opens about 5 ns after 0.5 us and the bench reads the last step
+# outside the band, up to 5 ns early, so the time is held to 10 ns.
+TIME_TOLERANCE_US = 0.01
+
+
+@pytest.mark.parametrize("bias_c", [2e-12, 6e-12])
+def test_zero_state_start_time(tmp_path, bias_c):
+    result = run_bench(tmp_path, "zero_state", "ideal_zero_state.spice", bias_c=bias_c)
+    tau = LOOP["bias_r"] * bias_c
+    assert result["held_ma"] == pytest.approx(0, abs=1e-3)
+    assert result["zero_state_us"] == pytest.approx(tau * math.log(10) * 1e6,
+                                                    abs=TIME_TOLERANCE_US)
+
+
+def test_dead_loop_gives_100(tmp_path):
+    result = run_bench(tmp_path, "zero_state", "ideal_zero_state.spice", bias_r=1e15)
+    assert result["zero_state_us"] == 100
+
+
+def test_loop_past_the_run_gives_100(tmp_path):
+    result = run_bench(tmp_path, "zero_state", "ideal_zero_state.spice", bias_c=2e-11)
+    assert result["zero_state_us"] == 100
 
 
 def detector_rise_mv(dbm, frequency, params):
@@ -294,22 +332,29 @@ def detector_rise_mv(dbm, frequency, params):
     return params["detector_gain"] * amplitude ** 2 / 2 * 1e3
 
 
-def test_detector_rises_in_each_window(tmp_path):
+def test_detector_rises_in_each_band(tmp_path):
     result = run_bench(tmp_path, "detector", "ideal_detector.spice")
-    expected = {"rise_2g45_mv": detector_rise_mv(-25, 2.45e9, DETECTOR),
-                "rise_5g25_mv": detector_rise_mv(-25, 5.25e9, DETECTOR),
-                "rise_3g3_mv": detector_rise_mv(-10, 3.3e9, DETECTOR),
-                "rise_3g9_mv": detector_rise_mv(-10, 3.9e9, DETECTOR)}
+    assert result["idle_v"] == pytest.approx(DETECTOR["idle_level"], abs=1e-6)
+    for name, frequency in (("rise_2g45_mv", 2.45e9), ("rise_5g25_mv", 5.25e9)):
+        assert result[name] == pytest.approx(detector_rise_mv(-25, frequency, DETECTOR), rel=0.01)
+
+
+@pytest.mark.parametrize("input_c", [1e-12, 3e-12])
+def test_sort_tones_and_their_ratio(tmp_path, input_c):
+    params = {**DETECTOR, "input_c": input_c}
+    result = run_bench(tmp_path, "sort_tones", "ideal_detector.spice", input_c=input_c)
+    expected = {"rise_3g3_mv": detector_rise_mv(-10, 3.3e9, params),
+                "rise_3g9_mv": detector_rise_mv(-10, 3.9e9, params)}
     assert result["idle_v"] == pytest.approx(DETECTOR["idle_level"], abs=1e-6)
     for name, value in expected.items():
         assert result[name] == pytest.approx(value, rel=0.01)
     ratio = 10 * math.log10(expected["rise_3g3_mv"] / expected["rise_3g9_mv"])
-    assert ratio > 0.3
+    assert abs(ratio) > 0.1
     assert result["sort_ratio_db"] == pytest.approx(ratio, abs=0.03)
 
 
 def test_dead_detector_gives_no_sort_ratio(tmp_path):
-    result = run_bench(tmp_path, "detector", "ideal_detector.spice", detector_gain=0)
+    result = run_bench(tmp_path, "sort_tones", "ideal_detector.spice", detector_gain=0)
     assert result.missing("sort_ratio_db")
 
 

@@ -1,0 +1,347 @@
+# LNA core layout
+
+load lna_core
+units microns
+box 0 0 0 0
+
+# Place a kit device with its bounding box centred on x y
+proc place {device name x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2.0}]
+    set dy [expr {$y - ($y1 + $y2) / 2.0}]
+    if {$dx >= 0} {move e $dx} else {move w [expr {-$dx}]}
+    if {$dy >= 0} {move n $dy} else {move s [expr {-$dy}]}
+    select clear
+}
+
+# Paint one rectangle, corners in any order
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Stack vias from metal level low up to level high in one box
+# Magic leaves 0.045 um of metal around the outer cuts, so the metals are
+# widened to give every via its endcap, and TopMetal1 its 0.42 um.
+proc stack {x1 y1 x2 y2 low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        set above [expr {$level + 1}]
+        set grow_below 0.06
+        set grow_above 0.06
+        if {$level == 5} {
+            set grow_below 0.1
+            set grow_above 0.45
+        }
+        if {$level < 6} {
+            rect metal$level [expr {$x1 - $grow_below}] [expr {$y1 - $grow_below}] \
+                [expr {$x2 + $grow_below}] [expr {$y2 + $grow_below}]
+            rect metal$above [expr {$x1 - $grow_above}] [expr {$y1 - $grow_above}] \
+                [expr {$x2 + $grow_above}] [expr {$y2 + $grow_above}]
+        }
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+# Draw a pin on TopMetal2 and make it a port
+proc pin {name x1 y1 x2 y2} {
+    rect metal7 $x1 $y1 $x2 $y2
+    box $x1 $y1 $x2 $y2
+    label $name c metal7
+    port make
+}
+
+# Finger pitch of the generator at l = 0.13 um
+set pitch 0.51
+
+# Place M1 in two groups of four around the replica
+# Abutted instances share their outer drain column, so each group is one
+# diffusion of 64 fingers. The rows sit at y = 0 (M1) and y = 4 (M2).
+set m1_edge 2.295
+set m1_span [expr {64 * $pitch}]
+foreach {name index} {xm1d 0 xm1c 1 xm1b 2 xm1a 3} {
+    set x [expr {-($m1_edge + 8 * $pitch + 16 * $pitch * $index)}]
+    place sg13_lv_nmos $name $x -0.095 w 2 l 0.13 nf 16 guard 0 topc 0 botc 1
+}
+foreach {name index} {xm1e 0 xm1f 1 xm1g 2 xm1h 3} {
+    set x [expr {$m1_edge + 8 * $pitch + 16 * $pitch * $index}]
+    place sg13_lv_nmos $name $x -0.095 w 2 l 0.13 nf 16 guard 0 topc 0 botc 1
+}
+
+# Place the replica in the middle, gate contacted from the top
+# Five fingers of 2.05 um give 10.25 um, the closest on grid to 1/25 of M1.
+place sg13_lv_nmos xmrep 0 0.095 w 2.05 l 0.13 nf 5 guard 0 topc 1 botc 0
+
+# Place a dummy at each end of the M1 row
+set dummy_x [expr {$m1_edge + $m1_span + 3 * $pitch}]
+place sg13_lv_nmos xdummy1 [expr {-$dummy_x}] -0.095 w 2 l 0.13 nf 2 guard 0 topc 0 botc 1
+place sg13_lv_nmos xdummy2 $dummy_x -0.095 w 2 l 0.13 nf 2 guard 0 topc 0 botc 1
+
+# Place M2 above M1, four abutted instances of 24 fingers
+# The generator cannot merge the drain of M1 with the source of M2 under
+# different gates, so M2 is a row of its own 4 um above, joined by one plate.
+set m2_y 4.0
+set m2_half [expr {48 * $pitch}]
+foreach {name index} {xm2a 0 xm2b 1 xm2c 2 xm2d 3} {
+    set x [expr {-$m2_half + 12 * $pitch + 24 * $pitch * $index}]
+    place sg13_lv_nmos $name $x $m2_y w 2 l 0.13 nf 24 guard 0 topc 1 botc 1
+}
+
+# Strap the source and drain columns of a row
+# Even columns (from the given end) go to the upper bar, odd ones to the lower.
+proc strap_columns {x0 step count y} {
+    for {set column 0} {$column <= $count} {incr column} {
+        set x [expr {$x0 + $step * $column}]
+        if {$column % 2 == 0} {
+            rect via2 [expr {$x - 0.1}] [expr {$y + 0.15}] [expr {$x + 0.1}] [expr {$y + 0.8}]
+        } else {
+            rect via2 [expr {$x - 0.1}] [expr {$y - 0.8}] [expr {$x + 0.1}] [expr {$y - 0.15}]
+        }
+    }
+}
+
+# Join the gate contacts of a row on metal 1 to metal 3
+proc strap_gates {x1 y1 x2 y2} {
+    rect metal1 $x1 [expr {$y1 + 0.04}] $x2 [expr {$y2 - 0.04}]
+    rect metal2 $x1 $y1 $x2 $y2
+    rect via2 $x1 $y1 $x2 $y2
+}
+
+# Wire the M1 groups: mid above, src below, gate bus underneath
+foreach side {-1 1} {
+    set inner [expr {$side * $m1_edge}]
+    set outer [expr {$side * ($m1_edge + $m1_span)}]
+    strap_columns $inner [expr {$side * $pitch}] 64 0
+    set left [expr {min($inner, $outer)}]
+    set right [expr {max($inner, $outer)}]
+    rect metal3 [expr {$left - 0.15}] 0.15 [expr {$right + 0.15}] 0.8
+    rect metal3 [expr {$left + 0.36}] -0.8 [expr {$right - 0.36}] -0.15
+    rect via3 [expr {$left}] 0.15 [expr {$right}] 0.8
+    rect via3 [expr {$left + 0.51}] -0.8 [expr {$right - 0.51}] -0.15
+    strap_gates [expr {$left + 0.04}] -1.365 [expr {$right - 0.04}] -1.075
+}
+rect metal3 -41 -2.0 41 -1.075
+
+# Wire the replica: drain and gate to ibias, source to VSS
+strap_columns -1.275 $pitch 5 0
+rect metal3 -1.425 0.15 1.425 1.39
+rect metal3 -1.425 -0.8 1.425 -0.15
+strap_gates -1.235 1.1 1.235 1.39
+
+# Plate mid between the rows, with a window over the replica
+rect metal4 -35.1 0.15 35.1 [expr {$m2_y - 0.15}]
+box -1.7 0.15 1.7 1.7
+erase metal4
+rect metal4 -1.425 0.15 1.425 1.39
+rect via3 -1.275 0.15 1.275 0.8
+
+# Plate src below the row, with a window over the replica
+rect metal4 -35.1 -6.0 35.1 -0.15
+box -1.7 -1.15 1.7 -0.15
+erase metal4
+rect metal4 -11 -8.5 11 -6.0
+rect metal4 -1.425 -0.8 1.425 -0.15
+rect via3 -1.275 -0.8 1.275 -0.15
+
+# Carry ibias left and the replica source right on metal 5
+rect metal5 -49 0.3 1.375 1.3
+rect via4 -1.2 0.5 1.2 1.3
+rect metal5 -1.375 -1.3 95 -0.3
+rect via4 -1.2 -0.75 1.2 -0.3
+
+# Tie the dummies to VSS on metal 2, and through the ring
+foreach side {-1 1} {
+    set x [expr {$side * $dummy_x}]
+    rect metal1 [expr {$x - 0.75}] -1.325 [expr {$x + 0.75}] -1.115
+    rect metal2 [expr {$x - 0.72}] -1.365 [expr {$x + 0.72}] 0.865
+    set ring_x [expr {$side * 38.15}]
+    rect metal2 [expr {min($x, $ring_x)}] -0.6 [expr {max($x, $ring_x)}] 0.4
+    stack [expr {$ring_x - 0.2}] -0.6 [expr {$ring_x + 0.2}] 0.4 1 2
+}
+
+# Draw the substrate ring around both rows
+proc ring {x1 y1 x2 y2 width} {
+    foreach {a b c d} [list \
+            $x1 $y1 $x2 [expr {$y1 + $width}] \
+            $x1 [expr {$y2 - $width}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + $width}] $y2 \
+            [expr {$x2 - $width}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect metal1 $a $b $c $d
+        set inset [expr {($width - 0.16) / 2.0}]
+        rect psc [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
+    }
+}
+ring -38.35 -2.9 38.35 6.7 0.4
+
+# Join the ring to the replica source strap on the right
+stack 37.95 -0.6 38.35 0.4 1 5
+
+# Wire the M2 row: mid below, out above, cas gate above and below
+strap_columns [expr {-$m2_half}] $pitch 96 $m2_y
+rect metal3 [expr {-$m2_half - 0.15}] [expr {$m2_y + 0.15}] [expr {$m2_half + 0.15}] [expr {$m2_y + 0.8}]
+rect metal3 [expr {-$m2_half + 0.36}] [expr {$m2_y - 0.8}] [expr {$m2_half - 0.36}] [expr {$m2_y - 0.15}]
+rect via3 [expr {-$m2_half + 0.51}] [expr {$m2_y - 0.8}] [expr {$m2_half - 0.51}] [expr {$m2_y - 0.15}]
+rect via3 [expr {-$m2_half}] [expr {$m2_y + 0.15}] [expr {$m2_half}] [expr {$m2_y + 0.8}]
+set gate_x1 [expr {-$m2_half + 0.04}]
+set gate_x2 [expr {$m2_half - 0.04}]
+strap_gates $gate_x1 [expr {$m2_y - 1.365}] $gate_x2 [expr {$m2_y - 1.075}]
+strap_gates $gate_x1 [expr {$m2_y + 1.075}] $gate_x2 [expr {$m2_y + 1.365}]
+foreach side {-1 1} {
+    set x [expr {$side * 25.3}]
+    rect metal3 [expr {$x - 0.3}] [expr {$m2_y - 1.365}] [expr {$x + 0.3}] [expr {$m2_y + 1.365}]
+    rect metal3 [expr {min($x, 0)}] [expr {$m2_y - 1.365}] [expr {max($x, 0)}] [expr {$m2_y - 1.075}]
+    rect metal3 [expr {min($x, 0)}] [expr {$m2_y + 1.075}] [expr {max($x, 0)}] [expr {$m2_y + 1.365}]
+}
+
+# Take out straight up to its pin
+rect metal4 [expr {-$m2_half - 0.15}] [expr {$m2_y + 0.15}] [expr {$m2_half + 0.15}] 7
+rect metal4 -5.5 7 5.5 10.5
+stack -5 7 5 10.5 4 7
+pin out -6 7 6 24.6
+
+# Place C2 on out, l2_in to the right
+place cap_cmim xc2 0 18.55 w 11.9 l 11.9
+stack -4.5 14 4.5 23 6 7
+rect metal5 6.5 15.5 14.5 21.5
+stack 10.5 16.5 14.5 20.5 5 7
+pin l2_in 10.5 16.5 14.5 20.5
+
+# Place Rd left of out: VDD on top, ld_in below
+place rppd xrd -15.5 14 w 9 l 1 bar 0 guard 0
+rect metal2 -17 14.6 -14 17.4
+stack -17 15.2 -14 17.4 2 7
+rect metal7 -17 15.2 -14 60
+rect metal2 -17 9 -14 13.4
+stack -17 9 -14 11.2 2 7
+pin ld_in -17 8 -14 12.8
+
+# Take src down to its pin
+stack -11 -8.5 11 -4.5 4 7
+pin src -12 -9 12 -4
+
+# Bring the gate bus down both sides to one pin under src
+foreach side {-1 1} {
+    rect metal3 [expr {$side * 40}] -15 [expr {$side * 41}] -1.075
+}
+rect metal3 -41 -15 41 -13
+stack -6 -15.5 6 -12.5 3 7
+pin gate -11 -16 25 -12
+
+# Place Cgs between gate and src
+place cap_cmim xcgs 20.1 -10.9 w 9 l 9
+stack 17 -15 23 -12.2 6 7
+rect metal5 15 -5.8 25.2 -4.6
+rect via4 16 -5.7 24 -4.7
+
+# Place C1 under the gate pin, tank_in on top
+place cap_cmim xc1 0 -29.9 w 23 l 23
+rect metal5 -6 -17.8 6 -15.5
+stack -6 -35 6 -25 6 7
+pin tank_in -8 -36 8 -24
+
+# Place Cin as four squares under C1, RFIN on top, lg_in on the left
+foreach {name x y} {xcin1 -11 -57 xcin2 11 -57 xcin3 -11 -79 xcin4 11 -79} {
+    place cap_cmim $name $x $y w 20 l 20
+    stack [expr {$x - 8}] [expr {$y - 8}] [expr {$x + 8}] [expr {$y + 8}] 6 7
+}
+rect metal5 -0.5 -62 0.5 -52
+rect metal5 -0.5 -84 0.5 -74
+rect metal5 -16 -68.5 -6 -67.5
+rect metal5 6 -68.5 16 -67.5
+rect metal7 -19 -88 -3 -48
+rect metal7 3 -88 19 -48
+pin RFIN -19 -60 19 -54
+rect metal5 -30 -60 -21.5 -54
+stack -30 -60 -26 -54 5 7
+pin lg_in -30 -60 -26 -54
+
+# Place Rb on the left: ibias at the top, gate at the bottom
+place rppd xrb -44 -19 w 0.5 l 38 bar 0 guard 0
+rect metal2 -45 0.0 -43 2.1
+stack -45 0.1 -43 2.1 2 5
+rect metal3 -41 -39 -40 -15
+rect metal3 -44.5 -39 -40 -37.6
+rect metal2 -44.5 -38.8 -43.5 -37.8
+rect via2 -44.4 -38.7 -43.6 -37.9
+
+# Place Crep above Rb, ibias on its top, bottom to the ring
+place cap_cmim xcrep -64.4 23.6 w 30 l 30
+stack -49 0 -46.8 2.2 5 7
+rect metal7 -49 0 -46.8 26
+stack -69 20.5 -60 25.5 6 7
+pin ibias -70 20 -46.8 26
+rect metal5 -52 6.2 -36.6 7.0
+rect metal5 -52 6.2 -49 8.2
+stack -37.6 6.3 -36.6 6.7 1 5
+
+# Place Ccas to the right, cas from the M2 row on metal 3
+foreach {name x y} {xccas1 53 19 xccas2 75 19 xccas3 53 41 xccas4 75 41} {
+    place cap_cmim $name $x $y w 20 l 20
+    stack [expr {$x - 8}] [expr {$y - 8}] [expr {$x + 8}] [expr {$y + 8}] 6 7
+}
+rect metal7 38.8 7.2 83 10.2
+rect metal7 45 7.2 61 51
+rect metal7 67 7.2 83 51
+rect metal5 63.5 14 64.5 24
+rect metal5 63.5 36 64.5 46
+rect metal5 48 29.5 58 30.5
+rect metal5 70 29.5 80 30.5
+rect metal3 25 [expr {$m2_y + 1.365}] 25.6 8.5
+rect metal3 25 7.5 41 8.5
+stack 38.8 7.2 41 9.4 3 7
+rect metal5 44 -1.3 46 9.5
+
+# Place Rcas between cas and VDD
+place rppd xrcas 32.5 10.3 w 1 l 4 bar 0 guard 0
+rect metal2 32 7.6 33 8.45
+rect via2 32 7.6 33 8.45
+rect metal2 31.4 12.4 33.6 14.4
+stack 31.4 12.4 33.6 14.4 2 7
+rect metal7 31.4 12.4 33.6 60
+
+# Place the decoupling and damping arrays, tops on VDD
+# Rows 0 and 1 are the damping capacitors, rows 2 and 3 decouple VSS.
+set array_x 90
+set array_y -63
+set array_pitch 27
+for {set row 0} {$row < 4} {incr row} {
+    for {set column 0} {$column < 8} {incr column} {
+        set index [expr {($row % 2) * 8 + $column + 1}]
+        if {$row < 2} {set name xcdamp$index} else {set name xcdec$index}
+        set x [expr {$array_x + 13.1 + $array_pitch * $column}]
+        set y [expr {$array_y + 13.1 + $array_pitch * $row}]
+        place cap_cmim $name $x $y w 25 l 25
+        stack [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}] 6 7
+        if {$column < 7} {
+            rect metal5 [expr {$x + 13}] [expr {$y - 5}] [expr {$x + 14}] [expr {$y + 5}]
+        }
+        if {$row % 2 == 0} {
+            rect metal5 [expr {$x - 5}] [expr {$y + 13}] [expr {$x + 5}] [expr {$y + 14}]
+        }
+    }
+}
+for {set column 0} {$column < 8} {incr column} {
+    set x [expr {$array_x + 13.1 + $array_pitch * $column}]
+    rect metal7 [expr {$x - 10}] [expr {$array_y + 3}] [expr {$x + 10}] 60
+}
+rect metal7 -17 56 [expr {$array_x + 8 * $array_pitch}] 60
+pin VDD 100 56 110 60
+
+# Place Rdamp left of the array: VSS on top, damp below
+place rppd xrdamp 66 -12 w 45 l 1 bar 0 guard 0
+rect metal2 60 -11.4 63 -9.4
+stack 60 -11.4 63 -9.4 2 5
+rect metal5 60 -11.4 63 -0.3
+rect metal2 84 -14.8 87 -12.6
+stack 84 -14.8 87 -12.6 2 5
+rect metal5 84 -14.8 91 -12.6
+
+# Bring VSS up to its pin
+stack 48 -2.4 52 1.6 5 7
+pin VSS 48 -2.4 52 1.6
+
+gds write lna_core
+quit -noprompt

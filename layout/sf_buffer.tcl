@@ -1,0 +1,196 @@
+# Output follower layout
+
+load sf_buffer -silent
+snap internal
+
+# place a kit device centred on x y
+proc place {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2.0}]
+    set dy [expr {$y - ($y1 + $y2) / 2.0}]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    select clear
+}
+
+# paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# paint a 0.2 um wide via at each x between y1 and y2
+proc vias {layer xs y1 y2} {
+    foreach x $xs {
+        rect $layer [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    }
+}
+
+# list the strip centres x0, x0 + pitch, ... of a row of devices
+proc strips {centres offset pitch count} {
+    set xs {}
+    foreach c $centres {
+        for {set k 0} {$k < $count} {incr k} {
+            lappend xs [expr {$c + $offset + $k * $pitch}]
+        }
+    }
+    return $xs
+}
+
+# label a port on a metal
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# set the rows: mirror above the followers, coupling capacitors below, output capacitor on top
+set ym 0.0
+set yf -4.6
+set ycc -23.0
+set yc 52.0
+set mirrors {-22.17 -7.39 7.39 22.17}
+set followers {-20.28 -10.14 0.0 10.14 20.28}
+set xd -31.19
+set xr -31.0
+set yr -22.87
+set xcm -46.0
+set ycm -2.0
+set xs -33.6
+set xe -57.0
+
+# place the mirror row, its diode at the left end
+place m4d sg13_lv_nmos $xd $ym w 2 l 0.26 nf 2 guard 1 conn_gates 1
+foreach x $mirrors name {m4a m4b m4c m4e} {
+    place $name sg13_lv_nmos $x $ym w 2 l 0.26 nf 20 guard 1 conn_gates 1
+}
+
+# place the five followers
+foreach x $followers name {m3a m3b m3c m3d m3e} {
+    place $name sg13_lv_nmos $x $yf w 2 l 0.13 nf 16 guard 1 conn_gates 1
+}
+
+# place the capacitors and the gate bias resistor
+place cout cap_cmim 0 $yc w 26.6 l 26.6 nx 3 ny 3
+place cc cap_cmim 0 $ycc w 26 l 26 nx 2 ny 1
+place cm4 cap_cmim $xcm $ycm w 20 l 20
+place rg rppd $xr $yr w 0.5 l 38 bar 0
+
+# pick up drains and sources on Metal3 straps, drains above the row centre and sources below
+set mirror_drains [strips $mirrors -6.4 1.28 11]
+set mirror_sources [strips $mirrors -5.76 1.28 10]
+set follower_drains [strips $followers -4.08 1.02 9]
+set follower_sources [strips $followers -3.57 1.02 8]
+vias via2 $mirror_drains [expr {$ym + 0.19}] [expr {$ym + 0.81}]
+vias via2 [concat $mirror_sources $xd] [expr {$ym - 0.81}] [expr {$ym - 0.19}]
+vias via2 [list [expr {$xd - 0.64}] [expr {$xd + 0.64}]] [expr {$ym + 0.19}] [expr {$ym + 0.81}]
+vias via2 $follower_drains [expr {$yf + 0.19}] [expr {$yf + 0.81}]
+vias via2 $follower_sources [expr {$yf - 0.81}] [expr {$yf - 0.19}]
+rect metal3 -28.82 [expr {$ym + 0.19}] 28.82 [expr {$ym + 0.81}]
+rect metal3 -31.44 [expr {$ym - 0.81}] 28.82 [expr {$ym - 0.19}]
+rect metal3 -32.08 [expr {$ym + 0.19}] -30.3 [expr {$ym + 0.81}]
+rect metal3 -24.61 [expr {$yf + 0.19}] 24.61 [expr {$yf + 0.81}]
+rect metal3 -24.1 [expr {$yf - 0.81}] 24.1 [expr {$yf - 0.19}]
+
+# tie the diode drain to its gate
+rect metal3 [expr {$xd - 0.1}] [expr {$ym + 0.81}] [expr {$xd + 0.1}] [expr {$ym + 1.42}]
+vias via2 $xd [expr {$ym + 1.12}] [expr {$ym + 1.32}]
+
+# double the straps on Metal4, src also on Metal5 over both rows
+rect metal4 -28.82 [expr {$ym + 0.19}] 28.82 [expr {$ym + 0.81}]
+vias via3 $mirror_sources [expr {$ym + 0.19}] [expr {$ym + 0.81}]
+vias via4 $mirror_drains [expr {$ym + 0.19}] [expr {$ym + 0.81}]
+rect metal4 $xe [expr {$ym - 0.81}] 28.82 [expr {$ym - 0.19}]
+vias via3 $mirror_drains [expr {$ym - 0.81}] [expr {$ym - 0.19}]
+rect metal4 $xe [expr {$yf + 0.19}] 24.46 [expr {$yf + 0.81}]
+vias via3 $follower_sources [expr {$yf + 0.19}] [expr {$yf + 0.81}]
+rect metal4 -24.1 [expr {$yf - 0.81}] 24.1 [expr {$yf - 0.19}]
+vias via3 [strips $followers -3.06 1.02 7] [expr {$yf - 0.81}] [expr {$yf - 0.19}]
+vias via4 $follower_sources [expr {$yf - 0.81}] [expr {$yf - 0.19}]
+
+# join src to the output capacitor's bottom plates by one Metal5 sheet
+rect metal5 -29.26 [expr {$yf - 0.81}] 29.26 [expr {$yc - 42.3}]
+rect metal5 -42.3 [expr {$yc - 42.9}] 42.3 [expr {$yc - 42.3}]
+
+# join the follower gates and take them down to the coupling capacitors' bottom plates
+rect metal2 -26.1 [expr {$yf + 1.12}] 24.4 [expr {$yf + 1.32}]
+rect metal2 -26.1 [expr {$yf - 1.32}] 24.4 [expr {$yf - 1.12}]
+rect metal2 -26.1 [expr {$yf - 1.32}] -25.9 [expr {$yf + 1.32}]
+rect metal2 -1.0 -8.4 1.0 -6.3
+rect metal2 -0.4 -6.4 0.4 [expr {$yf - 1.12}]
+vias via2 {-0.75 -0.25 0.25 0.75} -7.0 -6.4
+rect metal3 -1.0 -8.4 1.0 -6.3
+vias via3 {-0.75 -0.25 0.25 0.75} -8.2 -7.6
+rect metal4 -1.0 -8.4 1.0 -6.4
+vias via4 {-0.75 -0.25 0.25 0.75} -7.2 -6.6
+rect metal5 -27.5 [expr {$ycc + 13.6}] 27.5 -6.5
+
+# feed the gate from VDD through the bias resistor
+set y [expr {$yr + 19.28}]
+rect metal2 [expr {$xr - 0.18}] [expr {$y - 0.185}] -25.9 [expr {$y + 0.185}]
+set y [expr {$yr - 19.28}]
+rect metal2 [expr {$xr - 0.3}] [expr {$y - 2.05}] [expr {$xr + 0.3}] [expr {$y + 0.185}]
+vias via2 $xr [expr {$y - 1.75}] [expr {$y - 1.35}]
+rect metal3 [expr {$xr - 0.3}] [expr {$y - 2.05}] [expr {$xr + 0.3}] [expr {$y - 0.15}]
+vias via3 $xr [expr {$y - 0.85}] [expr {$y - 0.45}]
+rect metal4 [expr {$xr - 0.3}] [expr {$y - 1.05}] [expr {$xr + 0.3}] [expr {$yf + 0.81}]
+
+# join the mirror gates and take ibias to the decoupling capacitor's top plate
+rect metal2 $xs [expr {$ym + 1.12}] 28.6 [expr {$ym + 1.32}]
+rect metal2 $xs [expr {$ym - 1.32}] 28.6 [expr {$ym - 1.12}]
+rect metal2 $xe [expr {$ym + 1.12}] $xs [expr {$ym + 1.32}]
+rect metal2 [expr {$xs - 0.1}] -2.75 [expr {$xs + 0.1}] [expr {$ym + 1.32}]
+vias via2 $xs -2.7 -2.5
+rect metal3 [expr {$xs - 0.3}] -3.45 [expr {$xs + 0.3}] -2.35
+vias via3 $xs -3.3 -3.1
+rect metal4 [expr {$xs - 0.3}] -3.45 [expr {$xs + 0.3}] -2.35
+vias via4 $xs -2.7 -2.5
+rect metal5 [expr {$xs - 0.3}] -3.2 [expr {$xs + 1.5}] -2.0
+rect via5 [expr {$xs + 0.59}] -2.91 [expr {$xs + 1.21}] -2.29
+rect metal6 -37.5 -3.6 [expr {$xs + 1.6}] -1.6
+
+# tie the decoupling capacitor's bottom plate to VSS in its margin
+vias via4 -35.7 [expr {$ym - 0.81}] [expr {$ym - 0.19}]
+
+# tie every substrate ring to VSS, between the rows and in the middle of the mirror row
+# Short bridges reach the rings, because a ring widened along a gate bar breaks the wide-metal spacing.
+rect metal1 -29.5 -2.71 25.3 -1.89
+foreach x $followers {
+    rect metal1 [expr {$x - 0.15}] -3.0 [expr {$x + 0.15}] -2.71
+}
+foreach x $mirrors {
+    rect metal1 [expr {$x - 0.15}] -1.89 [expr {$x + 0.15}] -1.6
+}
+rect metal1 -30.05 [expr {$ym - 0.15}] -29.08 [expr {$ym + 0.15}]
+rect metal1 -30.2 -5.15 -24.9 -4.85
+rect metal1 -0.5 -1.89 0.5 0.3
+vias via1 0.0 -0.8 -0.6
+rect metal2 -0.15 -0.85 0.15 -0.2
+vias via2 0.0 -0.45 -0.25
+
+# bring the coupling capacitors' top plates out to the out pin
+foreach x {-13.9 13.9} {
+    rect metal6 [expr {$x - 0.82}] [expr {$ycc - 14.44}] [expr {$x + 0.82}] [expr {$ycc - 12.8}]
+}
+rect metal6 -26.7 [expr {$ycc - 16.5}] 26.7 [expr {$ycc - 14.44}]
+
+# bring the output capacitor's top plates out to the RFOUT pin
+foreach x {-28.4 0.0 28.4} {
+    rect metal6 [expr {$x - 0.82}] [expr {$yc + 42.6}] [expr {$x + 0.82}] [expr {$yc + 43.2}]
+}
+rect metal6 -42.3 [expr {$yc + 43.14}] 42.3 [expr {$yc + 45.5}]
+
+# label the ports
+pin out metal6 0.0 [expr {$ycc - 15.5}]
+pin RFOUT metal6 0.0 [expr {$yc + 44.3}]
+pin ibias metal2 [expr {$xe + 0.5}] [expr {$ym + 1.22}]
+pin VDD metal4 [expr {$xe + 0.5}] [expr {$yf + 0.5}]
+pin VSS metal4 [expr {$xe + 0.5}] [expr {$ym - 0.5}]
+
+# write the GDS into the current folder
+select top cell
+gds write sf_buffer
+quit -noprompt

@@ -1,0 +1,160 @@
+# Test switch layout
+
+load test_switch -silent
+snap internal
+
+# place a kit device centred on x y
+proc place {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2.0}]
+    set dy [expr {$y - ($y1 + $y2) / 2.0}]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+}
+
+# paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# paint a via of height h centred on x y
+proc via {layer x y {h 0.2}} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - $h / 2.0}] [expr {$x + 0.1}] [expr {$y + $h / 2.0}]
+}
+
+# label a port on a metal
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# set the columns (inverter, TG1, TG2) and rows
+set xa 0.0
+set xb 4.0
+set xc 8.0
+set yn 0.0
+set yp 7.4
+set xl -1.6
+set xr 9.8
+set xm 4.0
+set ym1 -5.3
+set ym2 -7.6
+
+# place the PMOS row, TG2 mirrored so both TEST lines face each other
+place mip sg13_lv_pmos $xa $yp w 1 l 0.13 nf 1 guard 1
+place m1p sg13_lv_pmos $xb $yp w 4 l 0.13 nf 1 guard 1
+place m2p sg13_lv_pmos $xc $yp w 4 l 0.13 nf 1 guard 1
+select cell m2p
+sideways
+
+# place the NMOS row
+# The inverter's own drain via is drawn below, because the generator's strips sit too close to
+# its gate vias at 0.5 um.
+place min sg13_lv_nmos $xa $yn w 0.5 l 0.13 nf 1 guard 1 viasrc 0 viadrn 0
+place m1n sg13_lv_nmos $xb $yn w 4 l 0.13 nf 1 guard 1
+place m2n sg13_lv_nmos $xc $yn w 4 l 0.13 nf 1 guard 1
+select cell m2n
+sideways
+
+# place the pull-down pair, the lower one mirrored so the middle node stays on the right
+place mpd1 sg13_lv_nmos $xm $ym1 w 0.3 l 10 nf 1 guard 1
+place mpd2 sg13_lv_nmos $xm $ym2 w 0.3 l 10 nf 1 guard 1 viasrc 0
+select cell mpd2
+sideways
+select clear
+
+# fill out the unused gate vias to the minimum metal area
+rect metal2 [expr {$xa - 0.1}] [expr {$yp - 1.4}] [expr {$xa + 0.1}] [expr {$yp - 0.6}]
+rect metal2 [expr {$xa - 0.1}] 0.4 [expr {$xa + 0.1}] 1.15
+foreach x [list $xb $xc] {
+    rect metal2 [expr {$x - 0.1}] [expr {$yp - 2.9}] [expr {$x + 0.1}] [expr {$yp - 2.1}]
+    rect metal2 [expr {$x - 0.1}] [expr {$yn + 2.1}] [expr {$x + 0.1}] [expr {$yn + 2.9}]
+}
+
+# join the inverter drains to the inner enable_n buses
+set x [expr {$xa - 0.255}]
+via via1 $x $yn
+rect metal2 [expr {$xa - 1.0}] [expr {$yn - 0.1}] [expr {$xa - 0.105}] [expr {$yn + 0.1}]
+via via2 $x $yn
+via via2 $x $yp
+rect metal3 [expr {$x - 0.1}] -3.3 [expr {$x + 0.1}] 11.0
+
+# run det, TEST and irep between the TG halves
+foreach x [list [expr {$xb - 0.255}] [expr {$xb + 0.255}] [expr {$xc - 0.255}] [expr {$xc + 0.255}]] {
+    via via2 $x $yn 3.2
+    via via2 $x $yp 3.2
+    rect metal3 [expr {$x - 0.1}] [expr {$yn - 1.7}] [expr {$x + 0.1}] [expr {$yp + 1.7}]
+}
+rect metal3 [expr {$xb + 0.155}] 3.4 [expr {$xc - 0.155}] 3.7
+
+# route the gate buses above the PMOS row
+rect metal3 [expr {$xa - 0.355}] 10.85 [expr {$xb + 0.2}] 11.15
+rect metal3 [expr {$xl - 0.2}] 11.45 [expr {$xc + 0.2}] 11.75
+rect metal2 [expr {$xa - 0.1}] [expr {$yp + 0.7}] [expr {$xa + 0.1}] 11.8
+rect metal2 [expr {$xb - 0.1}] [expr {$yp + 2.2}] [expr {$xb + 0.1}] 11.2
+rect metal2 [expr {$xc - 0.1}] [expr {$yp + 2.2}] [expr {$xc + 0.1}] 11.8
+via via2 $xa 11.6
+via via2 $xb 11.0
+via via2 $xc 11.6
+
+# route the gate buses below the NMOS row
+rect metal3 [expr {$xa - 0.355}] -3.45 [expr {$xc + 0.2}] -3.15
+rect metal3 [expr {$xl - 0.2}] -4.05 [expr {$xb + 0.2}] -3.75
+rect metal2 [expr {$xa - 0.1}] -4.1 [expr {$xa + 0.1}] [expr {$yn - 0.45}]
+rect metal2 [expr {$xb - 0.1}] -4.1 [expr {$xb + 0.1}] [expr {$yn - 2.2}]
+rect metal2 [expr {$xc - 0.1}] -3.5 [expr {$xc + 0.1}] [expr {$yn - 2.2}]
+via via2 $xa -3.9
+via via2 $xb -3.9
+via via2 $xc -3.3
+
+# take TEST_EN down the left side into the upper pull-down drain
+rect metal2 [expr {$xl - 0.1}] [expr {$ym1 - 0.145}] [expr {$xl + 0.1}] 11.85
+rect metal2 [expr {$xl - 0.1}] [expr {$ym1 - 0.145}] [expr {$xm - 5.09}] [expr {$ym1 + 0.145}]
+via via2 $xl 11.6
+via via2 $xl -3.9
+
+# take the pull-down middle node round the right end of both gates
+set x [expr {$xm + 5.6}]
+rect metal2 [expr {$xm + 5.09}] [expr {$ym1 - 0.145}] [expr {$x + 0.15}] [expr {$ym1 + 0.145}]
+rect metal2 [expr {$xm + 5.09}] [expr {$ym2 - 0.145}] [expr {$x + 0.15}] [expr {$ym2 + 0.145}]
+rect metal2 [expr {$x - 0.15}] [expr {$ym2 - 0.145}] [expr {$x + 0.15}] [expr {$ym1 + 0.145}]
+
+# widen the pull-down drain and source contacts to the minimum metal area
+foreach {x y} [list [expr {$xm - 5.28}] $ym1 [expr {$xm + 5.28}] $ym1 [expr {$xm + 5.28}] $ym2] {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+}
+
+# tie the inverter source and n-well rings to VDD, down the right side to the pull-down gates
+rect metal1 [expr {$xa + 0.3}] [expr {$yp - 0.15}] [expr {$xb - 0.7}] [expr {$yp + 0.15}]
+rect metal1 [expr {$xb + 0.7}] [expr {$yp - 0.15}] [expr {$xc - 0.7}] [expr {$yp + 0.15}]
+rect metal1 [expr {$xc + 0.7}] [expr {$yp - 0.15}] [expr {$xr + 0.2}] [expr {$yp + 0.15}]
+via via1 $xr $yp
+rect metal2 [expr {$xr - 0.1}] -4.45 [expr {$xr + 0.1}] [expr {$yp + 0.2}]
+rect metal2 [expr {$xm + 4.4}] -4.45 [expr {$xr + 0.1}] -4.15
+rect metal2 [expr {$xm + 4.4}] [expr {$ym1 + 0.4}] [expr {$xm + 4.7}] -4.15
+rect metal2 [expr {$xm - 0.15}] [expr {$ym2 + 0.3}] [expr {$xm + 0.15}] [expr {$ym1 - 0.3}]
+
+# tie the inverter source and substrate rings to VSS, down to the pull-down pair
+rect metal1 [expr {$xa + 0.3}] -0.15 [expr {$xb - 0.7}] 0.15
+rect metal1 [expr {$xb + 0.7}] -0.15 [expr {$xc - 0.7}] 0.15
+rect metal1 5.75 [expr {$ym1 + 0.74}] 6.25 0.15
+rect metal1 5.75 [expr {$ym2 + 0.74}] 6.25 [expr {$ym1 - 0.74}]
+rect metal1 [expr {$xm - 5.7}] [expr {$ym2 - 0.105}] [expr {$xm - 5.1}] [expr {$ym2 + 0.105}]
+
+# label the ports
+pin det metal3 [expr {$xb - 0.255}] 3.55
+pin irep metal3 [expr {$xc + 0.255}] 3.55
+pin TEST metal3 6.0 3.55
+pin TEST_EN metal2 $xl 5.0
+pin VDD metal2 $xr 3.0
+pin VSS metal1 6.0 -2.0
+
+# write the GDS into the current folder
+select top cell
+gds write test_switch
+quit -noprompt
