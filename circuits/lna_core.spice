@@ -21,30 +21,31 @@ xcgs gate src cap_cmim w=9u l=9u
 * amplify, M1
 * Eight instances cut the RF model's 40 ohm gate resistance to 5 ohm. 256 um
 * at 0.13 um carries about 5 mA at 20 uA/um, where gm*Ls/C is near 40 ohm.
-xm1a mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
-xm1b mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
-xm1c mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
-xm1d mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
-xm1e mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
-xm1f mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
-xm1g mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
-xm1h mid gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
+* Three 10.67 um fingers an instance keep the extracted netlist short.
+xm1a mid gate src VSS sg13_lv_nmos w=32.01u l=0.13u ng=3 rfmode=1
+xm1b mid gate src VSS sg13_lv_nmos w=32.01u l=0.13u ng=3 rfmode=1
+xm1c mid gate src VSS sg13_lv_nmos w=32.01u l=0.13u ng=3 rfmode=1
+xm1d mid gate src VSS sg13_lv_nmos w=32.01u l=0.13u ng=3 rfmode=1
+xm1e mid gate src VSS sg13_lv_nmos w=32.01u l=0.13u ng=3 rfmode=1
+xm1f mid gate src VSS sg13_lv_nmos w=32.01u l=0.13u ng=3 rfmode=1
+xm1g mid gate src VSS sg13_lv_nmos w=32.01u l=0.13u ng=3 rfmode=1
+xm1h mid gate src VSS sg13_lv_nmos w=32.01u l=0.13u ng=3 rfmode=1
 
 * bias M1 from a replica
-* 1/25 of M1's width, so 220 uA from bias_gen sets about 5 mA (5.06 mA at tt).
-* Five 2.05 um fingers, the nearest on the 5 nm grid to 10.24 um.
-xmrep ibias ibias VSS VSS sg13_lv_nmos w=10.25u l=0.13u ng=5
+* One finger like each of M1's 24, so 220 uA from bias_gen sets about 5.1 mA at tt
+xmrep ibias ibias VSS VSS sg13_lv_nmos w=10.67u l=0.13u ng=1
 * 1.35 pF, filters the replica's noise before Rb
 xcrep ibias VSS cap_cmim w=30u l=30u
 * 19.4 kohm, Rb*(Cin + C) near 60 ns, well under the 250 ns budget
 xrb ibias gate VSS rppd w=0.5u l=38u b=0
 
 * cascode, M2
-* Four instances split the gate resistance. 192 um keeps M1's drain near 0.5 V.
-xm2a out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=24 rfmode=1
-xm2b out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=24 rfmode=1
-xm2c out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=24 rfmode=1
-xm2d out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=24 rfmode=1
+* Four instances split the gate resistance. 192 um keeps M1's drain near 0.5 V
+* and holds S21 at 5.25 GHz, which drops 1.7 dB at 128 um.
+xm2a out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=4 rfmode=1
+xm2b out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=4 rfmode=1
+xm2c out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=4 rfmode=1
+xm2d out cas mid VSS sg13_lv_nmos w=48u l=0.13u ng=4 rfmode=1
 
 * hold the cascode gate at VDD
 * 1.1 kohm damps the supply path into the gate
@@ -59,6 +60,15 @@ xccas4 cas VSS cap_cmim w=20u l=20u
 * 36.6 ohm in series with Ld damps the 2.45 GHz pole about 4.6 times harder
 * than the 5.25 GHz pole, which brings the two bands within about 1 dB at tt
 xrd ld_in VDD VSS rppd w=9u l=1u b=0
+
+* de-Q the output node
+* About 325 ohm in parallel with the load holds its loaded Q near 4, so a few
+* tens of fF at out (the detector and its wiring) move S21 at 5.25 GHz by under 0.2 dB.
+xrq out VDD VSS rppd w=2u l=2.5u b=0
+
+* centre the high-band peak
+* 73 fF brings the high-band gain peak from about 5.7 down to 5.3 GHz at tt.
+xcq out VSS cap_cmim w=7u l=7u
 
 * place the load zero
 * 0.21 pF, series resonance with L2 (9 nH) near 3.6 GHz

@@ -6,20 +6,11 @@ xbuffer out RFOUT ibias_buf VDD VSS sf_buffer
 xbias VDD VSS ibias_core ibias_buf ibias_det irep bias_gen
 
 * inductors, Q of 12, not drawn
-xlg lg_in tank_in ind_q12 l=3.7n
+xlg lg_in tank_in ind_q12 l=4.8n
 xl1 tank_in gate ind_q12 l=2.4n
-xls src VSS ind_q12 l=0.4n
+xls src VSS ind_q12 l=0.55n
 xld out ld_in ind_q12 l=3.7n
 xl2 l2_in VDD ind_q12 l=9n
-
-* estimated wiring, 20 fF an inductor terminal
-xwlg lg_in VSS cparasitic c=20f
-xwtank tank_in VSS cparasitic c=40f
-xwgate gate VSS cparasitic c=20f
-xwsrc src VSS cparasitic c=20f
-xwout out VSS cparasitic c=40f
-xwld ld_in VSS cparasitic c=20f
-xwl2 l2_in VSS cparasitic c=20f
 
 * estimated wiring, 10 fF a net between blocks
 xwbuf out VSS cparasitic c=10f

@@ -17,20 +17,21 @@ xrg VDD gate VSS rppd w=0.5u l=38u b=0
 * Five instances split the gate resistance. 160 um at about 4.9 mA gives
 * gm*RL near 2.2 into 50 ohm, where two -20 dBm tones at RFOUT swing the
 * current by under 30%.
-xm3a VDD gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
-xm3b VDD gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
-xm3c VDD gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
-xm3d VDD gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
-xm3e VDD gate src VSS sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1
+xm3a VDD gate src VSS sg13_lv_nmos w=32u l=0.13u ng=4 rfmode=1
+xm3b VDD gate src VSS sg13_lv_nmos w=32u l=0.13u ng=4 rfmode=1
+xm3c VDD gate src VSS sg13_lv_nmos w=32u l=0.13u ng=4 rfmode=1
+xm3d VDD gate src VSS sg13_lv_nmos w=32u l=0.13u ng=4 rfmode=1
+xm3e VDD gate src VSS sg13_lv_nmos w=32u l=0.13u ng=4 rfmode=1
 
 * sink the follower current
 * diode for the 125 uA from bias_gen, 0.26 um long for output resistance
-xm4d ibias ibias VSS VSS sg13_lv_nmos w=4u l=0.26u ng=2
-* four times 40 um, 40 times the diode
-xm4a src ibias VSS VSS sg13_lv_nmos w=40u l=0.26u ng=20
-xm4b src ibias VSS VSS sg13_lv_nmos w=40u l=0.26u ng=20
-xm4c src ibias VSS VSS sg13_lv_nmos w=40u l=0.26u ng=20
-xm4e src ibias VSS VSS sg13_lv_nmos w=40u l=0.26u ng=20
+xm4d ibias ibias VSS VSS sg13_lv_nmos w=4u l=0.26u ng=1
+* four times 40 um, 40 times the diode, in 4 um fingers like the diode's,
+* because 10 um fingers raise the current by a fifth
+xm4a src ibias VSS VSS sg13_lv_nmos w=40u l=0.26u ng=10
+xm4b src ibias VSS VSS sg13_lv_nmos w=40u l=0.26u ng=10
+xm4c src ibias VSS VSS sg13_lv_nmos w=40u l=0.26u ng=10
+xm4e src ibias VSS VSS sg13_lv_nmos w=40u l=0.26u ng=10
 * 0.6 pF, keeps RF off the mirror gate
 xcm4 ibias VSS cap_cmim w=20u l=20u
 

@@ -93,14 +93,17 @@ a block run of one cell or a one-off run.
        be caught.
      - medium
      - Each planted fault names the row that a run shows it breaking.
-     - open: the planted faults are not built yet.
+       C2 at twice its area drops S21 at 2.45 GHz by about 14 dB on the
+       extracted core at tt (one-off run).
+     - fault_c2, which patches the schematic and the layout script and
+       fails s21_2g45.
    * - 10
      - The detector's worst case is slow and hot with bcs capacitors,
        which no CI corner runs.
      - medium
      - A divider that hardly depends on Cc (finding 1), and that crossing
        in the run outside CI.
-     - open: the crossings run is not built yet.
+     - make crossings, recorded in the crossings record (slow_hot_bcs).
    * - 11
      - The whole circuit is never drawn, checked or extracted. With the
        five leaves clean, every extracted row could pass with the nets
@@ -118,6 +121,132 @@ a block run of one cell or a one-off run.
      - Sort tones at 3.3 and 3.9 GHz, -10 dBm, on each side of the notch.
        A shift moves the notch towards one of them, so the ratio of their
        rises moves.
-     - detector bench, figures rise_3g3_mv, rise_3g9_mv and sort_ratio_db,
-       rows sort_tone_3g3 and sort_tone_3g9. The ratio limit waits for the
-       screening model and is open.
+     - sort_tones bench, figures rise_3g3_mv, rise_3g9_mv and
+       sort_ratio_db, printed at every corner with the row sort_tones_idle.
+       They have no limits yet: the tester's limits on them wait for the
+       screening run of the model and are open.
+
+The first cut was then reviewed as netlists, benches and waveforms, and the
+plan for drawing the leaves and the model was reviewed by hand calculation.
+Findings 13 to 27 come from those reviews. Figures marked extracted are from
+the sign-off run named in the README, on the five drawn leaves with estimated
+wiring between blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The startup bench passed with the start-up device removed, because
+       the supply ramp itself kicks the loop.
+     - high
+     - A bench fixture clamps gate_p to VDD and gate_n to ground until
+       0.5 us with the supply up, then releases the loop. zero_state_us is
+       0.17 to 0.30 us extracted, and 100 with the start-up device removed.
+     - zero_state bench, project row zero_state, fault fault_startup
+       (schematic and layout script).
+   * - 14
+     - K above 1 proves stability only with the determinant's magnitude
+       below 1.
+     - medium
+     - The sparam bench prints the least Edwards-Sinsky factor mu from 0.1
+       to 15 GHz: 1.05 to 1.11 extracted.
+     - project row mu_min.
+   * - 15
+     - Detector tones ran back to back, so a low reading after a high one
+       was slewed by the sink and read high.
+     - medium
+     - Every tone is its own transient from the operating point. The
+       single-tone comparison is therefore the bench itself.
+     - detector and sort_tones benches, described in the detector record.
+   * - 16
+     - The detector bench cost about 600 s of CPU a corner on the schematic,
+       and extraction splits the RF transistors finger by finger.
+     - high
+     - The follower runs at 50 uA, ten times the first cut, and each tone
+       is 120 ns. Fewer, wider fingers in the drawn leaves cut the extracted
+       netlists from 233 to 43 MOS in lna_core.
+     - CI time of the sign-off run, about 6.5 minutes on 8 cores for the
+       main configuration.
+   * - 17
+     - The bias follows the corner: at slow_cold M1 gets about 55% of its tt
+       current.
+     - medium
+     - Three changes of the loop failed (failure notes, "Bias current that
+       follows the corner"). The constant-gm loop stays, and the follower's
+       and the match's changes keep S21 at 10.1 dB or more extracted.
+     - sparam and startup benches at every corner, and make crossings.
+       The spread itself remains.
+   * - 18
+     - M2 carries 15.6% of the output noise at 5.25 GHz at tt.
+     - low
+     - M2 at 128 um lost 1.7 dB of S21 at 5.25 GHz on the extracted core,
+       so it stays at 192 um. The generators cannot merge M1's drain with
+       M2's source under different gates, so M2's row sits 4 um above M1's
+       with one mid plate.
+     - noise bench breakdown.
+   * - 19
+     - The high-band S11 minimum sat low at the slow corners, and
+       extraction moves it.
+     - medium
+     - The match was re-centred on the extracted core (Lg 4.8 nH, Ls
+       0.55 nH). Worst S11 is -10.4 and -11.1 dB extracted.
+     - rows s11_low_band, s11_high_band and their stretch rows.
+   * - 20
+     - The review table named rows that do not exist.
+     - low
+     - Row 12 now names the printed figures and says their limits wait.
+     - this table.
+   * - 21
+     - IIP3 had no margin: -10.8 to -11.8 dBm at 2.45 GHz, set by the
+       output follower.
+     - high
+     - The follower's gate is AC-coupled and biased at VDD, which gives its
+       sink headroom, and it runs at about 4.9 mA from 160 um.
+     - make linearity, recorded in the linearity record. The model's rows
+       come with the model.
+   * - 22
+     - Extracted transients may not fit CI.
+     - high
+     - As finding 16. CPU a bench and corner is in the linearity record's
+       companion table in the README.
+     - CI time.
+   * - 23
+     - A faster detector in strong inversion loses its rise.
+     - high
+     - The follower is 6 um at 50 uA. The least rise is 25.5 mV extracted,
+       at slow_hot.
+     - rows detector_2g45 and detector_5g25.
+   * - 24
+     - A circuit fault patched into the schematic alone is not simulated
+       once the leaf is drawn.
+     - high
+     - fault_c2 and fault_startup patch the schematic and the layout script
+       and rebuild the leaf. fault_layout_contact is declared in lna_core's
+       own configuration, where LVS runs.
+     - faults check of both configurations.
+   * - 25
+     - The loading rows lose their reference once the top cell replaces the
+       leaves.
+     - high
+     - The top level is not drawn yet. Until then both sides of the loading
+       bench use the same extracted leaves.
+     - open: the twin top cell comes with the top layout.
+   * - 26
+     - The screening can report a meaningless catch rate.
+     - high
+     - Planned as the finding says: limits set on one seed and scored on
+       another, one limit set for every corner.
+     - open: the screening run comes with the model.
+   * - 27
+     - A crossing added as a corner of the main configuration would rerun
+       every locked row and every fault.
+     - medium
+     - The crossings have a configuration of their own outside CI, run by
+       make crossings.
+     - crossings record.

@@ -109,3 +109,72 @@ netgen 1.5.321 reads every word after an inline ``;`` or ``$`` on a device
 line as a parameter, and an ``=`` inside such a comment as a property, while
 ngspice ignores them. Size reasons are therefore on comment lines directly
 above each device.
+
+Output follower out of headroom
+-------------------------------
+Two-tone runs of the first cut (``signoff sim signoff/dualband_lna.toml
+linearity --corner C``, schematic) gave IIP3 at 2.45 GHz of -11.0 dBm at tt and
+-11.9 dBm at slow_cold. The follower's gate sat at ``out``, about 0.2 V below
+VDD, so its source and the sink's drain were only 0.18 to 0.28 V above ground
+at the slow corners, and the sink left saturation on the signal peaks. Holding
+the bias 1.6 times higher at slow_cold made it worse (-12.0 dBm), because the
+gain rose 1.9 dB while the sink's headroom fell. The gate is now AC-coupled
+through 2 pF and biased at VDD through 20 kohm, the follower is 160 um at
+about 4.9 mA, and the sink keeps 0.37 V or more. The same runs then gave
+-8.8 dBm at tt and -9.9 dBm at slow_cold, where M1 itself sets the intercept.
+
+Bias current that follows the corner
+------------------------------------
+The constant-gm loop holds the transconductance of its 4 um devices, so its
+current falls at cold and with the wcs resistor (opcheck runs, schematic:
+irep 30.9 uA at slow_cold against 50.8 uA at tt; cold alone x0.75, wcs x0.87,
+1.08 V x0.95). Three changes of the loop were tried in scratch runs of the whole
+circuit at the four corners, with M1's current as the figure:
+
+- Loop devices as short as M1 (2/0.13 um): M1 from 0.58 to 1.30 of its tt
+  value, a wider spread than the 0.54 to 1.01 of the long loop.
+- A resistor across the diode-connected device, adding a Vgs/R part: the loop
+  found different operating points for nearby resistor values (M1 2.8 to
+  7.8 mA at tt), so it was dropped as unsafe.
+- An NMOS in triode, gate at VDD, in series with the loop resistor, whose
+  resistance falls at cold: the cold factor rose to 0.82, but the supply
+  dependence of its gate drive took it back (M1 at slow_cold 0.58 of tt).
+
+A low-supply reference with a Vth-based part does not fit under 1.08 V with
+two gate-source drops stacked. The constant-gm loop is kept. The follower and
+M1 were made to meet their figures at slow_cold with the lower current
+instead, and the spread stays in the README's table.
+
+Detector follower loading the output
+------------------------------------
+Scaling the detector's follower to 30 um for ten times the current (fast
+settling into the tester's 10 pF) moved S21 at 5.25 GHz by 0.47 to 0.53 dB at
+the slow corners in the loading bench (schematic), against the 0.3 dB limit.
+The gate resistor, cut to 9.6 kohm at the same time, also loaded ``out``
+through Cc in normal mode, when ``ibias_det`` sits at VDD. The follower is now
+6 um at the same 50 uA, Cc 0.3 pF and the gate resistor 40 kohm. The rises
+still have more than twice the 10 mV limit at every corner.
+
+Sharper output node after extraction
+------------------------------------
+With lna_core and sf_buffer drawn and their estimated wire loads removed, the
+high-band gain peak rose from about 5.2 to 5.7 GHz at tt and the node's Q grew,
+so the detector's few tens of fF moved S21 at 5.25 GHz by 0.84 to 0.96 dB in
+the loading bench. Changing Ld alone did not help. A 325 ohm rppd across the
+load brings the loaded Q near 4, and 73 fF at ``out`` puts the peak back near
+5.3 GHz. Both are in lna_core.
+
+Fewer junctions after fewer fingers
+-----------------------------------
+Redrawing M1, M2, M3 and M4 with wider fingers, so that the extracted netlists
+simulate in about three times the schematic's CPU instead of ten, also cut
+their junction capacitance. Both input resonances moved up (S11 at tt -8.9 dB
+in the low band and -8.0 dB in the high band on the extracted core, -5.5 dB at
+fast_cold). Lg went from 3.7 to 4.8 nH and Ls from 0.4 to 0.55 nH, chosen from a
+grid of S11 and IIP3 runs at the four corners.
+
+Gear integration and the sort tones
+-----------------------------------
+With ``method=gear`` the sort-tone rises moved 10 to 20% between 20 ps and
+2.5 ps steps, because gear damps the notch branch. The detector benches
+integrate with the trapezoidal rule and a 5 ps step.

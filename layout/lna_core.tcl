@@ -56,48 +56,61 @@ proc pin {name x1 y1 x2 y2} {
 # Finger pitch of the generator at l = 0.13 um
 set pitch 0.51
 
+# Set the finger plan
+# M1 and M2 rows are centred on y = 0 and m2_y. Everything above the
+# ring moves up by lift with the finger widths.
+set w1 10.67
+set nf1 3
+set w_rep 10.67
+set w2 12
+set nf2 4
+set h1 [expr {$w1 / 2.0}]
+set h_rep [expr {$w_rep / 2.0}]
+set h2 [expr {$w2 / 2.0}]
+set m2_y [expr {$h1 + 2.0 + $h2}]
+set ring_top [expr {$m2_y + $h2 + 1.7}]
+set lift [expr {$ring_top - 6.7}]
+
 # Place M1 in two groups of four around the replica
-# Abutted instances share their outer drain column, so each group is one
-# diffusion of 64 fingers. The rows sit at y = 0 (M1) and y = 4 (M2).
+# Abutted instances share their outer column, so each group is one diffusion.
 set m1_edge 2.295
-set m1_span [expr {64 * $pitch}]
+set m1_span [expr {4 * $nf1 * $pitch}]
 foreach {name index} {xm1d 0 xm1c 1 xm1b 2 xm1a 3} {
-    set x [expr {-($m1_edge + 8 * $pitch + 16 * $pitch * $index)}]
-    place sg13_lv_nmos $name $x -0.095 w 2 l 0.13 nf 16 guard 0 topc 0 botc 1
+    set x [expr {-($m1_edge + $nf1 * $pitch * ($index + 0.5))}]
+    place sg13_lv_nmos $name $x -0.095 w $w1 l 0.13 nf $nf1 guard 0 topc 0 botc 1
 }
 foreach {name index} {xm1e 0 xm1f 1 xm1g 2 xm1h 3} {
-    set x [expr {$m1_edge + 8 * $pitch + 16 * $pitch * $index}]
-    place sg13_lv_nmos $name $x -0.095 w 2 l 0.13 nf 16 guard 0 topc 0 botc 1
+    set x [expr {$m1_edge + $nf1 * $pitch * ($index + 0.5)}]
+    place sg13_lv_nmos $name $x -0.095 w $w1 l 0.13 nf $nf1 guard 0 topc 0 botc 1
 }
 
 # Place the replica in the middle, gate contacted from the top
-# Five fingers of 2.05 um give 10.25 um, the closest on grid to 1/25 of M1.
-place sg13_lv_nmos xmrep 0 0.095 w 2.05 l 0.13 nf 5 guard 0 topc 1 botc 0
+# One finger like each of M1's 24
+place sg13_lv_nmos xmrep 0 0.095 w $w_rep l 0.13 nf 1 guard 0 topc 1 botc 0
 
 # Place a dummy at each end of the M1 row
-set dummy_x [expr {$m1_edge + $m1_span + 3 * $pitch}]
-place sg13_lv_nmos xdummy1 [expr {-$dummy_x}] -0.095 w 2 l 0.13 nf 2 guard 0 topc 0 botc 1
-place sg13_lv_nmos xdummy2 $dummy_x -0.095 w 2 l 0.13 nf 2 guard 0 topc 0 botc 1
+set dummy_x [expr {$m1_edge + $m1_span + 2.5 * $pitch}]
+place sg13_lv_nmos xdummy1 [expr {-$dummy_x}] -0.095 w $w1 l 0.13 nf 1 guard 0 topc 0 botc 1
+place sg13_lv_nmos xdummy2 $dummy_x -0.095 w $w1 l 0.13 nf 1 guard 0 topc 0 botc 1
 
-# Place M2 above M1, four abutted instances of 24 fingers
+# Place M2 above M1, four abutted instances
 # The generator cannot merge the drain of M1 with the source of M2 under
-# different gates, so M2 is a row of its own 4 um above, joined by one plate.
-set m2_y 4.0
-set m2_half [expr {48 * $pitch}]
+# different gates, so M2 is a row of its own, joined by one plate.
+set m2_half [expr {2 * $nf2 * $pitch}]
 foreach {name index} {xm2a 0 xm2b 1 xm2c 2 xm2d 3} {
-    set x [expr {-$m2_half + 12 * $pitch + 24 * $pitch * $index}]
-    place sg13_lv_nmos $name $x $m2_y w 2 l 0.13 nf 24 guard 0 topc 1 botc 1
+    set x [expr {-$m2_half + $nf2 * $pitch * ($index + 0.5)}]
+    place sg13_lv_nmos $name $x $m2_y w $w2 l 0.13 nf $nf2 guard 0 topc 1 botc 1
 }
 
 # Strap the source and drain columns of a row
-# Even columns (from the given end) go to the upper bar, odd ones to the lower.
-proc strap_columns {x0 step count y} {
+# Even columns (from the given end) go to the upper half, odd ones to the lower.
+proc strap_columns {x0 step count y half} {
     for {set column 0} {$column <= $count} {incr column} {
         set x [expr {$x0 + $step * $column}]
         if {$column % 2 == 0} {
-            rect via2 [expr {$x - 0.1}] [expr {$y + 0.15}] [expr {$x + 0.1}] [expr {$y + 0.8}]
+            rect via2 [expr {$x - 0.1}] [expr {$y + 0.15}] [expr {$x + 0.1}] [expr {$y + $half - 0.2}]
         } else {
-            rect via2 [expr {$x - 0.1}] [expr {$y - 0.8}] [expr {$x + 0.1}] [expr {$y - 0.15}]
+            rect via2 [expr {$x - 0.1}] [expr {$y - $half + 0.2}] [expr {$x + 0.1}] [expr {$y - 0.15}]
         }
     }
 }
@@ -110,40 +123,49 @@ proc strap_gates {x1 y1 x2 y2} {
 }
 
 # Wire the M1 groups: mid above, src below, gate bus underneath
+set strap1 [expr {$h1 - 0.2}]
 foreach side {-1 1} {
     set inner [expr {$side * $m1_edge}]
     set outer [expr {$side * ($m1_edge + $m1_span)}]
-    strap_columns $inner [expr {$side * $pitch}] 64 0
+    strap_columns $inner [expr {$side * $pitch}] [expr {4 * $nf1}] 0 $h1
     set left [expr {min($inner, $outer)}]
     set right [expr {max($inner, $outer)}]
-    rect metal3 [expr {$left - 0.15}] 0.15 [expr {$right + 0.15}] 0.8
-    rect metal3 [expr {$left + 0.36}] -0.8 [expr {$right - 0.36}] -0.15
-    rect via3 [expr {$left}] 0.15 [expr {$right}] 0.8
-    rect via3 [expr {$left + 0.51}] -0.8 [expr {$right - 0.51}] -0.15
-    strap_gates [expr {$left + 0.04}] -1.365 [expr {$right - 0.04}] -1.075
+    rect metal3 [expr {$left - 0.15}] 0.15 [expr {$right + 0.15}] $strap1
+    rect metal3 [expr {$left + 0.36}] -$strap1 [expr {$right - 0.36}] -0.15
+    rect via3 [expr {$left}] 0.15 [expr {$right}] $strap1
+    rect via3 [expr {$left + 0.51}] -$strap1 [expr {$right - 0.51}] -0.15
+    strap_gates [expr {$left + 0.04}] [expr {-$h1 - 0.365}] [expr {$right - 0.04}] [expr {-$h1 - 0.075}]
 }
-rect metal3 -41 -2.0 41 -1.075
+set ring_x [expr {$dummy_x + 1.9}]
+set bus_x [expr {$ring_x + 2.65}]
+rect metal3 -$bus_x [expr {-$h1 - 1.0}] $bus_x [expr {-$h1 - 0.075}]
 
 # Wire the replica: drain and gate to ibias, source to VSS
-strap_columns -1.275 $pitch 5 0
-rect metal3 -1.425 0.15 1.425 1.39
-rect metal3 -1.425 -0.8 1.425 -0.15
-strap_gates -1.235 1.1 1.235 1.39
+set strap_rep [expr {$h_rep - 0.2}]
+set rep_top [expr {$h_rep + 0.39}]
+strap_columns -0.255 $pitch 1 0 $h_rep
+rect metal3 -1.425 0.15 1.425 $rep_top
+rect metal3 -1.425 -$strap_rep 1.425 -0.15
+strap_gates -0.6 [expr {$rep_top - 0.29}] 0.6 $rep_top
 
 # Plate mid between the rows, with a window over the replica
-rect metal4 -35.1 0.15 35.1 [expr {$m2_y - 0.15}]
-box -1.7 0.15 1.7 1.7
+set plate_x [expr {$m1_edge + $m1_span + 0.165}]
+rect metal4 -$plate_x 0.15 $plate_x [expr {$m2_y - 0.15}]
+box -1.7 0.15 1.7 [expr {$rep_top + 0.31}]
 erase metal4
-rect metal4 -1.425 0.15 1.425 1.39
-rect via3 -1.275 0.15 1.275 0.8
+rect metal4 -1.425 0.15 1.425 $rep_top
+rect via3 -1.275 0.15 1.275 $strap_rep
 
 # Plate src below the row, with a window over the replica
-rect metal4 -35.1 -6.0 35.1 -0.15
-box -1.7 -1.15 1.7 -0.15
+# The plate runs right to x = 25 under the bottom plate of Cgs.
+set plate_bottom [expr {min(-6.0, -$h1 - 1.0)}]
+rect metal4 -$plate_x $plate_bottom $plate_x -0.15
+rect metal4 -$plate_x $plate_bottom 25.2 -4.6
+box -1.7 [expr {-$h_rep - 0.15}] 1.7 -0.15
 erase metal4
-rect metal4 -11 -8.5 11 -6.0
-rect metal4 -1.425 -0.8 1.425 -0.15
-rect via3 -1.275 -0.8 1.275 -0.15
+rect metal4 -11.1 -9.6 11.1 $plate_bottom
+rect metal4 -1.425 -$strap_rep 1.425 -0.15
+rect via3 -1.275 -$strap_rep 1.275 -0.15
 
 # Carry ibias left and the replica source right on metal 5
 rect metal5 -49 0.3 1.375 1.3
@@ -154,11 +176,11 @@ rect via4 -1.2 -0.75 1.2 -0.3
 # Tie the dummies to VSS on metal 2, and through the ring
 foreach side {-1 1} {
     set x [expr {$side * $dummy_x}]
-    rect metal1 [expr {$x - 0.75}] -1.325 [expr {$x + 0.75}] -1.115
-    rect metal2 [expr {$x - 0.72}] -1.365 [expr {$x + 0.72}] 0.865
-    set ring_x [expr {$side * 38.15}]
-    rect metal2 [expr {min($x, $ring_x)}] -0.6 [expr {max($x, $ring_x)}] 0.4
-    stack [expr {$ring_x - 0.2}] -0.6 [expr {$ring_x + 0.2}] 0.4 1 2
+    rect metal1 [expr {$x - 0.45}] [expr {-$h1 - 0.325}] [expr {$x + 0.45}] [expr {-$h1 - 0.115}]
+    rect metal2 [expr {$x - 0.45}] [expr {-$h1 - 0.365}] [expr {$x + 0.45}] [expr {$h1 - 0.135}]
+    set tie_x [expr {$side * ($ring_x - 0.2)}]
+    rect metal2 [expr {min($x, $tie_x)}] -0.6 [expr {max($x, $tie_x)}] 0.4
+    stack [expr {$tie_x - 0.2}] -0.6 [expr {$tie_x + 0.2}] 0.4 1 2
 }
 
 # Draw the substrate ring around both rows
@@ -174,57 +196,83 @@ proc ring {x1 y1 x2 y2 width} {
         rect psc [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
     }
 }
-ring -38.35 -2.9 38.35 6.7 0.4
+ring -$ring_x [expr {-$h1 - 1.9}] $ring_x $ring_top 0.4
 
 # Join the ring to the replica source strap on the right
-stack 37.95 -0.6 38.35 0.4 1 5
+stack [expr {$ring_x - 0.4}] -0.6 $ring_x 0.4 1 5
 
 # Wire the M2 row: mid below, out above, cas gate above and below
-strap_columns [expr {-$m2_half}] $pitch 96 $m2_y
-rect metal3 [expr {-$m2_half - 0.15}] [expr {$m2_y + 0.15}] [expr {$m2_half + 0.15}] [expr {$m2_y + 0.8}]
-rect metal3 [expr {-$m2_half + 0.36}] [expr {$m2_y - 0.8}] [expr {$m2_half - 0.36}] [expr {$m2_y - 0.15}]
-rect via3 [expr {-$m2_half + 0.51}] [expr {$m2_y - 0.8}] [expr {$m2_half - 0.51}] [expr {$m2_y - 0.15}]
-rect via3 [expr {-$m2_half}] [expr {$m2_y + 0.15}] [expr {$m2_half}] [expr {$m2_y + 0.8}]
+set strap2 [expr {$h2 - 0.2}]
+strap_columns [expr {-$m2_half}] $pitch [expr {4 * $nf2}] $m2_y $h2
+rect metal3 [expr {-$m2_half - 0.15}] [expr {$m2_y + 0.15}] [expr {$m2_half + 0.15}] [expr {$m2_y + $strap2}]
+rect metal3 [expr {-$m2_half + 0.36}] [expr {$m2_y - $strap2}] [expr {$m2_half - 0.36}] [expr {$m2_y - 0.15}]
+rect via3 [expr {-$m2_half + 0.51}] [expr {$m2_y - $strap2}] [expr {$m2_half - 0.51}] [expr {$m2_y - 0.15}]
+rect via3 [expr {-$m2_half}] [expr {$m2_y + 0.15}] [expr {$m2_half}] [expr {$m2_y + $strap2}]
 set gate_x1 [expr {-$m2_half + 0.04}]
 set gate_x2 [expr {$m2_half - 0.04}]
-strap_gates $gate_x1 [expr {$m2_y - 1.365}] $gate_x2 [expr {$m2_y - 1.075}]
-strap_gates $gate_x1 [expr {$m2_y + 1.075}] $gate_x2 [expr {$m2_y + 1.365}]
+set cas_low1 [expr {$m2_y - $h2 - 0.365}]
+set cas_low2 [expr {$m2_y - $h2 - 0.075}]
+set cas_high1 [expr {$m2_y + $h2 + 0.075}]
+set cas_high2 [expr {$m2_y + $h2 + 0.365}]
+strap_gates $gate_x1 $cas_low1 $gate_x2 $cas_low2
+strap_gates $gate_x1 $cas_high1 $gate_x2 $cas_high2
+set cas_x [expr {$m2_half + 0.82}]
 foreach side {-1 1} {
-    set x [expr {$side * 25.3}]
-    rect metal3 [expr {$x - 0.3}] [expr {$m2_y - 1.365}] [expr {$x + 0.3}] [expr {$m2_y + 1.365}]
-    rect metal3 [expr {min($x, 0)}] [expr {$m2_y - 1.365}] [expr {max($x, 0)}] [expr {$m2_y - 1.075}]
-    rect metal3 [expr {min($x, 0)}] [expr {$m2_y + 1.075}] [expr {max($x, 0)}] [expr {$m2_y + 1.365}]
+    set x [expr {$side * $cas_x}]
+    rect metal3 [expr {$x - 0.3}] $cas_low1 [expr {$x + 0.3}] $cas_high2
+    rect metal3 [expr {min($x, 0)}] $cas_low1 [expr {max($x, 0)}] $cas_low2
+    rect metal3 [expr {min($x, 0)}] $cas_high1 [expr {max($x, 0)}] $cas_high2
 }
 
 # Take out straight up to its pin
-rect metal4 [expr {-$m2_half - 0.15}] [expr {$m2_y + 0.15}] [expr {$m2_half + 0.15}] 7
-rect metal4 -5.5 7 5.5 10.5
-stack -5 7 5 10.5 4 7
-pin out -6 7 6 24.6
+# Draw out, C2 and Rd above the ring, which rises with the finger widths
+proc up {y} {
+    global lift
+    return [expr {$y + $lift}]
+}
+rect metal4 [expr {-$m2_half - 0.15}] [expr {$m2_y + 0.15}] [expr {$m2_half + 0.15}] [up 7]
+rect metal4 -5.5 [up 7] 5.5 [up 10.5]
+stack -5 [up 7] 5 [up 10.5] 4 7
+pin out -6 [up 7] 6 [up 24.6]
 
 # Place C2 on out, l2_in to the right
-place cap_cmim xc2 0 18.55 w 11.9 l 11.9
-stack -4.5 14 4.5 23 6 7
-rect metal5 6.5 15.5 14.5 21.5
-stack 10.5 16.5 14.5 20.5 5 7
-pin l2_in 10.5 16.5 14.5 20.5
+place cap_cmim xc2 0 [up 18.55] w 11.9 l 11.9
+stack -4.5 [up 14] 4.5 [up 23] 6 7
+rect metal5 6.5 [up 15.5] 14.5 [up 21.5]
+stack 10.5 [up 16.5] 14.5 [up 20.5] 5 7
+pin l2_in 10.5 [up 16.5] 14.5 [up 20.5]
 
 # Place Rd left of out: VDD on top, ld_in below
-place rppd xrd -15.5 14 w 9 l 1 bar 0 guard 0
-rect metal2 -17 14.6 -14 17.4
-stack -17 15.2 -14 17.4 2 7
-rect metal7 -17 15.2 -14 60
-rect metal2 -17 9 -14 13.4
-stack -17 9 -14 11.2 2 7
-pin ld_in -17 8 -14 12.8
+place rppd xrd -15.5 [up 14] w 9 l 1 bar 0 guard 0
+rect metal2 -17 [up 14.6] -14 [up 17.4]
+stack -17 [up 15.2] -14 [up 17.4] 2 7
+rect metal7 -17 [up 15.2] -14 60
+rect metal2 -17 [up 9] -14 [up 13.4]
+stack -17 [up 9] -14 [up 11.2] 2 7
+pin ld_in -17 [up 8] -14 [up 12.8]
+
+# Place Rq between out and Rd: out below, VDD above
+# Out joins on metal 5 at the side of its own stack, below C2's bottom plate.
+place rppd xrq -8.5 [up 11.35] w 2 l 2.5 bar 0 guard 0
+rect metal2 -9.5 [up 7.7] -7.5 [up 10]
+stack -9.5 [up 7.7] -7.5 [up 9.5] 2 5
+rect metal5 -9.5 [up 7.7] -5 [up 9.5]
+rect metal2 -9.2 [up 12.65] -7.8 [up 15.8]
+rect metal2 -14.5 [up 14.8] -7.8 [up 15.8]
+
+# Place Cq right of out, top plate on out, bottom plate to the ring
+# Keep Cq 1.5 um clear of a C2 of twice the area, so the fault copy still extracts.
+place cap_cmim xcq 13.5 [up 10.7] w 7 l 7
+rect metal6 5 [up 7.6] 11 [up 10.1]
+stack [expr {$ring_x - 0.4}] [expr {$ring_top - 1}] $ring_x $ring_top 1 5
 
 # Take src down to its pin
-stack -11 -8.5 11 -4.5 4 7
-pin src -12 -9 12 -4
+stack -11 -9.5 11 [expr {$plate_bottom - 0.1}] 4 7
+pin src -12 -10 12 -6
 
 # Bring the gate bus down both sides to one pin under src
 foreach side {-1 1} {
-    rect metal3 [expr {$side * 40}] -15 [expr {$side * 41}] -1.075
+    rect metal3 [expr {$side * ($bus_x - 1)}] -15 [expr {$side * $bus_x}] [expr {-$h1 - 0.075}]
 }
 rect metal3 -41 -15 41 -13
 stack -6 -15.5 6 -12.5 3 7
@@ -273,9 +321,9 @@ stack -49 0 -46.8 2.2 5 7
 rect metal7 -49 0 -46.8 26
 stack -69 20.5 -60 25.5 6 7
 pin ibias -70 20 -46.8 26
-rect metal5 -52 6.2 -36.6 7.0
+rect metal5 -52 6.2 [expr {0.4 - $ring_x}] 7.0
 rect metal5 -52 6.2 -49 8.2
-stack -37.6 6.3 -36.6 6.7 1 5
+stack -$ring_x 6.3 [expr {0.4 - $ring_x}] 6.7 1 5
 
 # Place Ccas to the right, cas from the M2 row on metal 3
 foreach {name x y} {xccas1 53 19 xccas2 75 19 xccas3 53 41 xccas4 75 41} {
@@ -289,8 +337,7 @@ rect metal5 63.5 14 64.5 24
 rect metal5 63.5 36 64.5 46
 rect metal5 48 29.5 58 30.5
 rect metal5 70 29.5 80 30.5
-rect metal3 25 [expr {$m2_y + 1.365}] 25.6 8.5
-rect metal3 25 7.5 41 8.5
+rect metal3 [expr {$cas_x - 0.3}] 7.5 41 8.5
 stack 38.8 7.2 41 9.4 3 7
 rect metal5 44 -1.3 46 9.5
 

@@ -48,10 +48,18 @@ proc pin {name layer x y} {
 }
 
 # set the rows: mirror above the followers, coupling capacitors below, output capacitor on top
-set ym 0.0
-set yf -4.6
+# hf and hm are half the finger widths. The follower's lower gate bar stays
+# where the coupling capacitors' link meets it, and the rest moves up.
+set hf 4.0
+set hm 2.0
+set hd 2.0
+set yf [expr {-5.6 + $hf}]
+set follower_top [expr {$yf + $hf + 1.05}]
+set mirror_bottom [expr {$follower_top + 0.5}]
+set ym [expr {$mirror_bottom + $hm + 1.05}]
+set yd [expr {$ym + $hm - $hd}]
 set ycc -23.0
-set yc 52.0
+set yc [expr {$ym + $hm + 51.0}]
 set mirrors {-22.17 -7.39 7.39 22.17}
 set followers {-20.28 -10.14 0.0 10.14 20.28}
 set xd -31.19
@@ -62,15 +70,15 @@ set ycm -2.0
 set xs -33.6
 set xe -57.0
 
-# place the mirror row, its diode at the left end
-place m4d sg13_lv_nmos $xd $ym w 2 l 0.26 nf 2 guard 1 conn_gates 1
+# place the mirror row, its diode at the left end, level with the mirror's upper gate bar
+place m4d sg13_lv_nmos $xd $yd w [expr {2 * $hd}] l 0.26 nf 1 guard 1 conn_gates 1
 foreach x $mirrors name {m4a m4b m4c m4e} {
-    place $name sg13_lv_nmos $x $ym w 2 l 0.26 nf 20 guard 1 conn_gates 1
+    place $name sg13_lv_nmos $x $ym w [expr {2 * $hm}] l 0.26 nf 10 guard 1 conn_gates 1
 }
 
 # place the five followers
 foreach x $followers name {m3a m3b m3c m3d m3e} {
-    place $name sg13_lv_nmos $x $yf w 2 l 0.13 nf 16 guard 1 conn_gates 1
+    place $name sg13_lv_nmos $x $yf w [expr {2 * $hf}] l 0.13 nf 4 guard 1 conn_gates 1
 }
 
 # place the capacitors and the gate bias resistor
@@ -80,47 +88,54 @@ place cm4 cap_cmim $xcm $ycm w 20 l 20
 place rg rppd $xr $yr w 0.5 l 38 bar 0
 
 # pick up drains and sources on Metal3 straps, drains above the row centre and sources below
-set mirror_drains [strips $mirrors -6.4 1.28 11]
-set mirror_sources [strips $mirrors -5.76 1.28 10]
-set follower_drains [strips $followers -4.08 1.02 9]
-set follower_sources [strips $followers -3.57 1.02 8]
-vias via2 $mirror_drains [expr {$ym + 0.19}] [expr {$ym + 0.81}]
-vias via2 [concat $mirror_sources $xd] [expr {$ym - 0.81}] [expr {$ym - 0.19}]
-vias via2 [list [expr {$xd - 0.64}] [expr {$xd + 0.64}]] [expr {$ym + 0.19}] [expr {$ym + 0.81}]
-vias via2 $follower_drains [expr {$yf + 0.19}] [expr {$yf + 0.81}]
-vias via2 $follower_sources [expr {$yf - 0.81}] [expr {$yf - 0.19}]
-rect metal3 -28.82 [expr {$ym + 0.19}] 28.82 [expr {$ym + 0.81}]
-rect metal3 -31.44 [expr {$ym - 0.81}] 28.82 [expr {$ym - 0.19}]
-rect metal3 -32.08 [expr {$ym + 0.19}] -30.3 [expr {$ym + 0.81}]
-rect metal3 -24.61 [expr {$yf + 0.19}] 24.61 [expr {$yf + 0.81}]
-rect metal3 -24.1 [expr {$yf - 0.81}] 24.1 [expr {$yf - 0.19}]
+set mirror_drains [strips $mirrors -3.2 1.28 6]
+set mirror_sources [strips $mirrors -2.56 1.28 5]
+set follower_drains [strips $followers -1.02 1.02 3]
+set follower_sources [strips $followers -0.51 1.02 2]
+set mirror_high [expr {$ym + $hm - 0.3}]
+set mirror_low [expr {$ym - $hm + 0.3}]
+set follower_high [expr {$yf + $hf - 0.3}]
+set follower_low [expr {$yf - $hf + 0.3}]
+vias via2 $mirror_drains [expr {$ym + 0.19}] $mirror_high
+vias via2 $mirror_sources $mirror_low [expr {$ym - 0.19}]
+vias via2 $follower_drains [expr {$yf + 0.19}] $follower_high
+vias via2 $follower_sources $follower_low [expr {$yf - 0.19}]
+rect metal3 -28.82 [expr {$ym + 0.19}] 28.82 $mirror_high
+rect metal3 [expr {$xd + 0.12}] $mirror_low 28.82 [expr {$ym - 0.19}]
+rect metal3 -24.61 [expr {$yf + 0.19}] 24.61 $follower_high
+rect metal3 -24.1 $follower_low 24.1 [expr {$yf - 0.19}]
 
-# tie the diode drain to its gate
-rect metal3 [expr {$xd - 0.1}] [expr {$ym + 0.81}] [expr {$xd + 0.1}] [expr {$ym + 1.42}]
-vias via2 $xd [expr {$ym + 1.12}] [expr {$ym + 1.32}]
+# tie the diode drain to the gate line, its source down to the VSS strap
+set gate_line [expr {$ym + $hm + 0.12}]
+vias via2 [expr {$xd - 0.32}] [expr {$yd + 0.19}] [expr {$yd + $hd - 0.3}]
+rect metal3 [expr {$xd - 0.52}] [expr {$yd + 0.09}] [expr {$xd - 0.12}] [expr {$gate_line + 0.3}]
+vias via2 [expr {$xd - 0.32}] $gate_line [expr {$gate_line + 0.2}]
+vias via2 [expr {$xd + 0.32}] [expr {$yd - $hd + 0.3}] [expr {$yd - 0.29}]
+rect metal3 [expr {$xd + 0.12}] [expr {$ym - 0.5}] [expr {$xd + 0.52}] [expr {$yd - 0.19}]
 
 # double the straps on Metal4, src also on Metal5 over both rows
-rect metal4 -28.82 [expr {$ym + 0.19}] 28.82 [expr {$ym + 0.81}]
-vias via3 $mirror_sources [expr {$ym + 0.19}] [expr {$ym + 0.81}]
-vias via4 $mirror_drains [expr {$ym + 0.19}] [expr {$ym + 0.81}]
-rect metal4 $xe [expr {$ym - 0.81}] 28.82 [expr {$ym - 0.19}]
-vias via3 $mirror_drains [expr {$ym - 0.81}] [expr {$ym - 0.19}]
-rect metal4 $xe [expr {$yf + 0.19}] 24.46 [expr {$yf + 0.81}]
-vias via3 $follower_sources [expr {$yf + 0.19}] [expr {$yf + 0.81}]
-rect metal4 -24.1 [expr {$yf - 0.81}] 24.1 [expr {$yf - 0.19}]
-vias via3 [strips $followers -3.06 1.02 7] [expr {$yf - 0.81}] [expr {$yf - 0.19}]
-vias via4 $follower_sources [expr {$yf - 0.81}] [expr {$yf - 0.19}]
+rect metal4 -28.82 [expr {$ym + 0.19}] 28.82 $mirror_high
+vias via3 $mirror_sources [expr {$ym + 0.19}] $mirror_high
+vias via4 $mirror_drains [expr {$ym + 0.19}] $mirror_high
+rect metal4 $xe $mirror_low 28.82 [expr {$ym - 0.19}]
+vias via3 $mirror_drains $mirror_low [expr {$ym - 0.19}]
+rect metal4 $xe [expr {$yf + 0.19}] 24.46 $follower_high
+vias via3 $follower_sources [expr {$yf + 0.19}] $follower_high
+rect metal4 -24.1 $follower_low 24.1 [expr {$yf - 0.19}]
+vias via3 $follower_drains $follower_low [expr {$yf - 0.19}]
+vias via4 $follower_sources $follower_low [expr {$yf - 0.19}]
 
 # join src to the output capacitor's bottom plates by one Metal5 sheet
-rect metal5 -29.26 [expr {$yf - 0.81}] 29.26 [expr {$yc - 42.3}]
+rect metal5 -29.26 $follower_low 29.26 [expr {$yc - 42.3}]
 rect metal5 -42.3 [expr {$yc - 42.9}] 42.3 [expr {$yc - 42.3}]
 
 # join the follower gates and take them down to the coupling capacitors' bottom plates
-rect metal2 -26.1 [expr {$yf + 1.12}] 24.4 [expr {$yf + 1.32}]
-rect metal2 -26.1 [expr {$yf - 1.32}] 24.4 [expr {$yf - 1.12}]
-rect metal2 -26.1 [expr {$yf - 1.32}] -25.9 [expr {$yf + 1.32}]
+set follower_gate [expr {$hf + 0.12}]
+rect metal2 -26.1 [expr {$yf + $follower_gate}] 24.4 [expr {$yf + $follower_gate + 0.2}]
+rect metal2 -26.1 [expr {$yf - $follower_gate - 0.2}] 24.4 [expr {$yf - $follower_gate}]
+rect metal2 -26.1 [expr {$yf - $follower_gate - 0.2}] -25.9 [expr {$yf + $follower_gate + 0.2}]
 rect metal2 -1.0 -8.4 1.0 -6.3
-rect metal2 -0.4 -6.4 0.4 [expr {$yf - 1.12}]
+rect metal2 -0.4 -6.4 0.4 [expr {$yf - $follower_gate}]
 vias via2 {-0.75 -0.25 0.25 0.75} -7.0 -6.4
 rect metal3 -1.0 -8.4 1.0 -6.3
 vias via3 {-0.75 -0.25 0.25 0.75} -8.2 -7.6
@@ -139,10 +154,10 @@ vias via3 $xr [expr {$y - 0.85}] [expr {$y - 0.45}]
 rect metal4 [expr {$xr - 0.3}] [expr {$y - 1.05}] [expr {$xr + 0.3}] [expr {$yf + 0.81}]
 
 # join the mirror gates and take ibias to the decoupling capacitor's top plate
-rect metal2 $xs [expr {$ym + 1.12}] 28.6 [expr {$ym + 1.32}]
-rect metal2 $xs [expr {$ym - 1.32}] 28.6 [expr {$ym - 1.12}]
-rect metal2 $xe [expr {$ym + 1.12}] $xs [expr {$ym + 1.32}]
-rect metal2 [expr {$xs - 0.1}] -2.75 [expr {$xs + 0.1}] [expr {$ym + 1.32}]
+rect metal2 $xs $gate_line 28.6 [expr {$gate_line + 0.2}]
+rect metal2 $xs [expr {$ym - $hm - 0.32}] 28.6 [expr {$ym - $hm - 0.12}]
+rect metal2 $xe $gate_line $xs [expr {$gate_line + 0.2}]
+rect metal2 [expr {$xs - 0.1}] -2.75 [expr {$xs + 0.1}] [expr {$gate_line + 0.2}]
 vias via2 $xs -2.7 -2.5
 rect metal3 [expr {$xs - 0.3}] -3.45 [expr {$xs + 0.3}] -2.35
 vias via3 $xs -3.3 -3.1
@@ -153,23 +168,23 @@ rect via5 [expr {$xs + 0.59}] -2.91 [expr {$xs + 1.21}] -2.29
 rect metal6 -37.5 -3.6 [expr {$xs + 1.6}] -1.6
 
 # tie the decoupling capacitor's bottom plate to VSS in its margin
-vias via4 -35.7 [expr {$ym - 0.81}] [expr {$ym - 0.19}]
+vias via4 -35.7 $mirror_low [expr {$ym - 0.29}]
 
 # tie every substrate ring to VSS, between the rows and in the middle of the mirror row
 # Short bridges reach the rings, because a ring widened along a gate bar breaks the wide-metal spacing.
-rect metal1 -29.5 -2.71 25.3 -1.89
+rect metal1 -29.5 [expr {$follower_top - 0.16}] 25.3 [expr {$mirror_bottom + 0.16}]
 foreach x $followers {
-    rect metal1 [expr {$x - 0.15}] -3.0 [expr {$x + 0.15}] -2.71
+    rect metal1 [expr {$x - 0.15}] [expr {$follower_top - 0.45}] [expr {$x + 0.15}] [expr {$follower_top - 0.16}]
 }
 foreach x $mirrors {
-    rect metal1 [expr {$x - 0.15}] -1.89 [expr {$x + 0.15}] -1.6
+    rect metal1 [expr {$x - 0.15}] [expr {$mirror_bottom + 0.16}] [expr {$x + 0.15}] [expr {$mirror_bottom + 0.45}]
 }
-rect metal1 -30.05 [expr {$ym - 0.15}] -29.08 [expr {$ym + 0.15}]
-rect metal1 -30.2 -5.15 -24.9 -4.85
-rect metal1 -0.5 -1.89 0.5 0.3
-vias via1 0.0 -0.8 -0.6
-rect metal2 -0.15 -0.85 0.15 -0.2
-vias via2 0.0 -0.45 -0.25
+rect metal1 [expr {$xd + 0.75}] [expr {$ym + 1.0}] [expr {[lindex $mirrors 0] - 3.63}] [expr {$ym + 1.3}]
+rect metal1 -30.2 -5.15 [expr {[lindex $followers 0] - 1.45}] -4.85
+rect metal1 -0.5 [expr {$mirror_bottom + 0.16}] 0.5 [expr {$ym + 0.3}]
+vias via1 0.0 [expr {$ym - 0.8}] [expr {$ym - 0.6}]
+rect metal2 -0.15 [expr {$ym - 0.85}] 0.15 [expr {$ym - 0.2}]
+vias via2 0.0 [expr {$ym - 0.45}] [expr {$ym - 0.25}]
 
 # bring the coupling capacitors' top plates out to the out pin
 foreach x {-13.9 13.9} {
@@ -186,7 +201,7 @@ rect metal6 -42.3 [expr {$yc + 43.14}] 42.3 [expr {$yc + 45.5}]
 # label the ports
 pin out metal6 0.0 [expr {$ycc - 15.5}]
 pin RFOUT metal6 0.0 [expr {$yc + 44.3}]
-pin ibias metal2 [expr {$xe + 0.5}] [expr {$ym + 1.22}]
+pin ibias metal2 [expr {$xe + 0.5}] [expr {$gate_line + 0.1}]
 pin VDD metal4 [expr {$xe + 0.5}] [expr {$yf + 0.5}]
 pin VSS metal4 [expr {$xe + 0.5}] [expr {$ym - 0.5}]
 

@@ -1,0 +1,41 @@
+Output currents of the bias generator alone
+xdut VDD 0 ibias_core ibias_buf ibias_det irep bias_gen
+
+* ramp the supply from 0 V in 1 us
+vdd VDD 0 pwl(0 0 1u {vdd})
+
+* load ibias_core with a copy of the LNA core's replica diode
+vcore ibias_core core_diode 0
+xreplica core_diode core_diode 0 0 sg13_lv_nmos w=10.67u l=0.13u ng=1
+
+* load ibias_buf with a copy of the buffer's mirror diode
+vbuf ibias_buf buf_diode 0
+xmirror buf_diode buf_diode 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
+
+* hold ibias_det near the detector's bias level and irep at the tester's 0.2 V
+vdet ibias_det 0 0.6
+vtest test_force 0 0.2
+rtest test_force irep 1k
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+
+* settle from the ramp, then average each output over the last 200 ns
+tran 2n 3u 0 5n
+meas tran core_a avg i(vcore) from=2.8u to=3u
+meas tran buf_a avg i(vbuf) from=2.8u to=3u
+meas tran det_a avg i(vdet) from=2.8u to=3u
+meas tran irep_a avg i(vtest) from=2.8u to=3u
+meas tran core_diode_v avg v(core_diode) from=2.8u to=3u
+let core_ua = core_a*1e6
+let buf_ua = buf_a*1e6
+let det_ua = det_a*1e6
+let irep_ua = irep_a*1e6
+echo "core_ua = $&core_ua"
+echo "buf_ua = $&buf_ua"
+echo "det_ua = $&det_ua"
+echo "irep_ua = $&irep_ua"
+echo "core_diode_v = $&core_diode_v"
+.endc
+.end
