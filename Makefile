@@ -3,7 +3,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_BENCHES := sparam noise function
-LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUT_CELLS := $(filter-out place,$(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: sim test pytest signoff layout linearity crossings FORCE
@@ -18,7 +18,7 @@ sim: layout
 # draw every leaf cell from its script
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/place.tcl
 	@mkdir -p build/gds
 	@echo "== drawing $*"
 	@cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 \

@@ -18,6 +18,8 @@ rsource source RFIN 50
 * Trapezoidal integration, because gear damps the notch branch and moved the sort-tone rises by
 * 10 to 20% between 20 and 2.5 ps steps.
 .options method=trap
+* The in-band rises move under 0.5% between 10 and 5 ps steps on the extracted leaves, so
+* this bench takes 10 ps, which holds it under 200 s of CPU a corner.
 
 .control
 set num_threads=1
@@ -28,7 +30,7 @@ save v(TEST)
 set stop = 120n
 
 * idle level, then the rise at 2.45 GHz over its last ten periods
-tran 5p $stop 0 5p
+tran 10p $stop 0 10p
 meas tran idle_v avg v(TEST) from=2n to=10n
 let from = $stop - 10/2.45e9
 meas tran level_v avg v(TEST) from=$&from to=$stop
@@ -40,7 +42,7 @@ set idle_v = "$&idle_v"
 * the same from rest at 5.25 GHz
 alterparam tone_freq=5.25e9
 reset
-tran 5p $stop 0 5p
+tran 10p $stop 0 10p
 let from = $stop - 21/5.25e9
 meas tran level_v avg v(TEST) from=$&from to=$stop
 let rise_5g25_mv = (level_v - $idle_v)*1e3

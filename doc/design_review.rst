@@ -171,8 +171,9 @@ wiring between blocks.
      - The follower runs at 50 uA, ten times the first cut, and each tone
        is 120 ns. Fewer, wider fingers in the drawn leaves cut the extracted
        netlists from 233 to 43 MOS in lna_core.
-     - CI time of the sign-off run, about 6.5 minutes on 8 cores for the
-       main configuration.
+     - CPU a bench and corner in the README's run-time table: the detector
+       bench takes 172 to 183 s a corner, the sort tones 274 to 328 s, above
+       the 200 s aimed at, and the whole CI about 13 minutes on 8 cores.
    * - 17
      - The bias follows the corner: at slow_cold M1 gets about 55% of its tt
        current.
@@ -213,9 +214,10 @@ wiring between blocks.
    * - 22
      - Extracted transients may not fit CI.
      - high
-     - As finding 16. CPU a bench and corner is in the linearity record's
-       companion table in the README.
-     - CI time.
+     - As finding 16. With the first layouts, at 2 um fingers, the function
+       bench took 10 times the schematic's CPU and sparam 17 times; with 8
+       to 12 um fingers, about 3 times.
+     - CPU a bench and corner in the README's run-time table.
    * - 23
      - A faster detector in strong inversion loses its rise.
      - high

@@ -3,26 +3,7 @@
 load bias_gen -silent
 snap internal
 
-# place a kit device with its bounding box centred on x y, turned first if asked
-proc place {name device x y turn args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$args
-    select cell $name
-    if {$turn eq "flip"} {upsidedown}
-    if {$turn eq "rotate"} {rotate 90}
-    lassign [select bbox] x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - ($y1 + $y2) / 2.0}]
-    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
-    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
-    select clear
-}
-
-# paint one rectangle, corners in any order
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
+source [file join [file dirname [info script]] place.tcl]
 
 # paint a 0.2 um square cut centred on x y
 proc cut {layer x y} {
@@ -89,7 +70,7 @@ set dummy_keys {w 2 l 1 nf 2 guard 0 topc 0 botc 1 conn_gates 0 viagate 0}
 set sources1 {}
 for {set k 0} {$k < [string length $order1]} {incr k} {
     set x [expr {$pitch + $unit * $k}]
-    place p1_$k $pmos $x [expr {$row1 - 0.03}] none {*}$unit_keys
+    place_turned p1_$k $pmos $x [expr {$row1 - 0.03}] none {*}$unit_keys
     lappend sources1 [expr {$x - $pitch}]
     set net $drain_net([string index $order1 $k])
     rect metal2 [expr {$x - 0.1}] [expr {$row1 + 0.8}] [expr {$x + 0.1}] [expr {$bus($net) + 0.15}]
@@ -102,7 +83,7 @@ lappend sources1 [expr {$unit * [string length $order1]}]
 set sources2 {}
 for {set k 0} {$k < [string length $order2]} {incr k} {
     set x [expr {$shift + $pitch + $unit * $k}]
-    place p2_$k $pmos $x [expr {$row2 + 0.03}] flip {*}$unit_keys
+    place_turned p2_$k $pmos $x [expr {$row2 + 0.03}] flip {*}$unit_keys
     lappend sources2 [expr {$x - $pitch}]
     set net $drain_net([string index $order2 $k])
     rect metal2 [expr {$x - 0.1}] [expr {$bus($net) - 0.15}] [expr {$x + 0.1}] [expr {$row2 - 0.8}]
@@ -110,7 +91,7 @@ for {set k 0} {$k < [string length $order2]} {incr k} {
     gate_stack [expr {$x - $shift}] [expr {$row2 + 1.22}]
 }
 set x [expr {$shift + $unit * [string length $order2] + $shift}]
-place p2_odd $pmos $x [expr {$row2 + 0.03}] flip w 2 l 1 nf 1 guard 0 topc 0 botc 1 conn_gates 1 viagate 0
+place_turned p2_odd $pmos $x [expr {$row2 + 0.03}] flip w 2 l 1 nf 1 guard 0 topc 0 botc 1 conn_gates 1 viagate 0
 lappend sources2 [expr {$x - $shift}]
 set x [expr {$x + $shift}]
 rect metal2 [expr {$x - 0.1}] [expr {$bus(ibias_buf) - 0.15}] [expr {$x + 0.1}] [expr {$row2 - 0.8}]
@@ -124,7 +105,7 @@ set dummies [list \
 set index 0
 foreach {x y turn} $dummies {
     if {$turn eq "flip"} {set side -1.0} else {set side 1.0}
-    place pd_$index $pmos $x [expr {$y - 0.03 * $side}] $turn {*}$dummy_keys
+    place_turned pd_$index $pmos $x [expr {$y - 0.03 * $side}] $turn {*}$dummy_keys
     incr index
     if {$side > 0} {lappend sources1 [expr {$x - $pitch}] $x [expr {$x + $pitch}]} \
         else {lappend sources2 [expr {$x - $pitch}] $x [expr {$x + $pitch}]}
@@ -170,7 +151,7 @@ set yn -8.0
 array set nbus {VSS -10.75 gate_p -11.5 gate_n -12.1 degeneration -12.7}
 set nmos_keys {w 4 l 4 nf 2 guard 0 topc 1 botc 0 conn_gates 1 viagate 0}
 foreach {name x} {nd_0 8.38 xnb1 18.64 xnb2 27.40 xna 37.66 xnb3 47.92 xnb4 56.68 nd_1 66.94} {
-    place $name sg13_lv_nmos $x $yn none {*}$nmos_keys
+    place_turned $name sg13_lv_nmos $x $yn none {*}$nmos_keys
 }
 
 # take each source and drain column down to its bus
@@ -228,12 +209,12 @@ proc riser {x y bus_y} {
 
 # place the resistor under the row, degeneration on the left, VSS on the right
 set yr -15.0
-place xr rppd 19.0 $yr rotate w 1 l 23.4 bar 0 guard 0
+place_turned xr rppd 19.0 $yr rotate w 1 l 23.4 bar 0 guard 0
 riser 7.06 $yr $nbus(degeneration)
 riser 30.94 $yr $nbus(VSS)
 
 # place the start-up sense device
-place xsense sg13_lv_nmos 44.0 $yr none w 1 l 1 nf 1 guard 1
+place_turned xsense sg13_lv_nmos 44.0 $yr none w 1 l 1 nf 1 guard 1
 riser 44.0 [expr {$yr + 0.72}] $nbus(gate_n)
 riser 44.69 $yr $nbus(VSS)
 rect metal1 44.8 [expr {$yr - 0.15}] 45.15 [expr {$yr + 0.15}]
@@ -242,7 +223,7 @@ rect metal1 44.8 [expr {$yr - 0.15}] 45.15 [expr {$yr + 0.15}]
 # The generator puts its gate contacts within 0.16 um of a 0.15 um wide device's
 # source and drain, so the gate is brought out through a poly tab instead.
 set xu 62.0
-place xpull sg13_lv_pmos $xu $yr none w 0.15 l 10 nf 1 guard 0 topc 0 botc 0
+place_turned xpull sg13_lv_pmos $xu $yr none w 0.15 l 10 nf 1 guard 0 topc 0 botc 0
 rect nwell [expr {$xu - 6.6}] [expr {$yr - 1.4}] [expr {$xu + 6.6}] [expr {$yr + 2.1}]
 ring nsd nsc [expr {$xu - 6.2}] [expr {$yr - 1.0}] [expr {$xu + 6.2}] [expr {$yr + 1.7}] 0.4
 rect poly [expr {$xu - 0.3}] [expr {$yr + 0.2}] [expr {$xu + 0.3}] [expr {$yr + 0.9}]
@@ -267,7 +248,7 @@ foreach x {43.31 56.78} {
 rect metal3 43.16 [expr {$ys - 0.15}] 56.93 [expr {$ys + 0.15}]
 
 # place the start-up device, pulling gate_p down while sense is high
-place xstart sg13_lv_nmos 49.0 $yr none w 0.5 l 1 nf 1 guard 1
+place_turned xstart sg13_lv_nmos 49.0 $yr none w 0.5 l 1 nf 1 guard 1
 riser 48.31 $yr $nbus(gate_p)
 riser 49.69 $yr $nbus(VSS)
 rect metal1 49.8 [expr {$yr - 0.15}] 50.15 [expr {$yr + 0.15}]

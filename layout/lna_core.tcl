@@ -4,24 +4,7 @@ load lna_core
 units microns
 box 0 0 0 0
 
-# Place a kit device with its bounding box centred on x y
-proc place {device name x y args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$args
-    select cell $name
-    lassign [select bbox] x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - ($y1 + $y2) / 2.0}]
-    if {$dx >= 0} {move e $dx} else {move w [expr {-$dx}]}
-    if {$dy >= 0} {move n $dy} else {move s [expr {-$dy}]}
-    select clear
-}
-
-# Paint one rectangle, corners in any order
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
+source [file join [file dirname [info script]] place.tcl]
 
 # Stack vias from metal level low up to level high in one box
 # Magic leaves 0.045 um of metal around the outer cuts, so the metals are
@@ -77,21 +60,21 @@ set m1_edge 2.295
 set m1_span [expr {4 * $nf1 * $pitch}]
 foreach {name index} {xm1d 0 xm1c 1 xm1b 2 xm1a 3} {
     set x [expr {-($m1_edge + $nf1 * $pitch * ($index + 0.5))}]
-    place sg13_lv_nmos $name $x -0.095 w $w1 l 0.13 nf $nf1 guard 0 topc 0 botc 1
+    place $name sg13_lv_nmos $x -0.095 w $w1 l 0.13 nf $nf1 guard 0 topc 0 botc 1
 }
 foreach {name index} {xm1e 0 xm1f 1 xm1g 2 xm1h 3} {
     set x [expr {$m1_edge + $nf1 * $pitch * ($index + 0.5)}]
-    place sg13_lv_nmos $name $x -0.095 w $w1 l 0.13 nf $nf1 guard 0 topc 0 botc 1
+    place $name sg13_lv_nmos $x -0.095 w $w1 l 0.13 nf $nf1 guard 0 topc 0 botc 1
 }
 
 # Place the replica in the middle, gate contacted from the top
 # One finger like each of M1's 24
-place sg13_lv_nmos xmrep 0 0.095 w $w_rep l 0.13 nf 1 guard 0 topc 1 botc 0
+place xmrep sg13_lv_nmos 0 0.095 w $w_rep l 0.13 nf 1 guard 0 topc 1 botc 0
 
 # Place a dummy at each end of the M1 row
 set dummy_x [expr {$m1_edge + $m1_span + 2.5 * $pitch}]
-place sg13_lv_nmos xdummy1 [expr {-$dummy_x}] -0.095 w $w1 l 0.13 nf 1 guard 0 topc 0 botc 1
-place sg13_lv_nmos xdummy2 $dummy_x -0.095 w $w1 l 0.13 nf 1 guard 0 topc 0 botc 1
+place xdummy1 sg13_lv_nmos [expr {-$dummy_x}] -0.095 w $w1 l 0.13 nf 1 guard 0 topc 0 botc 1
+place xdummy2 sg13_lv_nmos $dummy_x -0.095 w $w1 l 0.13 nf 1 guard 0 topc 0 botc 1
 
 # Place M2 above M1, four abutted instances
 # The generator cannot merge the drain of M1 with the source of M2 under
@@ -99,7 +82,7 @@ place sg13_lv_nmos xdummy2 $dummy_x -0.095 w $w1 l 0.13 nf 1 guard 0 topc 0 botc
 set m2_half [expr {2 * $nf2 * $pitch}]
 foreach {name index} {xm2a 0 xm2b 1 xm2c 2 xm2d 3} {
     set x [expr {-$m2_half + $nf2 * $pitch * ($index + 0.5)}]
-    place sg13_lv_nmos $name $x $m2_y w $w2 l 0.13 nf $nf2 guard 0 topc 1 botc 1
+    place $name sg13_lv_nmos $x $m2_y w $w2 l 0.13 nf $nf2 guard 0 topc 1 botc 1
 }
 
 # Strap the source and drain columns of a row
@@ -236,14 +219,14 @@ stack -5 [up 7] 5 [up 10.5] 4 7
 pin out -6 [up 7] 6 [up 24.6]
 
 # Place C2 on out, l2_in to the right
-place cap_cmim xc2 0 [up 18.55] w 11.9 l 11.9
+place xc2 cap_cmim 0 [up 18.55] w 11.9 l 11.9
 stack -4.5 [up 14] 4.5 [up 23] 6 7
 rect metal5 6.5 [up 15.5] 14.5 [up 21.5]
 stack 10.5 [up 16.5] 14.5 [up 20.5] 5 7
 pin l2_in 10.5 [up 16.5] 14.5 [up 20.5]
 
 # Place Rd left of out: VDD on top, ld_in below
-place rppd xrd -15.5 [up 14] w 9 l 1 bar 0 guard 0
+place xrd rppd -15.5 [up 14] w 9 l 1 bar 0 guard 0
 rect metal2 -17 [up 14.6] -14 [up 17.4]
 stack -17 [up 15.2] -14 [up 17.4] 2 7
 rect metal7 -17 [up 15.2] -14 60
@@ -253,7 +236,7 @@ pin ld_in -17 [up 8] -14 [up 12.8]
 
 # Place Rq between out and Rd: out below, VDD above
 # Out joins on metal 5 at the side of its own stack, below C2's bottom plate.
-place rppd xrq -8.5 [up 11.35] w 2 l 2.5 bar 0 guard 0
+place xrq rppd -8.5 [up 11.35] w 2 l 2.5 bar 0 guard 0
 rect metal2 -9.5 [up 7.7] -7.5 [up 10]
 stack -9.5 [up 7.7] -7.5 [up 9.5] 2 5
 rect metal5 -9.5 [up 7.7] -5 [up 9.5]
@@ -262,7 +245,7 @@ rect metal2 -14.5 [up 14.8] -7.8 [up 15.8]
 
 # Place Cq right of out, top plate on out, bottom plate to the ring
 # Keep Cq 1.5 um clear of a C2 of twice the area, so the fault copy still extracts.
-place cap_cmim xcq 13.5 [up 10.7] w 7 l 7
+place xcq cap_cmim 13.5 [up 10.7] w 7 l 7
 rect metal6 5 [up 7.6] 11 [up 10.1]
 stack [expr {$ring_x - 0.4}] [expr {$ring_top - 1}] $ring_x $ring_top 1 5
 
@@ -279,20 +262,20 @@ stack -6 -15.5 6 -12.5 3 7
 pin gate -11 -16 25 -12
 
 # Place Cgs between gate and src
-place cap_cmim xcgs 20.1 -10.9 w 9 l 9
+place xcgs cap_cmim 20.1 -10.9 w 9 l 9
 stack 17 -15 23 -12.2 6 7
 rect metal5 15 -5.8 25.2 -4.6
 rect via4 16 -5.7 24 -4.7
 
 # Place C1 under the gate pin, tank_in on top
-place cap_cmim xc1 0 -29.9 w 23 l 23
+place xc1 cap_cmim 0 -29.9 w 23 l 23
 rect metal5 -6 -17.8 6 -15.5
 stack -6 -35 6 -25 6 7
 pin tank_in -8 -36 8 -24
 
 # Place Cin as four squares under C1, RFIN on top, lg_in on the left
 foreach {name x y} {xcin1 -11 -57 xcin2 11 -57 xcin3 -11 -79 xcin4 11 -79} {
-    place cap_cmim $name $x $y w 20 l 20
+    place $name cap_cmim $x $y w 20 l 20
     stack [expr {$x - 8}] [expr {$y - 8}] [expr {$x + 8}] [expr {$y + 8}] 6 7
 }
 rect metal5 -0.5 -62 0.5 -52
@@ -307,7 +290,7 @@ stack -30 -60 -26 -54 5 7
 pin lg_in -30 -60 -26 -54
 
 # Place Rb on the left: ibias at the top, gate at the bottom
-place rppd xrb -44 -19 w 0.5 l 38 bar 0 guard 0
+place xrb rppd -44 -19 w 0.5 l 38 bar 0 guard 0
 rect metal2 -45 0.0 -43 2.1
 stack -45 0.1 -43 2.1 2 5
 rect metal3 -41 -39 -40 -15
@@ -316,7 +299,7 @@ rect metal2 -44.5 -38.8 -43.5 -37.8
 rect via2 -44.4 -38.7 -43.6 -37.9
 
 # Place Crep above Rb, ibias on its top, bottom to the ring
-place cap_cmim xcrep -64.4 23.6 w 30 l 30
+place xcrep cap_cmim -64.4 23.6 w 30 l 30
 stack -49 0 -46.8 2.2 5 7
 rect metal7 -49 0 -46.8 26
 stack -69 20.5 -60 25.5 6 7
@@ -327,7 +310,7 @@ stack -$ring_x 6.3 [expr {0.4 - $ring_x}] 6.7 1 5
 
 # Place Ccas to the right, cas from the M2 row on metal 3
 foreach {name x y} {xccas1 53 19 xccas2 75 19 xccas3 53 41 xccas4 75 41} {
-    place cap_cmim $name $x $y w 20 l 20
+    place $name cap_cmim $x $y w 20 l 20
     stack [expr {$x - 8}] [expr {$y - 8}] [expr {$x + 8}] [expr {$y + 8}] 6 7
 }
 rect metal7 38.8 7.2 83 10.2
@@ -342,7 +325,7 @@ stack 38.8 7.2 41 9.4 3 7
 rect metal5 44 -1.3 46 9.5
 
 # Place Rcas between cas and VDD
-place rppd xrcas 32.5 10.3 w 1 l 4 bar 0 guard 0
+place xrcas rppd 32.5 10.3 w 1 l 4 bar 0 guard 0
 rect metal2 32 7.6 33 8.45
 rect via2 32 7.6 33 8.45
 rect metal2 31.4 12.4 33.6 14.4
@@ -360,7 +343,7 @@ for {set row 0} {$row < 4} {incr row} {
         if {$row < 2} {set name xcdamp$index} else {set name xcdec$index}
         set x [expr {$array_x + 13.1 + $array_pitch * $column}]
         set y [expr {$array_y + 13.1 + $array_pitch * $row}]
-        place cap_cmim $name $x $y w 25 l 25
+        place $name cap_cmim $x $y w 25 l 25
         stack [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}] 6 7
         if {$column < 7} {
             rect metal5 [expr {$x + 13}] [expr {$y - 5}] [expr {$x + 14}] [expr {$y + 5}]
@@ -378,7 +361,7 @@ rect metal7 -17 56 [expr {$array_x + 8 * $array_pitch}] 60
 pin VDD 100 56 110 60
 
 # Place Rdamp left of the array: VSS on top, damp below
-place rppd xrdamp 66 -12 w 45 l 1 bar 0 guard 0
+place xrdamp rppd 66 -12 w 45 l 1 bar 0 guard 0
 rect metal2 60 -11.4 63 -9.4
 stack 60 -11.4 63 -9.4 2 5
 rect metal5 60 -11.4 63 -0.3

@@ -3,24 +3,7 @@
 load power_detector -silent
 snap internal
 
-# place a kit device centred on x y
-proc place {name device x y args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$args
-    select cell $name
-    lassign [select bbox] x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - ($y1 + $y2) / 2.0}]
-    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
-    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
-    select clear
-}
-
-# paint one rectangle
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join [file dirname [info script]] place.tcl]
 
 # paint a square via centred on x y
 proc via {layer x y {size 0.2}} {

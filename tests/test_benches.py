@@ -387,3 +387,44 @@ def test_supply_without_the_device_fails(tmp_path):
     assert result.missing("supply_peak_ohm")
     assert result.missing("supply_peak_ghz")
     assert result.errors
+
+
+# each tone's open-circuit amplitude in the linearity bench
+TONE_SOURCE = 11.25e-3
+
+
+def cubic_two_tone(gain, cubic):
+    """Gain and intercept that the bench must read for y = gain*x - cubic*x^3.
+
+    Each tone has amplitude a at the matched 50 ohm input. The fundamental
+    out is gain*a - (9/4)*cubic*a^3 and each third-order product (3/4)*|cubic|*a^3.
+    """
+    a = TONE_SOURCE / 2
+    fundamental = gain * a - 9 / 4 * cubic * a ** 3
+    product = 3 / 4 * abs(cubic) * a ** 3
+    tone_dbm = 10 * math.log10(TONE_SOURCE ** 2 / (8 * Z0) * 1e3)
+    return 20 * math.log10(fundamental / a), tone_dbm + 10 * math.log10(fundamental / product)
+
+
+@pytest.mark.parametrize("cubic", [2000.0, -2000.0, 500.0])
+def test_linearity_intercept_of_a_cubic(tmp_path, cubic):
+    gain_db, iip3_dbm = cubic_two_tone(4.0, cubic)
+    result = run_bench(tmp_path, "linearity", "ideal_cubic.spice", cubic=cubic)
+    for band in ("2g45", "5g25"):
+        assert result[f"gain_{band}_db"] == pytest.approx(gain_db, abs=0.02)
+        assert result[f"iip3_{band}_dbm"] == pytest.approx(iip3_dbm, abs=0.05)
+
+
+def test_linearity_without_distortion_gives_no_intercept(tmp_path):
+    result = run_bench(tmp_path, "linearity", "ideal_cubic.spice", cubic=0)
+    for band in ("2g45", "5g25"):
+        assert result.missing(f"iip3_{band}_dbm") or result[f"iip3_{band}_dbm"] > 30
+
+
+@pytest.mark.parametrize("mid_v, out_v", [(0.5, 1.0), (0.3, 0.9)])
+def test_headroom_of_the_stack(tmp_path, mid_v, out_v):
+    result = run_bench(tmp_path, "headroom", "ideal_headroom.spice", mid_v=mid_v, out_v=out_v)
+    assert result["m1_ma"] == pytest.approx(5.0, rel=1e-3)
+    assert result["m1_vds"] == pytest.approx(mid_v, abs=1e-6)
+    assert result["m2_vds"] == pytest.approx(out_v - mid_v, abs=1e-6)
+    assert result["sink_vds"] == pytest.approx(0.4, abs=1e-6)

@@ -1,0 +1,27 @@
+# Placement helpers for the leaf scripts
+
+# place a kit device with its bounding box centred on x y
+proc place {name device x y args} {
+    place_turned $name $device $x $y none {*}$args
+}
+
+# place a kit device turned first, "flip" upside down or "rotate" by 90 degrees
+proc place_turned {name device x y turn args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    if {$turn eq "flip"} {upsidedown}
+    if {$turn eq "rotate"} {rotate 90}
+    lassign [select bbox] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2.0}]
+    set dy [expr {$y - ($y1 + $y2) / 2.0}]
+    if {$dx > 0} {move e ${dx}um} elseif {$dx < 0} {move w [expr {-$dx}]um}
+    if {$dy > 0} {move n ${dy}um} elseif {$dy < 0} {move s [expr {-$dy}]um}
+    select clear
+}
+
+# paint one rectangle, corners in any order
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
