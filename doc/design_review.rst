@@ -221,7 +221,7 @@ wiring between blocks.
    * - 23
      - A faster detector in strong inversion loses its rise.
      - high
-     - The follower is 6 um at 50 uA. The least rise is 25.5 mV extracted,
+     - The follower is 6 um at 50 uA. The least rise is 25.4 mV extracted,
        at slow_hot.
      - rows detector_2g45 and detector_5g25.
    * - 24

@@ -13,7 +13,7 @@ is the user time of the whole command on one thread.
 
 These runs were made before lna_core gained its shunt resistor and centring capacitor at out,
 and before the input match was re-centred, so the gain in front of the detector was higher
-than now. The sign-off run named in the README gives the rises of the final circuit (25.5 mV
+than now. The sign-off run named in the README gives the rises of the final circuit (25.4 mV
 and more at every corner).
 
 Benches

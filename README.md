@@ -29,13 +29,13 @@ voltmeter.
 Worst case over the corners tt, slow_cold (ss, wcs, 1.08 V, -40 C), slow_hot
 (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -40 C), from
 `signoff run signoff/dualband_lna.toml` run by `.ci/run` in a clean clone at
-commit af5a754 on 2026-12-22. Figures are from extracted leaves, estimated
+commit 16c7df6 on 2026-12-22 (12.4 minutes on 8 cores). Figures are from extracted leaves, estimated
 wiring between blocks: all five leaf cells are drawn, pass DRC and LVS in
 their own configurations, and are simulated from their extracted netlists,
 while the nets between blocks still carry 10 to 15 fF estimates until the top
 level is drawn. IIP3 in the table is from the transistors (`make linearity`,
-outside CI); the specification's IIP3 rows come from the model, which is not
-built yet.
+outside CI, at commit af5a754, whose netlists are the same); the
+specification's IIP3 rows come from the model, which is not built yet.
 
 | Figure | Limit | tt | Worst (corner) |
 |---|---|---|---|
@@ -49,8 +49,8 @@ built yet.
 | Notch depth below S21 at 2.45 GHz | at least 12 dB | 34.5 dB | 34.2 dB (slow_hot) |
 | Least Rollett K, 0.1 to 15 GHz | above 1 | 39.1 | 38.0 (fast_cold) |
 | Least Edwards-Sinsky mu, 0.1 to 15 GHz | above 1 | 1.067 | 1.053 (fast_cold) |
-| Detector rise, -25 dBm at 2.45 GHz | at least 10 mV | 35.4 mV | 27.7 mV (slow_hot) |
-| Detector rise, -25 dBm at 5.25 GHz | at least 10 mV | 29.0 mV | 25.5 mV (slow_hot) |
+| Detector rise, -25 dBm at 2.45 GHz | at least 10 mV | 35.3 mV | 27.6 mV (slow_hot) |
+| Detector rise, -25 dBm at 5.25 GHz | at least 10 mV | 29.1 mV | 25.4 mV (slow_hot) |
 | S21 change from detector and switches, 2.45 GHz | under 0.3 dB | 0.05 dB | 0.10 dB (slow_cold) |
 | S21 change from detector and switches, 5.25 GHz | under 0.3 dB | 0.01 dB | 0.19 dB (slow_cold) |
 | Supply power, normal mode | at most 14 mW at tt | 12.6 mW | |
@@ -94,7 +94,7 @@ CPU seconds of one nominal run of each bench (user and system time of
 thread, extracted leaves, estimated wiring between blocks), measured once at
 commit af5a754 with the detector bench at its 10 ps step. The sign-off run
 adds ten mismatch samples of sparam and startup at tt and the two planted
-faults, and takes about 13 minutes on 8 cores with `.ci/run`.
+faults, and took 12.4 minutes on 8 cores with `.ci/run` at commit 16c7df6.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
