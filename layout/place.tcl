@@ -25,3 +25,10 @@ proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
 }
+
+# label a port at a point on a metal
+proc label_pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}

@@ -23,13 +23,6 @@ proc track {y x1 x2} {
     rect metal4 [expr {$x1 - 0.3}] [expr {$y - 0.15}] [expr {$x2 + 0.3}] [expr {$y + 0.15}]
 }
 
-# label a port on a metal
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
-
 # strap a transistor of nf fingers, width w, centred on x y
 # Outer strips and their middle go to one Metal2 bus, inner strips to another, both low in the
 # channel. Each bus is taken down on Metal3 beside its own via1 so no via is stacked.
@@ -225,12 +218,12 @@ via via4 38.0 $t_vss
 rect metal5 [expr {$cc_x - 0.5}] [expr {$cc_bottom - 1.4}] [expr {$cc_x + 0.5}] [expr {$cc_bottom - 0.1}]
 
 # label the ports
-pin out metal5 $cc_x [expr {$cc_bottom - 1.0}]
-pin det metal4 30.0 $t_det
-pin TEST_EN metal4 18.0 $t_enable
-pin ibias_det metal4 10.0 $t_ibias
-pin VDD metal4 [expr {$x_mf - 0.765}] $t_vdd
-pin VSS metal1 20.0 $bar
+label_pin out metal5 $cc_x [expr {$cc_bottom - 1.0}]
+label_pin det metal4 30.0 $t_det
+label_pin TEST_EN metal4 18.0 $t_enable
+label_pin ibias_det metal4 10.0 $t_ibias
+label_pin VDD metal4 [expr {$x_mf - 0.765}] $t_vdd
+label_pin VSS metal1 20.0 $bar
 
 # write the GDS into the current folder
 select top cell

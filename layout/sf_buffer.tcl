@@ -23,13 +23,6 @@ proc strips {centres offset pitch count} {
     return $xs
 }
 
-# label a port on a metal
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
-
 # set the rows: mirror above the followers, coupling capacitors below, output capacitor on top
 # hf and hm are half the finger widths. The follower's lower gate bar stays
 # where the coupling capacitors' link meets it, and the rest moves up.
@@ -182,11 +175,11 @@ foreach x {-28.4 0.0 28.4} {
 rect metal6 -42.3 [expr {$yc + 43.14}] 42.3 [expr {$yc + 45.5}]
 
 # label the ports
-pin out metal6 0.0 [expr {$ycc - 15.5}]
-pin RFOUT metal6 0.0 [expr {$yc + 44.3}]
-pin ibias metal2 [expr {$xe + 0.5}] [expr {$gate_line + 0.1}]
-pin VDD metal4 [expr {$xe + 0.5}] [expr {$yf + 0.5}]
-pin VSS metal4 [expr {$xe + 0.5}] [expr {$ym - 0.5}]
+label_pin out metal6 0.0 [expr {$ycc - 15.5}]
+label_pin RFOUT metal6 0.0 [expr {$yc + 44.3}]
+label_pin ibias metal2 [expr {$xe + 0.5}] [expr {$gate_line + 0.1}]
+label_pin VDD metal4 [expr {$xe + 0.5}] [expr {$yf + 0.5}]
+label_pin VSS metal4 [expr {$xe + 0.5}] [expr {$ym - 0.5}]
 
 # write the GDS into the current folder
 select top cell

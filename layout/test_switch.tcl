@@ -10,13 +10,6 @@ proc via {layer x y {h 0.2}} {
     rect $layer [expr {$x - 0.1}] [expr {$y - $h / 2.0}] [expr {$x + 0.1}] [expr {$y + $h / 2.0}]
 }
 
-# label a port on a metal
-proc pin {name layer x y} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
-
 # set the columns (inverter, TG1, TG2) and rows
 set xa 0.0
 set xb 4.0
@@ -131,12 +124,12 @@ rect metal1 5.75 [expr {$ym2 + 0.74}] 6.25 [expr {$ym1 - 0.74}]
 rect metal1 [expr {$xm - 5.7}] [expr {$ym2 - 0.105}] [expr {$xm - 5.1}] [expr {$ym2 + 0.105}]
 
 # label the ports
-pin det metal3 [expr {$xb - 0.255}] 3.55
-pin irep metal3 [expr {$xc + 0.255}] 3.55
-pin TEST metal3 6.0 3.55
-pin TEST_EN metal2 $xl 5.0
-pin VDD metal2 $xr 3.0
-pin VSS metal1 6.0 -2.0
+label_pin det metal3 [expr {$xb - 0.255}] 3.55
+label_pin irep metal3 [expr {$xc + 0.255}] 3.55
+label_pin TEST metal3 6.0 3.55
+label_pin TEST_EN metal2 $xl 5.0
+label_pin VDD metal2 $xr 3.0
+label_pin VSS metal1 6.0 -2.0
 
 # write the GDS into the current folder
 select top cell
