@@ -1,14 +1,9 @@
 Test-mode detector response to the in-band tones
 .include chip.inc
 .include supply.inc
+.include test_mode.inc
 xdut RFIN RFOUT TEST TEST_EN VDD 0 dualband_lna
 rload RFOUT 0 50
-
-* tester in test mode, enable held high, voltmeter load on TEST
-ven enable_drive 0 {vdd}
-ren enable_drive TEST_EN 1k
-rmeter TEST 0 1meg
-cmeter TEST 0 10p
 
 * -25 dBm from 50 ohm after an idle window, one tone a run
 .param tone_freq=2.45e9 tone=35.57m idle=10n

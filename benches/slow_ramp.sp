@@ -5,8 +5,8 @@ xdut RFIN RFOUT TEST TEST_EN VDD 0 dualband_lna
 rsource RFIN 0 50
 rload RFOUT 0 50
 
-* supply ramps from start to vdd, start is vdd for the operating point
-.param start={vdd} ramp=1u
+* supply ramps from start to vdd in 100 us, start is vdd for the operating point
+.param start={vdd} ramp=100u
 vsup supply 0 pwl(0 {start} {ramp} {vdd})
 rsup supply vdd_wire 0.5
 lsup vdd_wire VDD 0.5n
@@ -24,7 +24,6 @@ set dead = "$&dead"
 
 * ramp in 100 us from every node at 0 V and time the settling after the ramp ends
 alterparam start=0
-alterparam ramp=100u
 reset
 tran 20n 104u 0 20n uic
 let im1 = abs(l.xdut.xrf.xls.lcoil#branch)
