@@ -43,40 +43,36 @@ signoff:
 
 # two-tone intercept of the transistors at every corner, outside CI
 LINEARITY_CORNERS := tt slow_cold slow_hot fast_cold
+LINEARITY_RUNS := $(LINEARITY_CORNERS:%=build/linearity/%.txt)
 
-linearity: layout
-	@mkdir -p build/linearity
-	@for corner in $(LINEARITY_CORNERS); do \
-		printf 'include = "signoff/dualband_lna.toml"\n' > build/linearity/$$corner.toml; \
-	done
-	@$(MAKE) --no-print-directory $(LINEARITY_CORNERS:%=build/linearity/%.txt)
-	@cat $(LINEARITY_CORNERS:%=build/linearity/%.txt)
+linearity: $(LINEARITY_RUNS)
+	@cat $^
 
-build/linearity/%.txt: FORCE
-	@echo "== linearity at $*"
-	@signoff sim build/linearity/$*.toml linearity --corner $* > build/linearity/$*.log 2>&1 || { cat build/linearity/$*.log; exit 1; }
-	@grep -E "^linearity $*:" build/linearity/$*.log > $@ || { cat build/linearity/$*.log; echo "no figures at $*"; exit 1; }
+$(LINEARITY_RUNS): CONFIG := signoff/dualband_lna.toml
+$(LINEARITY_RUNS): BENCHES := linearity
 
 # each block's shortest bench and the two-tone at the crossings, outside CI
 CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_low fast_cold_wcs
 CROSSING_BENCHES := sparam noise zero_state startup detector sort_tones linearity
+CROSSING_RUNS := $(CROSSINGS:%=build/crossings/%.txt)
 
-crossings: layout
-	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-		printf 'include = "benches/crossings.toml"\n' > build/crossings/$$corner.toml; \
-	done
-	@$(MAKE) --no-print-directory $(CROSSINGS:%=build/crossings/%.txt)
-	@cat $(CROSSINGS:%=build/crossings/%.txt)
+crossings: $(CROSSING_RUNS)
+	@cat $^
 
-build/crossings/%.txt: FORCE
+$(CROSSING_RUNS): CONFIG := benches/crossings.toml
+$(CROSSING_RUNS): BENCHES := $(CROSSING_BENCHES)
+
+# run the benches at one corner from a configuration of its own, so corners can run in parallel
+$(LINEARITY_RUNS) $(CROSSING_RUNS): FORCE | layout
+	@mkdir -p $(@D)
+	@printf 'include = "%s"\n' $(CONFIG) > $(@D)/$(basename $(@F)).toml
 	@rm -f $@.part
-	@for bench in $(CROSSING_BENCHES); do \
-		echo "== $$bench at $*"; \
-		signoff sim build/crossings/$*.toml $$bench --corner $* > build/crossings/$*.$$bench.log 2>&1 \
-			|| { cat build/crossings/$*.$$bench.log; exit 1; }; \
-		grep -E "^$$bench $*:" build/crossings/$*.$$bench.log >> $@.part \
-			|| { cat build/crossings/$*.$$bench.log; echo "no figures from $$bench at $*"; exit 1; }; \
+	@corner=$(basename $(@F)); for bench in $(BENCHES); do \
+		echo "== $$bench at $$corner"; \
+		signoff sim $(@D)/$$corner.toml $$bench --corner $$corner > $(@D)/$$corner.$$bench.log 2>&1 \
+			|| { cat $(@D)/$$corner.$$bench.log; exit 1; }; \
+		grep -E "^$$bench $$corner:" $(@D)/$$corner.$$bench.log >> $@.part \
+			|| { cat $(@D)/$$corner.$$bench.log; echo "no figures from $$bench at $$corner"; exit 1; }; \
 	done
 	@mv $@.part $@
 
