@@ -1,6 +1,9 @@
 * Chip fixture
 .include ../circuits/ind_q12.spice
+.include ../circuits/lna_inductors.spice
+.include ../circuits/lna_rf_top.spice
 .include ../circuits/lna_rf.spice
+.include ../circuits/dualband_top.spice
 .include ../circuits/dualband_lna.spice
 
 * pad and ESD estimate

@@ -16,7 +16,7 @@ set num_threads=1
 
 * take M1's current from Ls at the operating point
 op
-let iop = abs(l.xdut.xrf.xls.lcoil#branch)
+let iop = abs(l.xdut.xind.xls.lcoil#branch)
 print iop
 let dead = iop lt 1e-3
 set iop = "$&iop"
@@ -26,7 +26,7 @@ set dead = "$&dead"
 alterparam start=0
 reset
 tran 1n 4u 0 2n uic
-let im1 = abs(l.xdut.xrf.xls.lcoil#branch)
+let im1 = abs(l.xdut.xind.xls.lcoil#branch)
 let outside = abs(im1 - $iop) gt 0.1*$iop
 let last = length(outside) - 1
 let startup_us = vecmax(time*outside)/1e-6

@@ -11,8 +11,8 @@ rload RFOUT 0 50
 * supply already up, so only the start-up device can bring the loop out of it.
 .param hold=1
 vclamp clamp 0 pwl(0 {hold} 0.5u {hold} 0.51u 0)
-sclamp_p xdut.xrf.xbias.gate_p VDD clamp 0 clampswitch
-sclamp_n xdut.xrf.xbias.gate_n 0 clamp 0 clampswitch
+sclamp_p xdut.xtop.xbias.gate_p VDD clamp 0 clampswitch
+sclamp_n xdut.xtop.xbias.gate_n 0 clamp 0 clampswitch
 .model clampswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control
@@ -22,7 +22,7 @@ set num_threads=1
 alterparam hold=0
 reset
 op
-let iop = abs(l.xdut.xrf.xls.lcoil#branch)
+let iop = abs(l.xdut.xind.xls.lcoil#branch)
 let dead = iop lt 1e-3
 set iop = "$&iop"
 set dead = "$&dead"
@@ -31,7 +31,7 @@ set dead = "$&dead"
 alterparam hold=1
 reset
 tran 2n 4.5u 0 5n
-let im1 = abs(l.xdut.xrf.xls.lcoil#branch)
+let im1 = abs(l.xdut.xind.xls.lcoil#branch)
 let held = im1[0]
 let outside = abs(im1 - $iop) gt 0.1*$iop
 let last = length(outside) - 1
