@@ -4,6 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_BENCHES := sparam noise function
 LAYOUT_CELLS := $(filter-out place,$(basename $(notdir $(wildcard layout/*.tcl))))
+LEAF_CELLS := $(filter-out dualband_top,$(LAYOUT_CELLS))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: sim test pytest signoff layout linearity crossings FORCE
@@ -15,8 +16,13 @@ sim: layout
 		signoff sim signoff/dualband_lna.toml $$bench --corner tt | grep -E "^$$bench tt:" || exit 1; \
 	done
 
-# draw every leaf cell from its script
-layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+# draw every cell from its script
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds) build/gds/lna_rf_top.gds
+
+# draw the top cell and then its twin from the leaves' GDS
+build/gds/dualband_top.gds: $(LEAF_CELLS:%=build/gds/%.gds)
+build/gds/lna_rf_top.gds: build/gds/dualband_top.gds
+	@test -s $@ || { echo "no GDS written for lna_rf_top"; exit 1; }
 
 build/gds/%.gds: layout/%.tcl layout/place.tcl
 	@mkdir -p build/gds

@@ -14,9 +14,9 @@ tran 1n 3u 0 2n
 let last = length(time) - 1
 let m1_ma = 1000*abs(l.xdut.xind.xls.lcoil#branch[last])
 let supply_ma = -1000*i(vsup)[last]
-let m1_vds = v(xdut.xtop.xcore.mid)[last] - v(xdut.src)[last]
-let m2_vds = v(xdut.out)[last] - v(xdut.xtop.xcore.mid)[last]
-let sink_vds = v(xdut.xtop.xbuffer.src)[last]
+let m1_vds = v(xdut.xtop.xcore_mid)[last] - v(xdut.src)[last]
+let m2_vds = v(xdut.out)[last] - v(xdut.xtop.xcore_mid)[last]
+let sink_vds = v(xdut.xtop.xbuffer_src)[last]
 echo "m1_ma = $&m1_ma"
 echo "supply_ma = $&supply_ma"
 echo "m1_vds = $&m1_vds"

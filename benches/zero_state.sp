@@ -11,8 +11,8 @@ rload RFOUT 0 50
 * supply already up, so only the start-up device can bring the loop out of it.
 .param hold=1
 vclamp clamp 0 pwl(0 {hold} 0.5u {hold} 0.51u 0)
-sclamp_p xdut.xtop.xbias.gate_p VDD clamp 0 clampswitch
-sclamp_n xdut.xtop.xbias.gate_n 0 clamp 0 clampswitch
+sclamp_p xdut.xtop.xbias_gate_p VDD clamp 0 clampswitch
+sclamp_n xdut.xtop.xbias_gate_n 0 clamp 0 clampswitch
 .model clampswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .control
@@ -37,6 +37,11 @@ let outside = abs(im1 - $iop) gt 0.1*$iop
 let last = length(outside) - 1
 let zero_state_us = vecmax(time*outside)/1e-6 - 0.5
 if outside[last] + $dead gt 0
+  let zero_state_us = 100
+end
+
+* fail a clamp that never held the loop, such as one on a probe node that does not exist
+if held gt 0.1*$iop
   let zero_state_us = 100
 end
 let held_ma = held*1e3

@@ -3,7 +3,4 @@
 .subckt lna_rf RFIN RFOUT out ibias_det irep VDD VSS
 xtop RFIN RFOUT lg_in tank_in gate src out ld_in l2_in ibias_det irep VDD VSS lna_rf_top
 xind lg_in tank_in gate src out ld_in l2_in VDD VSS lna_inductors
-
-* estimated wiring of out to the follower
-xwbuf out VSS cparasitic c=10f
 .ends lna_rf

@@ -326,6 +326,12 @@ def test_loop_past_the_run_gives_100(tmp_path):
     assert result["zero_state_us"] == 100
 
 
+def test_clamp_off_its_net_gives_100(tmp_path):
+    result = run_bench(tmp_path, "zero_state", "ideal_zero_state_missed.spice")
+    assert result["held_ma"] > 1
+    assert result["zero_state_us"] == 100
+
+
 def detector_rise_mv(dbm, frequency, params):
     node = 1 / (1 / 100 + 2j * np.pi * frequency * params["input_c"])
     amplitude = source_amplitude(dbm) * abs(node / (Z0 + node))

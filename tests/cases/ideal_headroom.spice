@@ -6,25 +6,21 @@
 lcoil a b 1n
 .ends
 
-* M1's current through Ls, the mid node and the follower's source
-.subckt core VDD VSS src
-imid VDD src dc {m1_current}
-vmid mid VSS {mid_v}
-.ends
-
-.subckt buffer VDD VSS
-vsrc src VSS {sink_v}
-.ends
-
-.subckt lna_rf out VDD VSS
-xcore VDD VSS src core
+.subckt inductors src VSS
 xls src VSS coil
-xbuffer VDD VSS buffer
+.ends
+
+* M1's current into src, the mid node and the follower's source, named as in the flattened top
+.subckt top VDD VSS src out
+imid VDD src dc {m1_current}
+vmid xcore_mid VSS {mid_v}
+vsrc xbuffer_src VSS {sink_v}
 vout out VSS {out_v}
 .ends
 
 .subckt dualband_lna RFIN RFOUT TEST TEST_EN VDD VSS
-xrf out VDD VSS lna_rf
+xtop VDD VSS src out top
+xind src VSS inductors
 .ends
 
 .options method=gear reltol=1e-4

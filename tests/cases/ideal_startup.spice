@@ -6,16 +6,20 @@
 lcoil a b 1n
 .ends
 
-* M1's current from a filtered copy of the supply
-.subckt bias_core VDD VSS
-rfilter VDD filtered {bias_r}
-cfilter filtered VSS {bias_c}
-gm1 VDD source filtered VSS {bias_gm}
+.subckt inductors source VSS
 xls source VSS coil
 .ends
 
+* M1's current from a filtered copy of the supply
+.subckt bias_core VDD VSS source
+rfilter VDD filtered {bias_r}
+cfilter filtered VSS {bias_c}
+gm1 VDD source filtered VSS {bias_gm}
+.ends
+
 .subckt dualband_lna RFIN RFOUT TEST TEST_EN VDD VSS
-xrf VDD VSS bias_core
+xtop VDD VSS source bias_core
+xind source VSS inductors
 rsupply VDD VSS {supply_load}
 irep VDD TEST dc {irep_current}
 .ends

@@ -6,22 +6,21 @@
 lcoil a b 1n
 .ends
 
-* gate_n charges through bias_r once released, gate_p is tied to VDD
-.subckt bias VDD VSS source
-rpull VDD gate_p 1k
-rstart VDD gate_n {bias_r}
-cgate gate_n VSS {bias_c}
-gm1 VDD source gate_n VSS {bias_gm}
-.ends
-
-* M1's current through Ls
-.subckt lna_rf VDD VSS
-xbias VDD VSS source bias
+.subckt inductors source VSS
 xls source VSS coil
 .ends
 
+* gate_n charges through bias_r once released, gate_p is tied to VDD, named as in the flattened top
+.subckt top VDD VSS source
+rpull VDD xbias_gate_p 1k
+rstart VDD xbias_gate_n {bias_r}
+cgate xbias_gate_n VSS {bias_c}
+gm1 VDD source xbias_gate_n VSS {bias_gm}
+.ends
+
 .subckt dualband_lna RFIN RFOUT TEST TEST_EN VDD VSS
-xrf VDD VSS lna_rf
+xtop VDD VSS source top
+xind source VSS inductors
 .ends
 
 .options method=gear reltol=1e-4

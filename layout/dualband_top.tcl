@@ -1,0 +1,252 @@
+# Dual-band LNA top cell and its twin
+
+source [file join [file dirname [info script]] place.tcl]
+
+# Read the leaf cells as drawn
+# readonly keeps the EXTBlock marks that Magic itself cannot draw. Leaves that
+# share a kit device read it twice under one name, which is harmless because
+# the generator names a device by its parameters.
+gds readonly true
+foreach leaf {lna_core sf_buffer bias_gen power_detector test_switch} {
+    if {![file exists $leaf.gds]} {
+        puts stderr "dualband_top: $leaf.gds not found, draw the leaves first"
+        exit 1
+    }
+    gds read $leaf.gds
+}
+
+# Stack vias from metal level low up to level high in one box
+# TopVia1 wants 0.42 um of TopMetal1 around it. TopVia2 keeps a 0.5 um border
+# inside its box, so its box must be at least 1.9 um wide.
+proc stack {x1 y1 x2 y2 low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        set above [expr {$level + 1}]
+        set grow_below [lindex {0 0.06 0.06 0.06 0.06 0.1 0} $level]
+        set grow_above [lindex {0 0.06 0.06 0.06 0.06 0.45 0} $level]
+        rect metal$level [expr {$x1 - $grow_below}] [expr {$y1 - $grow_below}] \
+            [expr {$x2 + $grow_below}] [expr {$y2 + $grow_below}]
+        rect metal$above [expr {$x1 - $grow_above}] [expr {$y1 - $grow_above}] \
+            [expr {$x2 + $grow_above}] [expr {$y2 + $grow_above}]
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+# Stack small vias centred on x y, with pads of the minimum metal area
+proc tap {x y low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        if {$level > $low} {
+            rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+    rect metal$high [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Draw a port on TopMetal2 at the cell edge
+proc edge_pin {name x1 y1 x2 y2} {
+    rect metal7 $x1 $y1 $x2 $y2
+    label_pin $name metal7 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+}
+
+# Place a leaf by its origin and name the instance
+proc leaf {cell id turn x y} {
+    if {$turn == 0} {
+        getcell $cell child 0 0 parent $x $y
+    } else {
+        getcell $cell $turn child 0 0 parent $x $y
+    }
+    identify $id
+    select clear
+}
+
+# Draw one top cell, with the detector and test switch when full is 1
+proc draw_top {name full} {
+    load $name
+    units microns
+    snap internal
+    box 0 0 0 0
+
+    # Place the core at the origin, the buffer turned above out, the detector
+    # turned left of out, the bias generator on top
+    leaf lna_core xcore 0 0 0
+    leaf sf_buffer xbuffer 90 38.5 104.3
+    leaf bias_gen xbias 0 -71.4 201.45
+    if {$full} {
+        leaf power_detector xdetector 180 -14.5 117.2
+        leaf test_switch xswitch 0 -76.12 108.52
+    }
+
+    # Extend RFIN to the bottom edge
+    edge_pin RFIN -6 -89.6 6 -86
+
+    # Bring the input-side inductor terminals straight out to the left edge
+    rect metal7 -80 -60 -26 -54
+    rect metal7 -80 -32 -8 -28
+    rect metal7 -80 -16 -11 -12
+    rect metal7 -80 -10 -12 -6
+    edge_pin lg_in -80 -60 -76 -54
+    edge_pin tank_in -80 -32 -76 -28
+    edge_pin gate -80 -16 -76 -12
+    edge_pin src -80 -10 -76 -6
+
+    # Take ld_in over the core's ibias pad to the left edge
+    rect metal7 -21 22.335 -17 27.135
+    rect metal7 -21 22.335 -19 31.3
+    rect metal7 -80 28 -19 31.3
+    edge_pin ld_in -80 28 -76 31.3
+
+    # Take out and l2_in to the left edge, under the core's VDD strap on TopMetal1
+    rect metal7 -6 38.935 6 44
+    rect metal7 10.5 34.835 14.5 52
+    foreach {net y1 y2 x_right} {out 40 44 -6 l2_in 48 52 14.5} {
+        set y_via [expr {($y1 + $y2) / 2.0}]
+        rect metal7 -11.9 $y1 $x_right $y2
+        stack -11.6 [expr {$y_via - 1}] -9.6 [expr {$y_via + 1}] 6 7
+        rect metal6 -22.2 [expr {$y_via - 1.6}] -9 [expr {$y_via + 1.6}]
+        stack -21.6 [expr {$y_via - 1}] -19.6 [expr {$y_via + 1}] 6 7
+        rect metal7 -80 $y1 -19.1 $y2
+        edge_pin $net -80 $y1 -76 $y2
+    }
+
+    # Run out up to the buffer on TopMetal1, with a branch to the detector
+    # The branch is drawn in the twin too, so both carry the same wiring on out.
+    stack -1 41.5 1 43.5 6 7
+    rect metal6 -1.0 40.9 1.06 78
+    rect metal6 -10.45 85 -1.0 91
+    stack -10 85.5 -8.6 90.5 5 6
+    rect metal5 -15.4 85 -8.0 91
+
+    # Feed ibias_core down over the detector to the core's ibias pad
+    # TopMetal1 passes under the inductor lines beside Crep's top plate.
+    rect metal7 -52 55 -50 162.6
+    stack -52 55.4 -50 57.4 6 7
+    rect metal6 -52.6 54.8 -45.5 58
+    rect metal6 -47.5 20.4 -45.5 58
+    stack -47.5 20.9 -45.5 22.9 6 7
+
+    # Fan the bias outputs out on Metal4 below the generator's right end
+    # Each line runs a step further right than the one below it, so no line
+    # crosses another on the same metal.
+    set index 0
+    foreach {net row} {ibias_core 162.6 ibias_buf 162.6 ibias_det 163.6 irep 164.6} {
+        set y [expr {203.65 + 0.6 * $index}]
+        set x [expr {13.6 + $index}]
+        rect metal3 12.5 [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        tap $x $y 3 4
+        rect metal4 [expr {$x - 0.15}] [expr {$row - 0.15}] [expr {$x + 0.15}] $y
+        tap $x $row 3 4
+        set turn($net) $x
+        incr index
+    }
+
+    # Run the bias rows on Metal3 to each block
+    rect metal3 -51.6 162.45 [expr {$turn(ibias_core) + 0.15}] 162.75
+    stack -52 161.2 -50 163.2 3 7
+    rect metal3 [expr {$turn(ibias_buf) - 0.15}] 162.45 47.87 162.75
+    rect metal2 47.62 161.0 47.82 162.9
+    tap 47.72 162.6 2 3
+    rect metal3 -8.6 163.45 [expr {$turn(ibias_det) + 0.15}] 163.75
+    tap -8.3 163.6 3 5
+    rect metal5 -8.6 118.7 -8.0 163.9
+    rect metal3 -68.2 164.45 [expr {$turn(irep) + 0.15}] 164.75
+    tap -67.87 164.6 3 4
+
+    # Take the core's VSS down to its pin and up under the VDD strap to the blocks
+    rect metal7 46 -89.6 54 -2.4
+    edge_pin VSS 46 -89.6 54 -85.6
+    rect metal7 20 -2.4 52 1.6
+    rect metal7 20 -2.4 28 53
+    stack 21 47 27 52.4 6 7
+    rect metal6 20 46.4 28 68.6
+    stack 21 63 27 68 6 7
+    rect metal7 20 62.4 50 68.6
+    rect metal7 43 62.4 50 174
+    rect metal7 -80 168 50 174
+
+    # Tap the core's VDD strap and carry VDD up to the blocks
+    edge_pin VDD 302 56 306 60
+    rect metal7 52 60 60 182
+    rect metal7 -80 176 60 182
+
+    # Tie the buffer's supplies and the generator's VDD to the straps
+    rect metal4 43.8 161.3 45.31 167
+    stack 43.6 164.8 45.6 166.9 4 7
+    rect metal4 37.09 161.3 40.6 181
+    stack 37.4 177.5 40.3 180.5 4 7
+    rect metal4 7.6 176.5 8.4 186.5
+    stack 7.5 177.5 9.5 180.5 4 7
+
+    # Tie the generator's VSS down the left edge to the strap
+    tap -79.7 190.7 3 4
+    rect metal4 -79.9 106.0 -78.9 190.9
+    stack -79.4 169 -77.4 173 4 7
+
+    # Bring RFOUT from the buffer's output plates up to the top edge
+    stack 141.8 140 143.8 145 6 7
+    rect metal7 141 140 145 210.45
+    edge_pin RFOUT 141 206.45 145 210.45
+
+    if {$full} {
+        draw_test_blocks
+    } else {
+        # End the detector and switch bias lines in ports of the twin
+        label_pin ibias_det metal5 -8.3 119.0
+        rect metal4 -68.02 116.3 -67.72 164.6
+        label_pin irep metal4 -67.87 116.5
+    }
+
+    # Write the GDS into the current folder
+    select top cell
+    gds write $name
+}
+
+# Wire the detector and the test switch
+proc draw_test_blocks {} {
+    # Join the detector's ibias track to its bias line
+    rect metal4 -9.8 118.85 -8.0 119.15
+    tap -8.3 119.0 4 5
+
+    # Lift the detector's VDD, TEST_EN, det and VSS tracks on Metal5 over its top edge
+    foreach {x y top} {-17.735 121.4 181 -32.5 125.4 141.3 -43.5 122.2 138.3 -46.5 126.2 136.9} {
+        tap $x $y 4 5
+        rect metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] $top
+    }
+    stack -18.335 177.5 -16.335 180.5 5 7
+    stack -47.5 135.0 -45.5 137.0 5 7
+    rect metal7 -47.7 134.4 -45.3 168
+
+    # Run det to the switch
+    rect metal5 -72.7 137.7 -43.2 138.3
+    tap -72.4 138.0 4 5
+    rect metal4 -72.55 116.4 -72.25 138.3
+    tap -72.375 116.52 3 4
+
+    # Run TEST_EN to the switch and the left edge
+    rect metal5 -79 140.7 -32.2 141.3
+    rect metal2 -77.82 120.0 -77.62 122.2
+    tap -77.72 121.9 2 5
+    rect metal5 -78.02 121.6 -77.42 141.3
+    stack -79.2 140.0 -77.2 142.0 5 7
+    edge_pin TEST_EN -80 140 -76 142
+
+    # Run irep down to the switch
+    rect metal4 -68.02 116.3 -67.72 164.6
+    tap -67.87 116.52 3 4
+
+    # Take TEST to the left edge
+    tap -70.12 112.07 3 5
+    rect metal5 -79 111.77 -70.12 112.37
+    stack -79.2 111.1 -77.2 113.1 5 7
+    edge_pin TEST -80 111 -76 113.2
+
+    # Tie the switch supplies
+    tap -66.32 111.52 2 4
+    rect metal4 -66.47 111.3 -66.17 181
+    stack -67.3 177.5 -65.3 180.5 4 7
+    tap -70.12 106.52 1 4
+    rect metal4 -79.9 106.37 -70.12 106.67
+}
+
+draw_top dualband_top 1
+draw_top lna_rf_top 0
+quit -noprompt
