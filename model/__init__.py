@@ -1,0 +1,1 @@
+"""Equation model of the dual-band LNA"""

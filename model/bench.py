@@ -1,0 +1,122 @@
+"""Model bench: parameters from the corner's simulations, then the model against the transistors"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import measure, parameters, spice
+from .detector import Detector
+from .measure import MeasureError, amplitude_from_dbm, db
+from .netlist import NetlistError
+from .network import BOLTZMANN, REFERENCE_K, Model
+from .spice import SimulationError
+
+CENTRES = {"2g45": 2.45e9, "5g25": 5.25e9}
+DETECTOR_DBM = -25.0
+SORT_TONES = {"3g3": 3.3e9, "3g9": 3.9e9}
+SORT_DBM = -10.0
+ENVIRONMENT = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+               "SIGNOFF_TEMP", "SIGNOFF_CAP"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in ENVIRONMENT}
+
+
+def circuit_noise_figure(folder, index):
+    plot = spice.read_raw(os.path.join(folder, f"circuit_noise_{index}.raw"))[0]
+    if "inoise_spectrum" not in plot:
+        raise SimulationError("no input-referred noise in the transistors' noise run")
+    referred = float(plot["inoise_spectrum"][0])
+    if not referred > 0:
+        raise SimulationError("no gain from RFIN to RFOUT in the transistors' noise run")
+    return 10 * math.log10(1 + referred ** 2 / (4 * BOLTZMANN * REFERENCE_K * 50))
+
+
+def compare(folder, values):
+    """Figures of the model and of the transistors at the band centres."""
+    model = Model(values)
+    frequency, s = measure.read_touchstone(os.path.join(folder, "circuit.s2p"))
+    centres = list(CENTRES.values())
+    response = model.response(centres)[0]
+    test = model.response(centres, test_mode=True)[0]
+    detector = Detector(values["detector"])
+    amplitude = np.abs(model.voltage(test, "xdetector_gate") - model.voltage(test, "det")) * amplitude_from_dbm(DETECTOR_DBM)
+    rises = detector.rise(amplitude) * 1e3
+    noise, _ = model.noise_figure(centres)
+    figures, notes = {}, {}
+
+    # sort tones, printed beside the sort_tones bench's rises
+    sort = model.response(list(SORT_TONES.values()), test_mode=True)[0]
+    amplitude = np.abs(model.voltage(sort, "xdetector_gate") - model.voltage(sort, "det")) * amplitude_from_dbm(SORT_DBM)
+    sort_rises = detector.rise(amplitude) * 1e3
+    for index, tone in enumerate(SORT_TONES):
+        figures[f"rise_{tone}_mv"] = float(sort_rises[index])
+    figures["sort_ratio_db"] = float(10 * np.log10(sort_rises[0] / sort_rises[1]))
+    for index, (band, hertz) in enumerate(CENTRES.items()):
+        model_s21 = float(db(model.s21(response[index])))
+        circuit_s21 = float(db(measure.at_frequency(frequency, s[:, 1, 0], hertz)))
+        intercept = model.intercept(hertz)
+        figures[f"iip3_{band}_dbm"] = intercept["cascade"]
+        figures[f"s21_error_{band}_db"] = abs(model_s21 - circuit_s21)
+        figures[f"s21_{band}_db"] = model_s21
+        figures[f"circuit_s21_{band}_db"] = circuit_s21
+        figures[f"core_iip3_{band}_dbm"] = intercept["core"]
+        figures[f"follower_iip3_{band}_dbm"] = intercept["follower"]
+        figures[f"nf_{band}_db"] = float(noise[index])
+        figures[f"circuit_nf_{band}_db"] = circuit_noise_figure(folder, index)
+        figures[f"rise_{band}_mv"] = float(rises[index])
+        notes[band] = {
+            "input_impedance_ohm": complex(50 * (1 + model.s11(response[index]))
+                                           / (1 - model.s11(response[index]))),
+            "gate_source_gain": complex(model.gate_source_gain(response[index])),
+            "effective_transconductance_s": complex(
+                model.effective_transconductance([hertz], response[index:index + 1])[0]),
+            "load_impedance_ohm": complex(model.load_impedance([hertz])[0]),
+            "follower_gain": complex(model.follower_gain(response[index])),
+        }
+    return figures, notes
+
+
+def main():
+    try:
+        settings = environment()
+        folder = settings["SIGNOFF_DIR"]
+        corner = settings["SIGNOFF_CORNER"]
+        start = spice.child_seconds()
+        values = parameters.simulate(folder, settings["SIGNOFF_HEADER"],
+                                     settings["SIGNOFF_NETLIST"], settings["SIGNOFF_CAP"].lower(),
+                                     float(settings["SIGNOFF_TEMP"]))
+        values["corner"] = corner
+        seconds = spice.child_seconds() - start
+        print(f"model: simulations took {seconds:.1f} s of CPU")
+        parameters.save(values, os.path.join(folder, f"model_{corner}.json"))
+
+        print("model: equations at the band centres")
+        figures, notes = compare(folder, values)
+        for band, entry in notes.items():
+            for name, value in entry.items():
+                print(f"model {band}: {name} {value.real:.4g} {value.imag:+.4g}j")
+        missing = [name for name, value in figures.items() if not math.isfinite(value)]
+        if missing:
+            raise BenchError(f"no value for {', '.join(missing)}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
+    except (BenchError, SimulationError, MeasureError, NetlistError, OSError, KeyError,
+            ValueError, np.linalg.LinAlgError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
