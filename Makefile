@@ -7,7 +7,7 @@ LAYOUT_CELLS := $(filter-out place,$(basename $(notdir $(wildcard layout/*.tcl))
 LEAF_CELLS := $(filter-out dualband_top,$(LAYOUT_CELLS))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim test pytest signoff layout linearity crossings FORCE
+.PHONY: sim test pytest signoff layout linearity crossings screening FORCE
 
 # run the main benches at typical and print their figures
 sim: layout
@@ -68,8 +68,21 @@ crossings: $(CROSSING_RUNS)
 $(CROSSING_RUNS): CONFIG := benches/crossings.toml
 $(CROSSING_RUNS): BENCHES := $(CROSSING_BENCHES)
 
+# model parameters at the specification's and the sort corners, then dies drawn through the model
+SCREENING_CORNERS := tt slow_cold slow_hot fast_cold sort_slow sort_fast
+SCREENING_RUNS := $(SCREENING_CORNERS:%=build/screening/%.txt)
+
+screening: $(SCREENING_RUNS)
+	python3 -m model.screening 'build/signoff/{corner}.sim.model/spec/model/{corner}/model_{corner}.json' \
+		'build/screening/{corner}.txt' > build/screening/report.part
+	@mv build/screening/report.part build/screening/report.txt
+	@cat build/screening/report.txt
+
+$(SCREENING_RUNS): CONFIG := benches/screening.toml
+$(SCREENING_RUNS): BENCHES := model detector sort_tones
+
 # run the benches at one corner from a configuration of its own, so corners can run in parallel
-$(LINEARITY_RUNS) $(CROSSING_RUNS): FORCE | layout
+$(LINEARITY_RUNS) $(CROSSING_RUNS) $(SCREENING_RUNS): FORCE | layout
 	@mkdir -p $(@D)
 	@printf 'include = "%s"\n' $(CONFIG) > $(@D)/$(basename $(@F)).toml
 	@rm -f $@.part
