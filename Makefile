@@ -7,7 +7,7 @@ LAYOUT_CELLS := $(filter-out place,$(basename $(notdir $(wildcard layout/*.tcl))
 LEAF_CELLS := $(filter-out dualband_top,$(LAYOUT_CELLS))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim test pytest signoff layout linearity crossings screening FORCE
+.PHONY: sim test pytest signoff layout linearity crossings screening curves FORCE
 
 # run the main benches at typical and print their figures
 sim: layout
@@ -81,8 +81,21 @@ screening: $(SCREENING_RUNS)
 $(SCREENING_RUNS): CONFIG := benches/screening.toml
 $(SCREENING_RUNS): BENCHES := model detector sort_tones
 
+# datasheet sweeps at every corner and their plots, outside CI
+CURVE_CORNERS := tt slow_cold slow_hot fast_cold
+DETECTOR_CURVE_CORNERS := tt slow_hot
+CURVE_RUNS := $(CURVE_CORNERS:%=build/curves/%.txt)
+
+curves: $(CURVE_RUNS)
+	@cat $^
+	python3 doc/plot_curves.py
+
+$(CURVE_RUNS): CONFIG := signoff/dualband_lna.toml
+$(CURVE_RUNS): BENCHES = sparam_sweep noise_sweep \
+	$(if $(filter $(basename $(@F)),$(DETECTOR_CURVE_CORNERS)),detector_sweep)
+
 # run the benches at one corner from a configuration of its own, so corners can run in parallel
-$(LINEARITY_RUNS) $(CROSSING_RUNS) $(SCREENING_RUNS): FORCE | layout
+$(LINEARITY_RUNS) $(CROSSING_RUNS) $(SCREENING_RUNS) $(CURVE_RUNS): FORCE | layout
 	@mkdir -p $(@D)
 	@printf 'include = "%s"\n' $(CONFIG) > $(@D)/$(basename $(@F)).toml
 	@rm -f $@.part
