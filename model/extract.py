@@ -152,13 +152,17 @@ def device_deck(circuit, header, normal, test):
     return "\n".join(lines) + "\n", deck.groups
 
 
-def sweep_deck(circuit, header, group, normal):
-    """DC sweep of a group's current over two of its terminals, the rest held."""
-    first, second = NONLINEAR[group]["terminals"]
-    spans = NONLINEAR[group]["spans"]
+def held_group(circuit, group, normal):
+    """A group's own copy held at its operating point, its nets and its swept terminals."""
     deck = DeviceDeck()
     deck.add(group, circuit.transistor(group), TRANSISTORS[group], normal)
     nets = [net for net in dict.fromkeys(TRANSISTORS[group]) if net != "0"]
+    return deck, nets, NONLINEAR[group]["terminals"], NONLINEAR[group]["spans"]
+
+
+def sweep_deck(circuit, header, group, normal):
+    """DC sweep of a group's current over two of its terminals, the rest held."""
+    deck, nets, (first, second), spans = held_group(circuit, group, normal)
     probes = " ".join(f"v({group}_{k})" for k in range(len(nets)))
     sweeps = []
     for terminal, span in zip((first, second), spans):
@@ -173,11 +177,7 @@ def sweep_deck(circuit, header, group, normal):
 
 def charge_deck(circuit, header, group, normal):
     """Small-signal Y of a group over a grid of bias on its two swept terminals."""
-    first, second = NONLINEAR[group]["terminals"]
-    spans = NONLINEAR[group]["spans"]
-    deck = DeviceDeck()
-    deck.add(group, circuit.transistor(group), TRANSISTORS[group], normal)
-    nets = [net for net in dict.fromkeys(TRANSISTORS[group]) if net != "0"]
+    deck, nets, (first, second), spans = held_group(circuit, group, normal)
     bias = [normal[net] for net in nets]
     probes = " ".join(f"v({group}_{k}) i(v{group}_{k})" for k in range(len(nets)))
     lines = head(f"Model charge sweep of {group}", header, circuit) + deck.lines
