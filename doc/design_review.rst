@@ -6,10 +6,9 @@ who had no part in it, working concrete cases through the requirements and
 the plan. A second reading of the plan and the specification added findings
 11 and 12. The table keeps each finding with its failing case, its severity,
 the fix (or the reason for none) and the bench and specification row that
-cover it. "Open" marks a finding whose run belongs to work not built yet,
-which is also listed in ``signoff/pending``. Figures are from the schematic,
-in the sign-off run named in the README (commit 64b1cda), unless the row names
-a block run of one cell or a one-off run.
+cover it. Figures in rows 1 to 12 are from the schematic, in the sign-off run
+at commit 64b1cda, unless the row names a block run of one cell or a one-off
+run.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +44,9 @@ a block run of one cell or a one-off run.
        divided only by m. One multi-finger M1 has about 41 ohm and gives
        5.8 to 6.2 dB at 5.25 GHz.
      - high
-     - M1 is eight repeated instances (5 ohm). The comparison with the
-       extracted netlist is open until lna_core is drawn.
+     - M1 is eight repeated instances (5 ohm). Extracted finger by finger
+       it gives 2.17 and 3.19 dB at tt, against 2.17 and 3.17 dB on the
+       leaves before the top cell (README's sign-off run).
      - noise bench on the eight-instance M1, rows nf_2g45 and nf_5g25.
    * - 4
      - A Q = 12 load has a bandwidth of 2%. The cap corners lose 3.5 to
@@ -55,8 +55,8 @@ a block run of one cell or a one-off run.
      - high
      - Rd (rppd) in series with Ld damps the low band harder. S21 is 15.1
        and 13.8 dB at tt.
-     - sparam bench at every corner, rows s21_2g45 and s21_5g25. The
-       crossings are open.
+     - sparam bench at every corner, rows s21_2g45 and s21_5g25, and
+       make crossings (crossings record).
    * - 5
      - "Within 10% of final" passes a loop stuck at zero current, and M1's
        gate charging through 100 kohm onto 4.4 pF would take 2.2 us
@@ -110,9 +110,13 @@ a block run of one cell or a one-off run.
        between blocks still at 10 to 20 fF estimates, and a swapped or
        open connection between cells would meet no check.
      - high
-     - A top layout of dualband_lna, with the inductor terminals as pins,
-       in a second configuration that judges the extracted rows.
-     - open: the top layout is not built yet.
+     - A drawn top cell, dualband_top, holds the five leaves and the wiring
+       between them, with the inductor terminals as TopMetal2 pins. It
+       replaces the leaves in the main configuration, so every extracted row
+       is judged on its flat extraction, and its own configuration checks
+       DRC and LVS of it and its twin.
+     - signoff/dualband_top.toml (DRC, LVS, row top_s21) and every
+       extracted row of the main configuration.
    * - 12
      - Raising every L and C by 10% moves the notch to 3.27 GHz while S21
        stays 13.9 and 14.3 dB at 2.45 and 5.25 GHz (tt, schematic,
@@ -123,14 +127,15 @@ a block run of one cell or a one-off run.
        rises moves.
      - sort_tones bench, figures rise_3g3_mv, rise_3g9_mv and
        sort_ratio_db, printed at every corner with the row sort_tones_idle.
-       They have no limits yet: the tester's limits on them wait for the
-       screening run of the model and are open.
+       Their tester limits come from make screening (screening page), which
+       catches 83% of the band-shifted dies.
 
 The first cut was then reviewed as netlists, benches and waveforms, and the
 plan for drawing the leaves and the model was reviewed by hand calculation.
 Findings 13 to 27 come from those reviews. Figures marked extracted are from
-the sign-off run named in the README, on the five drawn leaves with estimated
-wiring between blocks.
+the sign-off run at commit 16c7df6, on the five drawn leaves with estimated
+wiring between blocks. The README's sign-off run, on the drawn top cell, gives
+the current figures.
 
 .. list-table::
    :header-rows: 1
@@ -171,9 +176,9 @@ wiring between blocks.
      - The follower runs at 50 uA, ten times the first cut, and each tone
        is 120 ns. Fewer, wider fingers in the drawn leaves cut the extracted
        netlists from 233 to 43 MOS in lna_core.
-     - CPU a bench and corner in the README's run-time table: the detector
-       bench takes 172 to 183 s a corner, the sort tones 274 to 328 s, above
-       the 200 s aimed at, and the whole CI about 13 minutes on 8 cores.
+     - CPU a bench and corner in the README's run-time table, on the
+       extracted top cell. The sort tones stay above the 200 s aimed at,
+       which signoff/pending lists.
    * - 17
      - The bias follows the corner: at slow_cold M1 gets about 55% of its tt
        current.
@@ -209,8 +214,8 @@ wiring between blocks.
      - high
      - The follower's gate is AC-coupled and biased at VDD, which gives its
        sink headroom, and it runs at about 4.9 mA from 160 um.
-     - make linearity, recorded in the linearity record. The model's rows
-       come with the model.
+     - make linearity, recorded in the linearity record, and the model's
+       rows iip3_2g45 and iip3_5g25 at every corner, at least -9.4 dBm.
    * - 22
      - Extracted transients may not fit CI.
      - high
@@ -228,23 +233,32 @@ wiring between blocks.
      - A circuit fault patched into the schematic alone is not simulated
        once the leaf is drawn.
      - high
-     - fault_c2 and fault_startup patch the schematic and the layout script
-       and rebuild the leaf. fault_layout_contact is declared in lna_core's
-       own configuration, where LVS runs.
+     - fault_c2, fault_startup and fault_bias_ratio patch the schematic and
+       the layout script and rebuild every cell, top cell included.
+       fault_layout_contact is declared in lna_core's own configuration,
+       where LVS runs.
      - faults check of both configurations.
    * - 25
      - The loading rows lose their reference once the top cell replaces the
        leaves.
      - high
-     - The top level is not drawn yet. Until then both sides of the loading
-       bench use the same extracted leaves.
-     - open: the twin top cell comes with the top layout.
+     - The top cell's script also draws lna_rf_top, without the detector
+       and test switch, with the same placement and wiring of out. Both are
+       listed with their layouts, and the loading bench compares the two
+       extractions.
+     - loading bench, rows test_loading_2g45 and test_loading_5g25, and
+       LVS of lna_rf_top in the top cell's configuration.
    * - 26
      - The screening can report a meaningless catch rate.
      - high
-     - Planned as the finding says: limits set on one seed and scored on
-       another, one limit set for every corner.
-     - open: the screening run comes with the model.
+     - The die's capacitor factor replaces the corner's scale, the inductor
+       factor is drawn apart from it, and a die is judged at the
+       specification's corners of its process and read at the sort
+       condition. Limits are set on seed 1 and scored on seed 2 with 95%
+       intervals, one set for every process. The irep window comes from the
+       startup bench at the sort corners and over mismatch.
+     - make screening, recorded in the screening page, and the tester
+       procedure.
    * - 27
      - A crossing added as a corner of the main configuration would rerun
        every locked row and every fault.

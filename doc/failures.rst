@@ -178,3 +178,15 @@ Gear integration and the sort tones
 With ``method=gear`` the sort-tone rises moved 10 to 20% between 20 ps and
 2.5 ps steps, because gear damps the notch branch. The detector benches
 integrate with the trapezoidal rule and a 5 ps step.
+
+Clamp on a net that no longer exists
+------------------------------------
+Once the top cell was extracted flat, the zero-state bench's clamp switches still
+named ``xdut.xtop.xbias.gate_p``, the schematic's path. ngspice made that a new,
+unconnected node, so the clamp held nothing, the loop ran from the start, and the
+bench printed a start time 0.5 us before the release, which the row read as met.
+The flat extraction names the net ``xtop.xbias_gate_p``, and signoff maps only one
+level of schematic path into it. The clamps now name the flat nets, and the bench
+prints 100 whenever M1 carries more than 10% of its current while the clamp should
+hold it, so a clamp off its net fails the row. A test case with the loop one level
+deeper than the clamp covers it.

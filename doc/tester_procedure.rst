@@ -1,0 +1,104 @@
+Wafer-sort procedure
+====================
+
+At wafer sort you test each die through three DC readings and five RF tones at one pin.
+In normal mode TEST carries irep, a copy of the bias reference, into the tester's 0.2 V
+force. In test mode the detector on the LNA output drives TEST, and you read its rise with
+each tone. The procedure below screens the bias, the gain in each band and the position of
+the bands, which the in-band tones alone cannot show (Band-shift screening page).
+
+Conditions
+----------
+
+Sort at 27 C and 1.2 V. Apply RF at RFIN from a 50 ohm source and terminate RFOUT in 50 ohm.
+In normal mode, hold TEST at 0.2 V through at most 1 kohm. In test mode, read TEST with a DC
+voltmeter of at least 1 Mohm, with at most 10 pF of pin and cable.
+
+Sequence
+--------
+
+1. Hold TEST_EN low (an open pin reads low) and TEST at 0.2 V, and ramp VDD to 1.2 V.
+   Wait 10 us. The bias settles within 1.0 us of a 1 us ramp at every corner.
+2. Read the current that TEST sources into the 0.2 V force (irep).
+3. Raise TEST_EN with the force still applied, then switch TEST from the force to the
+   voltmeter. Wait 1 us and read TEST with RF off (idle).
+4. Apply each tone below from RF off, wait 1 us, read TEST, and turn RF off. Wait 1 us
+   before the next tone. The rise is the reading less the idle reading.
+5. Apply the 0.2 V force again, then lower TEST_EN.
+
+============  ============  ============================================
+Tone          Power         Reads
+============  ============  ============================================
+2.45 GHz      -25 dBm       gain in the low band
+5.25 GHz      -25 dBm       gain in the high band
+3.3 GHz       -10 dBm       the notch's lower flank
+3.9 GHz       -10 dBm       the notch's upper flank
+============  ============  ============================================
+
+Keep the force on while TEST_EN rises and falls. If the force is released first, irep
+charges the pin to the supply, and when TEST_EN rises the detector's sink must pull det
+back from there through the middle of the supply, where the test switch conducts least.
+The test_entry bench (``signoff sim signoff/dualband_lna.toml test_entry --corner C``)
+measured both orders on the extracted top cell at commit 267f2a1, one 16.5 us transient
+a corner.
+
+==================================================  ======  =========  ========  =========
+Figure of the test_entry bench                      tt      slow_cold  slow_hot  fast_cold
+==================================================  ======  =========  ========  =========
+TEST within 0.5 mV of idle after the force is       51      101        49        57
+released, TEST_EN already high (ns)
+TEST within 0.5 mV of idle after TEST_EN rises,     198     290        218       192
+force released first (ns)
+TEST before TEST_EN rises, force released (V)       1.19    1.07       1.07      1.31
+irep within 1% after TEST_EN falls, force           54      52         54        56
+already on (ns)
+Highest TEST in that exit (V)                       0.251   0.231      0.253     0.247
+irep within 1% after the force returns, TEST_EN     107     122        109       104
+already low (ns)
+==================================================  ======  =========  ========  =========
+
+Each tone settles within 0.2 mV of its final rise in 110 ns on the detector bench, and
+the -10 dBm in-band tones left 0.6% of their rise in 110 ns (one-off 360 ns run of the
+detector_sweep deck at tt, extracted leaves with estimated wiring between blocks). When RF turns off, the detector's 50 uA sink discharges det
+and the 10 pF of the pin, about 0.35 V in about 80 ns at -10 dBm. That fall was estimated
+from the sink current and was not simulated, so the procedure waits 1 us.
+
+The circuit needs about 10 us for the power-up and under 1 us for each step after it,
+about 20 us in all with the waits above. The test time is then set by the tester's own
+RF source switching and voltmeter aperture, which the test program chooses.
+
+Limits
+------
+
+Reject a die that falls outside any limit.
+
+===================  =============  =============  ===============================================
+Reading              Low            High           Catches
+===================  =============  =============  ===============================================
+irep                 39 uA          66 uA          a bias loop that is dead or runs away, an open
+                                                   reference resistor, an open TEST path
+idle                 0.05 V         0.30 V         a detector without bias, a test switch that does
+                                                   not pass (above 0.3 V the switch's resistance
+                                                   rises)
+Rise at 2.45 GHz     29.5 mV                       lost gain in the low band, a slipped bias ratio
+Rise at 5.25 GHz     20.2 mV                       lost gain in the high band
+Rise at 3.3 GHz      0.38 mV        112.1 mV       a notch moved onto or far above the tone
+Rise at 3.9 GHz      0.38 mV        92.5 mV        a notch moved onto or far below the tone
+Sort ratio           -23.1 dB       24.0 dB        which way the bands moved (the 3.3 GHz rise
+(3.3 over 3.9 GHz)                                 over the 3.9 GHz rise, in dB)
+===================  =============  =============  ===============================================
+
+The detector limits come from the screening run of the model (Band-shift screening page,
+``make screening`` at commit e8f493a). They pass all but 0.7% of the good dies and catch
+83% of the dies whose bands have moved out of the specification.
+
+The irep window holds every good die at the sort condition. The bias benches give irep at
+43.6 uA for a slow die and 59.9 uA for a fast die at 27 C and 1.2 V (startup bench at the
+sort corners of the screening configuration, commit 373cdb6, extracted top cell), and 50.8 uA at tt. Over ten
+mismatch samples at tt irep varies with a sigma of 1.14 uA (2.2%), so the window sits four
+sigma outside the process range on each side. Over the specification's corners and the
+crossings irep spans 30.9 uA (slow_cold) to 62.5 uA (fast and hot at 1.08 V), which is why
+the window holds only at the sort condition.
+
+The idle window is wide on purpose. Idle is 0.105 to 0.177 V over the corners (detector
+bench) and 0.152 to 0.166 V at the sort condition.
