@@ -6,17 +6,14 @@ import sys
 
 import numpy as np
 
-from . import measure, parameters, spice
+from . import measure, parameters, screen, spice
 from .detector import Detector
-from .measure import MeasureError, amplitude_from_dbm, db
+from .measure import MeasureError, db
 from .netlist import NetlistError
 from .network import BOLTZMANN, REFERENCE_K, Model
 from .spice import SimulationError
 
 CENTRES = {"2g45": 2.45e9, "5g25": 5.25e9}
-DETECTOR_DBM = -25.0
-SORT_TONES = {"3g3": 3.3e9, "3g9": 3.9e9}
-SORT_DBM = -10.0
 ENVIRONMENT = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
                "SIGNOFF_TEMP", "SIGNOFF_CAP"]
 
@@ -48,20 +45,13 @@ def compare(folder, values):
     frequency, s = measure.read_touchstone(os.path.join(folder, "circuit.s2p"))
     centres = list(CENTRES.values())
     response = model.response(centres)[0]
-    test = model.response(centres, test_mode=True)[0]
-    detector = Detector(values["detector"])
-    amplitude = np.abs(model.voltage(test, "xdetector_gate") - model.voltage(test, "det")) * amplitude_from_dbm(DETECTOR_DBM)
-    rises = detector.rise(amplitude) * 1e3
     noise, _ = model.noise_figure(centres)
     figures, notes = {}, {}
 
-    # sort tones, printed beside the sort_tones bench's rises
-    sort = model.response(list(SORT_TONES.values()), test_mode=True)[0]
-    amplitude = np.abs(model.voltage(sort, "xdetector_gate") - model.voltage(sort, "det")) * amplitude_from_dbm(SORT_DBM)
-    sort_rises = detector.rise(amplitude) * 1e3
-    for index, tone in enumerate(SORT_TONES):
-        figures[f"rise_{tone}_mv"] = float(sort_rises[index])
-    figures["sort_ratio_db"] = float(10 * np.log10(sort_rises[0] / sort_rises[1]))
+    # in-band and sort tones, printed beside the detector and sort_tones benches' rises
+    rises = screen.detector_rises(model, Detector(values["detector"]))
+    figures.update({name: float(value[0]) for name, value in rises.items()})
+    figures["sort_ratio_db"] = 10 * math.log10(figures["rise_3g3_mv"] / figures["rise_3g9_mv"])
     for index, (band, hertz) in enumerate(CENTRES.items()):
         model_s21 = float(db(model.s21(response[index])))
         circuit_s21 = float(db(measure.at_frequency(frequency, s[:, 1, 0], hertz)))
@@ -74,7 +64,6 @@ def compare(folder, values):
         figures[f"follower_iip3_{band}_dbm"] = intercept["follower"]
         figures[f"nf_{band}_db"] = float(noise[index])
         figures[f"circuit_nf_{band}_db"] = circuit_noise_figure(folder, index)
-        figures[f"rise_{band}_mv"] = float(rises[index])
         notes[band] = {
             "input_impedance_ohm": complex(50 * (1 + model.s11(response[index]))
                                            / (1 - model.s11(response[index]))),

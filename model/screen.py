@@ -28,6 +28,16 @@ def random_dies(count, seed, spread=0.10, local=0.01):
     return capacitor, inductor, elements
 
 
+def detector_rises(model, detector, factors=None, dies=1):
+    """Detector rise in mV of each tone in TONES, one value a die."""
+    tones = [hertz for hertz, _ in TONES.values()]
+    powers = np.array([power for _, power in TONES.values()])
+    test = model.response(tones, factors, test_mode=True, dies=dies)
+    gate = np.abs(model.voltage(test, "xdetector_gate") - model.voltage(test, "det"))
+    rises = detector.rise(gate * amplitude_from_dbm(powers)) * 1e3
+    return {name: rises[:, column] for column, name in enumerate(TONES)}
+
+
 def figures(parameters, capacitor_factor, inductor_factor, local=None):
     """S21, S11, notch and detector figures of each die (arrays of one value a die)."""
     model = Model(parameters)
@@ -40,8 +50,6 @@ def figures(parameters, capacitor_factor, inductor_factor, local=None):
     spread = {role: np.broadcast_to(np.asarray(local.get(role, 1.0), dtype=float), (dies,))
               for role in list(CAPACITORS) + list(INDUCTORS)}
     frequency = np.concatenate([CENTRES, BANDS["low"], BANDS["high"], NOTCH_WINDOW])
-    tones = np.array([hertz for hertz, _ in TONES.values()])
-    powers = np.array([power for _, power in TONES.values()])
     result = {}
     for start in range(0, dies, CHUNK):
         part = slice(start, min(start + CHUNK, dies))
@@ -63,11 +71,7 @@ def figures(parameters, capacitor_factor, inductor_factor, local=None):
             "notch_ghz": position / 1e9,
             "notch_depth_db": gain[:, 0] - least,
         }
-        test = model.response(tones, factors, test_mode=True, dies=count)
-        amplitude = np.abs(model.voltage(test, "xdetector_gate") - model.voltage(test, "det")) * amplitude_from_dbm(powers)
-        rises = detector.rise(amplitude) * 1e3
-        for column, name in enumerate(TONES):
-            chunk[name] = rises[:, column]
+        chunk.update(detector_rises(model, detector, factors, dies=count))
         for name, values in chunk.items():
             result.setdefault(name, []).append(values)
     return {name: np.concatenate(values) for name, values in result.items()}

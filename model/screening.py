@@ -155,24 +155,22 @@ def draw(loaded, factors, dies, seed):
         generator = np.random.default_rng([seed, offset])
         capacitor, inductor, local = screen.random_dies(dies, int(generator.integers(2**32)))
 
+        # take each corner once, the die's capacitor factor in place of the corner's own scale
+        figures = {corner: screen.figures(loaded[corner], capacitor / loaded[corner]["cap_scale"],
+                                          inductor, local)
+                   for corner in dict.fromkeys(corners + [sort])}
+
         # judge every die at the specification's corners of its process
-        good = np.ones(dies, dtype=bool)
         failed = {name: np.zeros(dies, dtype=bool) for name in ROWS}
         for corner in corners:
-            values = loaded[corner]
-            # the die's capacitor factor replaces the corner's own scale
-            figures = screen.figures(values, capacitor / values["cap_scale"], inductor, local)
             for name, bounds in ROWS.items():
-                failed[name] |= ~meets({name: figures[name]}, {name: bounds})
-            good &= meets(figures)
+                failed[name] |= ~meets({name: figures[corner][name]}, {name: bounds})
 
         # read the detector at the sort corner
-        values = loaded[sort]
-        figures = screen.figures(values, capacitor / values["cap_scale"], inductor, local)
         population[group] = {
-            "good": good,
+            "good": ~np.any(list(failed.values()), axis=0),
             "failed": failed,
-            "readings": tester_readings(figures, factors[sort], generator),
+            "readings": tester_readings(figures[sort], factors[sort], generator),
         }
     return population
 
