@@ -1,5 +1,6 @@
 Output currents of the bias generator alone
-xdut VDD 0 ibias_core ibias_buf ibias_det irep bias_gen
+* en high and en_n low, so the generator runs
+xdut VDD 0 ibias_core ibias_buf ibias_det irep VDD 0 bias_gen
 
 * ramp the supply from 0 V in 1 us
 vdd VDD 0 pwl(0 0 1u {vdd})
@@ -10,12 +11,20 @@ xreplica core_diode core_diode 0 0 sg13_lv_nmos w=10.67u l=0.13u ng=1
 
 * load ibias_buf with a copy of the buffer's mirror diode
 vbuf ibias_buf buf_diode 0
-xmirror buf_diode buf_diode 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
+xmirror buf_diode buf_diode 0 0 sg13_lv_nmos w=4u l=0.26u ng=1
 
 * hold ibias_det near the detector's bias level and irep at the tester's 0.2 V
 vdet ibias_det 0 0.6
 vtest test_force 0 0.2
 rtest test_force irep 1k
+
+* power down a second copy, on a supply of its own, with its outputs held where the loads sit
+xoff VDD_off 0 off_core off_buf off_det off_rep 0 VDD_off bias_gen
+vdd_off VDD_off 0 pwl(0 0 1u {vdd})
+vcore_off off_core 0 0.5
+vbuf_off off_buf 0 0.5
+vdet_off off_det 0 0.6
+vrep_off off_rep 0 0.2
 
 .options method=gear reltol=1e-4
 .control
@@ -37,5 +46,22 @@ echo "buf_ua = $&buf_ua"
 echo "det_ua = $&det_ua"
 echo "irep_ua = $&irep_ua"
 echo "core_diode_v = $&core_diode_v"
+
+* average the powered-down copy's outputs and supply over the same window
+meas tran off_core_a avg i(vcore_off) from=2.8u to=3u
+meas tran off_buf_a avg i(vbuf_off) from=2.8u to=3u
+meas tran off_det_a avg i(vdet_off) from=2.8u to=3u
+meas tran off_rep_a avg i(vrep_off) from=2.8u to=3u
+meas tran off_supply_a avg i(vdd_off) from=2.8u to=3u
+let off_core_ua = off_core_a*1e6
+let off_buf_ua = off_buf_a*1e6
+let off_det_ua = off_det_a*1e6
+let off_rep_ua = off_rep_a*1e6
+let off_supply_ua = -off_supply_a*1e6
+echo "off_core_ua = $&off_core_ua"
+echo "off_buf_ua = $&off_buf_ua"
+echo "off_det_ua = $&off_det_ua"
+echo "off_rep_ua = $&off_rep_ua"
+echo "off_supply_ua = $&off_supply_ua"
 .endc
 .end

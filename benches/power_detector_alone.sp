@@ -1,9 +1,11 @@
 Power detector alone
-xdut out det TEST_EN ibias_det VDD 0 power_detector
+xdut out det TEST_EN test_n en_n ibias_det VDD 0 power_detector
 
 * supply, test mode and the bias that bias_gen feeds it
 vdd VDD 0 {vdd}
 ven TEST_EN 0 {vdd}
+vtest_n test_n 0 0
+ven_n en_n 0 0
 ibias VDD ibias_det 100u
 rmeter det 0 1meg
 
@@ -33,5 +35,14 @@ meas tran level_v avg v(det) from=25n to=45n
 let rise_mv = (level_v - idle_v)*1e3
 echo "idle_v = $&idle_v"
 echo "rise_mv = $&rise_mv"
+
+* hold-downs in normal mode, test_n raised to the supply
+let supply = v(VDD)[0]
+alter vtest_n dc = supply
+op
+let normal_det_v = v(det)
+let normal_ibias_v = v(ibias_det)
+echo "normal_det_v = $&normal_det_v"
+echo "normal_ibias_v = $&normal_ibias_v"
 .endc
 .end

@@ -1,5 +1,6 @@
 Gain of the output follower alone
-xdut out RFOUT ibias VDD 0 sf_buffer
+* en_n low, so the buffer runs
+xdut out RFOUT ibias 0 VDD 0 sf_buffer
 
 * supply and mirror bias as bias_gen feeds it
 vdd VDD 0 {vdd}

@@ -1,7 +1,7 @@
 Test-mode entry and exit as the wafer-sort tester drives them
 .include chip.inc
 .include supply.inc
-xdut RFIN RFOUT TEST TEST_EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
 rsource RFIN 0 50
 rload RFOUT 0 50
 
@@ -12,10 +12,12 @@ rload RFOUT 0 50
 * (b) force released at 8.5 us, TEST_EN up at 9.5 us
 * exit with the force held: force back at 12.5 us, TEST_EN down at 13.5 us
 
-* drive TEST_EN through 1 kohm with 1 ns edges
-ven enable_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 4.5u {vdd} 4.501u 0
+* drive TEST_EN through 1 kohm with 1 ns edges, and EN high throughout
+vtest_en test_enable_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 4.5u {vdd} 4.501u 0
 + 9.5u 0 9.501u {vdd} 13.5u {vdd} 13.501u 0)
-ren enable_drive TEST_EN 1k
+rtest_en test_enable_drive TEST_EN 1k
+ven enable_drive 0 {vdd}
+ren enable_drive EN 1k
 
 * force 0.2 V through 1 kohm, switched by force_on in 1 ns
 vtest test_force 0 0.2

@@ -1,5 +1,6 @@
 On-resistance of the test switch alone
-xdut det irep TEST TEST_EN VDD 0 test_switch
+* en high and en_n low, so the switch is powered up
+xdut det irep TEST TEST_EN test_n VDD 0 VDD 0 test_switch
 
 * supply and test mode
 vdd VDD 0 {vdd}
@@ -14,7 +15,7 @@ virep irep 0 0.3
 .control
 set num_threads=1
 
-* det path in test mode
+* det path in test mode, through both gates
 op
 let ron_det_kohm = 0.01/abs(i(vdet))/1000
 echo "ron_det_kohm = $&ron_det_kohm"

@@ -1,6 +1,6 @@
 * Constant-gm bias generator
 
-.subckt bias_gen VDD VSS ibias_core ibias_buf ibias_det irep
+.subckt bias_gen VDD VSS ibias_core ibias_buf ibias_det irep en en_n
 
 * Build the K = 4 beta multiplier
 * Unit of every PMOS mirror, 10 uA at a Vdsat near 0.2 V, 1 um long for output resistance
@@ -25,7 +25,15 @@ XPULL sense VSS VDD VDD sg13_lv_pmos w=0.15u l=10u
 * Sinks many times the pull-up current once gate_n reaches threshold
 XSENSE sense gate_n VSS VSS sg13_lv_nmos w=1u l=1u
 * 1 um length limits the start-up current
-XSTART gate_p sense VSS VSS sg13_lv_nmos w=0.5u l=1u
+XSTART gate_p sense start_tail VSS sg13_lv_nmos w=0.5u l=1u
+* cuts the start-up path in power-down, so it never fights the hold on gate_p
+XCUT start_tail en VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* Hold the loop at zero current in power-down
+* gate_p carries about 3 pF of mirror gates, which 1 um of PMOS pulls up in about 20 ns.
+* Waking up releases the loop from this state, so the start-up device runs every time.
+XHOLDP gate_p en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XHOLDN gate_n en_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Source the LNA core bias
 * 22 units for 220 uA, one instance of 44 fingers

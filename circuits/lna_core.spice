@@ -1,6 +1,6 @@
 * Dual-band LNA core
 
-.subckt lna_core RFIN lg_in tank_in gate src out ld_in l2_in ibias VDD VSS
+.subckt lna_core RFIN lg_in tank_in gate src out ld_in l2_in ibias en_n VDD VSS
 
 * block DC at the input
 * 2.4 pF, five times the gate-side capacitance, so it shifts the match little
@@ -15,8 +15,8 @@ xcin4 RFIN lg_in cap_cmim w=20u l=20u
 xc1 tank_in gate cap_cmim w=23u l=23u
 
 * add gate-source capacitance
-* 0.12 pF, brings C near 0.5 pF so Lg + Ls stays near 4 nH
-xcgs gate src cap_cmim w=9u l=9u
+* 0.1 pF, brings C near 0.5 pF with the gate switch, so Lg + Ls stays near 4 nH
+xcgs gate src cap_cmim w=8u l=8u
 
 * amplify, M1
 * Eight instances cut the RF model's 40 ohm gate resistance to 5 ohm. 256 um
@@ -38,6 +38,14 @@ xmrep ibias ibias VSS VSS sg13_lv_nmos w=10.67u l=0.13u ng=1
 xcrep ibias VSS cap_cmim w=30u l=30u
 * 19.4 kohm, Rb*(Cin + C) near 60 ns, well under the 250 ns budget
 xrb ibias gate VSS rppd w=0.5u l=38u b=0
+
+* ground M1's gate in power-down
+* Rb alone lets the gate ring with the input network and 0 dBm of transmitter leakage would
+* swing it by about 1 V. 40 um, about 25 ohm at slow_cold, holds the swing near 0.1 V.
+* Its 30 fF in high gain joins the gate's capacitance. Eight 5 um fingers.
+xgsw gate en_n VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
+* holds the replica off in power-down
+xrepoff ibias en_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * cascode, M2
 * Four instances split the gate resistance. 192 um keeps M1's drain near 0.5 V

@@ -1,6 +1,6 @@
 * Output source follower
 
-.subckt sf_buffer out RFOUT ibias VDD VSS
+.subckt sf_buffer out RFOUT ibias en_n VDD VSS
 
 * couple out to the follower gate
 * 2 pF as two 26 um squares, 15 ohm at 5.25 GHz against the follower's
@@ -34,6 +34,8 @@ xm4c src ibias VSS VSS sg13_lv_nmos w=40u l=0.26u ng=10
 xm4e src ibias VSS VSS sg13_lv_nmos w=40u l=0.26u ng=10
 * 0.6 pF, keeps RF off the mirror gate
 xcm4 ibias VSS cap_cmim w=20u l=20u
+* holds the mirror off in power-down, when bias_gen sources nothing
+xm4off ibias en_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * block DC at the output
 * 9.6 pF as nine 26.6 um squares, 3 ohm at 5.25 GHz

@@ -250,24 +250,62 @@ rect metal3 43.16 [expr {$ys - 0.15}] 56.93 [expr {$ys + 0.15}]
 # place the start-up device, pulling gate_p down while sense is high
 place_turned xstart sg13_lv_nmos 49.0 $yr none w 0.5 l 1 nf 1 guard 1
 riser 48.31 $yr $nbus(gate_p)
-riser 49.69 $yr $nbus(VSS)
-rect metal1 49.8 [expr {$yr - 0.15}] 50.15 [expr {$yr + 0.15}]
 rect metal2 47.95 [expr {$yr - 0.16}] 48.41 [expr {$yr + 0.16}]
-rect metal2 49.59 [expr {$yr - 0.16}] 50.05 [expr {$yr + 0.16}]
 stack 48.9 [expr {$yr - 0.57}] 49.1 [expr {$yr - 0.37}] 2 3
 rect metal3 48.85 [expr {$ys - 0.15}] 49.15 [expr {$yr - 0.47}]
+
+# place a power-down switch of minimum length, its gate taken down to the bottom edge
+# The unused upper gate contact is grown to the minimum Metal2 area.
+set yen -17.55
+proc power_switch {name device x y args} {
+    place_turned $name $device $x $y none w 1 l 0.13 nf 1 {*}$args
+    rect metal2 [expr {$x - 0.1}] [expr {$y + 0.575}] [expr {$x + 0.1}] [expr {$y + 1.4}]
+    rect metal2 [expr {$x - 0.1}] [expr {$::yen - 0.1}] [expr {$x + 0.1}] [expr {$y - 0.6}]
+}
+
+# cut the start-up path under the start-up device, tail on the right
+set xc 52.5
+power_switch xcut sg13_lv_nmos $xc $yr guard 1
+rect metal2 49.53 [expr {$yr - 0.16}] [expr {$xc - 0.155}] [expr {$yr + 0.16}]
+riser [expr {$xc + 0.255}] $yr $nbus(VSS)
+
+# hold gate_n low beside the sense device, drain taken left to clear the source riser
+set xh 40.0
+power_switch xholdn sg13_lv_nmos $xh $yr guard 1
+rect metal2 [expr {$xh - 1.36}] [expr {$yr - 0.16}] [expr {$xh - 0.155}] [expr {$yr + 0.16}]
+riser [expr {$xh - 1.2}] $yr $nbus(gate_n)
+riser [expr {$xh + 0.255}] $yr $nbus(VSS)
+
+# hold gate_p high at the end of its bus, in a well of its own under the VDD line
+# The drain rises on Metal3 to the lengthened bus, because the VDD line takes
+# Metal4 over the device.
+set xp 72.5
+power_switch xholdp sg13_lv_pmos $xp $yr guard 1
+rect metal2 [expr {$xp - 1.66}] [expr {$yr - 0.16}] [expr {$xp - 0.155}] [expr {$yr + 0.16}]
+stack [expr {$xp - 1.6}] [expr {$yr - 0.1}] [expr {$xp - 1.4}] [expr {$yr + 0.1}] 2 3
+rect metal3 [expr {$xp - 1.65}] [expr {$yr - 0.16}] [expr {$xp - 1.35}] [expr {$nbus(gate_p) + 0.15}]
+rect metal3 62.5 [expr {$nbus(gate_p) - 0.15}] [expr {$xp - 1.35}] [expr {$nbus(gate_p) + 0.15}]
+stack [expr {$xp + 0.155}] [expr {$yr - 0.1}] [expr {$xp + 0.355}] [expr {$yr + 0.1}] 2 4
+rect metal3 [expr {$xp + 0.055}] [expr {$yr - 0.2}] [expr {$xp + 0.455}] [expr {$yr + 0.2}]
+rect metal1 [expr {$xp + 0.3}] [expr {$yr - 0.105}] [expr {$xp + 0.8}] [expr {$yr + 0.105}]
+
+# run en along the bottom edge between the two switches it drives
+rect metal2 [expr {$xc - 0.1}] [expr {$yen - 0.1}] [expr {$xp + 0.1}] [expr {$yen + 0.1}]
 
 # name the loop's inner nets and label the ports
 name gate_p metal4 $xl1 3.0
 name gate_n metal4 $xl2 0.0
 name degeneration metal3 10.0 $nbus(degeneration)
 name sense metal3 52.0 $ys
+name start_tail metal2 51.0 $yr
 name ibias_core metal3 83.5 $bus(ibias_core) 1
 name ibias_buf metal3 83.5 $bus(ibias_buf) 1
 name ibias_det metal3 83.5 $bus(ibias_det) 1
 name irep metal3 83.5 $bus(irep) 1
 name VDD metal4 79.4 -5.0 1
 name VSS metal3 -8.3 $nbus(VSS) 1
+name en metal2 62.0 $yen 1
+name en_n metal2 $xh $yen 1
 
 # write the GDS into the current folder
 select top cell

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] place.tcl]
 # share a kit device read it twice under one name, which is harmless because
 # the generator names a device by its parameters.
 gds readonly true
-foreach leaf {lna_core sf_buffer bias_gen power_detector test_switch} {
+foreach leaf {lna_core sf_buffer bias_gen power_detector test_switch mode_control} {
     if {![file exists $leaf.gds]} {
         puts stderr "dualband_top: $leaf.gds not found, draw the leaves first"
         exit 1
@@ -48,6 +48,12 @@ proc edge_pin {name x1 y1 x2 y2} {
     label_pin $name metal7 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 }
 
+# Join Metal2 to Metal3 through one via with pads on both
+proc join23 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    tap $x $y 2 3
+}
+
 # Place a leaf by its origin and name the instance
 proc leaf {cell id turn x y} {
     if {$turn == 0} {
@@ -71,6 +77,7 @@ proc draw_top {name full} {
     leaf lna_core xcore 0 0 0
     leaf sf_buffer xbuffer 90 38.5 104.3
     leaf bias_gen xbias 0 -71.4 201.45
+    leaf mode_control xmode 0 -42 174
     if {$full} {
         leaf power_detector xdetector 180 -14.5 117.2
         leaf test_switch xswitch 0 -76.12 108.52
@@ -186,6 +193,8 @@ proc draw_top {name full} {
     rect metal7 141 140 145 210.45
     edge_pin RFOUT 141 206.45 145 210.45
 
+    draw_mode_lines
+
     if {$full} {
         draw_test_blocks
     } else {
@@ -198,6 +207,45 @@ proc draw_top {name full} {
     # Write the GDS into the current folder
     select top cell
     gds write $name
+}
+
+# Wire EN and en_n from mode_control to the core, the buffer and the generator
+# EN comes in on the left edge and runs right on a Metal3 bus under the VSS strap, en_n
+# on a second bus beside it, which also runs down the left edge to the core.
+proc draw_mode_lines {} {
+    # Bring EN in and up to its bus
+    edge_pin EN -80 157 -76 161
+    stack -78.0 158.0 -76.1 160.0 3 7
+    rect metal4 -77.2 160.0 -76.9 166.7
+    tap -77.05 166.55 3 4
+    rect metal3 -77.25 166.4 -9.3 166.7
+
+    # Feed EN to mode_control from below and to the generator
+    rect metal3 -43.75 166.4 -43.45 171.6
+    join23 -43.6 171.45
+    rect metal2 -9.5 166.55 -9.3 183.9
+    join23 -9.4 166.55
+
+    # Take en_n up to the generator
+    rect metal3 -42.355 180.7 -42.155 182.8
+    rect metal3 -42.355 182.5 -31.2 182.8
+    rect metal2 -31.5 182.65 -31.3 183.9
+    join23 -31.4 182.65
+
+    # Take en_n down to its bus, across to the buffer and down the left edge to the core
+    tap -42.255 174.0 3 4
+    rect metal4 -42.405 165.6 -42.105 174.2
+    tap -42.255 165.75 3 4
+    rect metal3 -79.7 165.6 51.6 165.9
+    rect metal2 51.4 161.2 51.6 165.75
+    join23 51.5 165.75
+    rect metal3 -79.7 -11.37 -79.35 165.9
+    rect metal4 -79.7 -11.37 -47.6 -11.07
+    tap -79.525 -11.22 3 4
+
+    # Tie mode_control's rails up to the VDD and VSS straps
+    stack -24.6 179.95 -22.6 181.95 2 7
+    stack -24.6 168.05 -22.6 170.05 2 7
 }
 
 # Wire the detector and the test switch
@@ -233,11 +281,35 @@ proc draw_test_blocks {} {
     rect metal4 -68.02 116.3 -67.72 164.6
     tap -67.87 116.52 3 4
 
-    # Take TEST to the left edge
-    tap -70.12 112.07 3 5
-    rect metal5 -79 111.77 -70.12 112.37
+    # Take TEST from the switch's right edge to the left edge
+    tap -63.9 112.42 3 5
+    rect metal5 -79 112.12 -63.7 112.72
     stack -79.2 111.1 -77.2 113.1 5 7
     edge_pin TEST -80 111 -76 113.2
+
+    # Bring EN down to the switch's lower edge
+    tap -60 166.55 3 4
+    rect metal4 -60.15 98.35 -59.85 166.7
+    rect metal4 -65.07 98.35 -59.85 98.65
+    join23 -64.92 98.5
+    tap -64.92 98.5 3 4
+    rect metal2 -65.02 98.5 -64.82 100.2
+
+    # Bring en_n from its bus down to the switch and the detector
+    tap -64.92 165.75 3 4
+    rect metal4 -65.07 120.4 -64.77 165.9
+    rect metal2 -65.02 120.2 -64.82 120.6
+    join23 -64.92 120.6
+    tap -64.92 120.6 3 4
+    tap -15.7 165.75 3 4
+    rect metal4 -15.85 134.47 -15.55 165.9
+
+    # Run test_n from the switch's right edge over the detector to its upper edge
+    rect metal3 -63.8 105.07 -56.85 105.37
+    rect metal3 -57.15 105.07 -56.85 136.15
+    rect metal3 -57.15 135.85 -14.5 136.15
+    rect metal4 -14.85 134.47 -14.55 136.35
+    tap -14.7 136.0 3 4
 
     # Tie the switch supplies
     tap -66.32 111.52 2 4

@@ -262,9 +262,9 @@ stack -6 -15.5 6 -12.5 3 7
 pin gate -11 -16 25 -12
 
 # Place Cgs between gate and src
-place xcgs cap_cmim 20.1 -10.9 w 9 l 9
+place xcgs cap_cmim 20.1 -10.9 w 8 l 8
 stack 17 -15 23 -12.2 6 7
-rect metal5 15 -5.8 25.2 -4.6
+rect metal5 15 -6.6 25.2 -4.6
 rect via4 16 -5.7 24 -4.7
 
 # Place C1 under the gate pin, tank_in on top
@@ -297,6 +297,57 @@ rect metal3 -41 -39 -40 -15
 rect metal3 -44.5 -39 -40 -37.6
 rect metal2 -44.5 -38.8 -43.5 -37.8
 rect via2 -44.4 -38.7 -43.6 -37.9
+
+# Place the gate switch left of the M1 row, above the gate bus
+# Sources take the upper half of each column and go up to Crep's VSS line,
+# drains take the lower half and go down to the gate bus.
+set sw_x -26.0
+set sw_y -8.5
+set sw_x0 [expr {$sw_x - 4 * $pitch}]
+place xgsw sg13_lv_nmos $sw_x $sw_y w 5 l 0.13 nf 8 guard 1
+strap_columns $sw_x0 $pitch 8 $sw_y 2.5
+rect metal3 [expr {$sw_x0 - 0.15}] [expr {$sw_y + 0.15}] [expr {$sw_x0 + 8 * $pitch + 0.15}] [expr {$sw_y + 2.3}]
+rect metal3 [expr {$sw_x0 + 0.36}] [expr {$sw_y - 2.3}] [expr {$sw_x0 + 8 * $pitch - 0.36}] [expr {$sw_y - 0.15}]
+rect metal3 [expr {$sw_x - 1}] -14 [expr {$sw_x + 1}] [expr {$sw_y - 0.15}]
+rect via3 [expr {$sw_x - 0.8}] [expr {$sw_y + 0.3}] [expr {$sw_x + 0.8}] [expr {$sw_y + 2.1}]
+rect metal4 [expr {$sw_x - 1}] [expr {$sw_y + 0.15}] [expr {$sw_x + 1}] 7.0
+rect via4 [expr {$sw_x - 0.8}] 6.3 [expr {$sw_x + 0.8}] 6.9
+
+# Tie the outer sources to the switch's ring
+foreach side {-1 1} {
+    set x [expr {$sw_x + $side * 4 * $pitch}]
+    rect metal1 [expr {min($x, $x + $side * 0.5)}] [expr {$sw_y - 0.1}] [expr {max($x, $x + $side * 0.5)}] [expr {$sw_y + 0.1}]
+}
+
+# Join the switch gates top and bottom, en_n out to the left on metal 4
+foreach side {-1 1} {
+    set y1 [expr {$sw_y + $side * 2.615}]
+    set y2 [expr {$sw_y + $side * 2.825}]
+    rect metal1 [expr {$sw_x - 2.0}] [expr {min($y1, $y2)}] [expr {$sw_x + 2.0}] [expr {max($y1, $y2)}]
+}
+set gate_top1 [expr {$sw_y + 2.575}]
+set gate_top2 [expr {$sw_y + 2.865}]
+set gate_low1 [expr {$sw_y - 2.865}]
+set gate_low2 [expr {$sw_y - 2.575}]
+set rep_x [expr {$sw_x - 4.6}]
+set rep_y [expr {$sw_y + 1.0}]
+rect metal2 [expr {$rep_x - 0.1}] $gate_top1 [expr {$sw_x + 1.885}] $gate_top2
+rect metal2 [expr {$sw_x - 3.86}] $gate_low1 [expr {$sw_x + 1.885}] $gate_low2
+stack [expr {$sw_x - 3.8}] [expr {$sw_y - 2.82}] [expr {$sw_x - 3.2}] [expr {$sw_y - 2.62}] 2 4
+rect metal4 -47.8 [expr {$sw_y - 2.87}] [expr {$sw_x - 3.14}] [expr {$sw_y - 2.57}]
+
+# Place the replica hold beside the switch, gate up to the switch's gate bar
+# Its drain goes up to the ibias line and its source ties to its ring, which joins the switch's.
+place xrepoff sg13_lv_nmos $rep_x $rep_y w 1 l 0.13 nf 1 guard 1
+rect metal2 [expr {$rep_x - 0.1}] [expr {$rep_y + 0.575}] [expr {$rep_x + 0.1}] $gate_top2
+rect metal2 [expr {$rep_x - 0.4}] [expr {$rep_y - 0.865}] [expr {$rep_x + 0.4}] [expr {$rep_y - 0.575}]
+rect metal1 [expr {$rep_x + 0.3}] [expr {$rep_y - 0.1}] [expr {$rep_x + 0.7}] [expr {$rep_y + 0.1}]
+rect metal1 [expr {$rep_x + 0.7}] [expr {$sw_y - 0.1}] [expr {$sw_x - 2.45}] [expr {$sw_y + 0.1}]
+rect via2 [expr {$rep_x - 0.355}] [expr {$rep_y - 0.2}] [expr {$rep_x - 0.155}] [expr {$rep_y + 0.2}]
+rect metal3 [expr {$rep_x - 2.1}] [expr {$rep_y - 0.25}] [expr {$rep_x - 0.105}] [expr {$rep_y + 0.25}]
+stack [expr {$rep_x - 2.0}] [expr {$rep_y - 0.2}] [expr {$rep_x - 1.6}] [expr {$rep_y + 0.2}] 3 4
+rect metal4 [expr {$rep_x - 2.0}] [expr {$rep_y - 0.2}] [expr {$rep_x - 1.6}] 1.2
+rect via4 [expr {$rep_x - 1.9}] 0.4 [expr {$rep_x - 1.7}] 1.2
 
 # Place Crep above Rb, ibias on its top, bottom to the ring
 place xcrep cap_cmim -64.4 23.6 w 30 l 30
@@ -372,6 +423,11 @@ rect metal5 84 -14.8 91 -12.6
 # Bring VSS up to its pin
 stack 48 -2.4 52 1.6 5 7
 pin VSS 48 -2.4 52 1.6
+
+# Label en_n at the left end of its line
+box -47.6 [expr {$sw_y - 2.72}] -47.6 [expr {$sw_y - 2.72}]
+label en_n c metal4
+port make
 
 gds write lna_core
 quit -noprompt

@@ -96,6 +96,25 @@ place sr sg13_lv_nmos 14.0 $switch_y w 5 nf 2 {*}$fet
 place sm sg13_lv_nmos 22.0 $switch_y w 5 nf 2 {*}$fet
 place ss sg13_lv_nmos 26.0 $switch_y w 5 nf 2 {*}$fet
 
+# place the supply switches under the follower, a hold-down pair on each side, rings level
+# XPc2's left strip sits under the follower's drain column, so the drain runs straight down.
+set ring_bottom -15.0
+set x_pc2 3.49
+set x_pc1 5.94
+set pc_y [expr {$ring_bottom + 2.74}]
+place pc2 sg13_lv_pmos $x_pc2 $pc_y w 4 nf 1 {*}$fet
+place pc1 sg13_lv_pmos $x_pc1 $pc_y w 4 nf 1 {*}$fet
+set x_bh1 -3.65
+set x_bh2 -1.55
+set bh_y [expr {$ring_bottom + 1.74}]
+place bh1 sg13_lv_nmos $x_bh1 $bh_y w 2 nf 1 {*}$fet
+place bh2 sg13_lv_nmos $x_bh2 $bh_y w 2 nf 1 {*}$fet
+set x_dh1 8.56
+set x_dh2 10.66
+set dh_y [expr {$ring_bottom + 1.24}]
+place dh1 sg13_lv_nmos $x_dh1 $dh_y w 1 nf 1 {*}$fet
+place dh2 sg13_lv_nmos $x_dh2 $dh_y w 1 nf 1 {*}$fet
+
 # place the coupling and filter capacitors above the rows
 set tap_x 2.6
 set tap_y [expr {$rg_top + 2.1}]
@@ -130,7 +149,7 @@ head $rg_first $rg_foot west $t_ibias
 
 # strap the transistors, drain group left, gate centre, source group right
 foreach {x y w nf outer_track gate_track inner_track} [list \
-        $x_mf $pair_y 6 1 $t_vdd {} $t_det \
+        $x_mf $pair_y 6 1 {} {} $t_det \
         $x_mr $pair_y 6 1 $t_ibias $t_ibias $t_replica \
         20.0 [expr {$base + 4.52}] 7.5 4 $t_mirror $t_mirror $t_mtail \
         24.0 [expr {$base + 5.77}] 10 4 $t_det $t_mirror $t_stail] {
@@ -138,7 +157,7 @@ foreach {x y w nf outer_track gate_track inner_track} [list \
     if {$nf == 1} {
         gate_pads $x $y $w
     }
-    drop [expr {$x - 0.765}] $outer $outer_track
+    if {$outer_track ne ""} {drop [expr {$x - 0.765}] $outer $outer_track}
     if {$gate_track ne ""} {drop $x $gate $gate_track}
     drop [expr {$x + 0.765}] $inner $inner_track
 }
@@ -173,6 +192,79 @@ via via1 $x [expr {$t_vss - 0.7}]
 via via2 $x [expr {$t_vss - 1.1}]
 rect metal3 [expr {$x - 0.2}] [expr {$t_vss - 1.3}] [expr {$x + 0.2}] [expr {$t_vss + 0.15}]
 via via3 $x $t_vss
+
+# stack vias from metal level low up to level high on pads of the minimum area
+proc stack {x y low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        via via$level $x $y
+        if {$level > $low} {via metal$level $x $y 0.4}
+    }
+}
+
+# join a hold-down pair's inner strips and drop them to a track, outer strips to the rings
+# Each ring is taken down to the VSS bar at its outer corner.
+proc hold_pair {x_a x_b y track bar ring_bottom} {
+    via via1 [expr {$x_a + 0.255}] $y
+    via via1 [expr {$x_b - 0.255}] $y
+    rect metal2 [expr {$x_a + 0.105}] [expr {$y - 0.15}] [expr {$x_b - 0.105}] [expr {$y + 0.15}]
+    drop [expr {($x_a + $x_b) / 2.0}] $y $track
+    rect metal1 [expr {$x_a - 0.8}] [expr {$y - 0.15}] [expr {$x_a - 0.2}] [expr {$y + 0.15}]
+    rect metal1 [expr {$x_b + 0.2}] [expr {$y - 0.15}] [expr {$x_b + 0.8}] [expr {$y + 0.15}]
+    rect metal1 [expr {$x_a - 0.845}] [expr {$bar - 0.15}] [expr {$x_a - 0.6}] [expr {$ring_bottom + 0.24}]
+    rect metal1 [expr {$x_b + 0.6}] [expr {$bar - 0.15}] [expr {$x_b + 0.845}] [expr {$ring_bottom + 0.24}]
+}
+
+# widen the new gate pads
+foreach {x y w} [list $x_bh1 $bh_y 2 $x_bh2 $bh_y 2 $x_dh1 $dh_y 1 $x_dh2 $dh_y 1 \
+        $x_pc2 $pc_y 4 $x_pc1 $pc_y 4] {
+    gate_pads $x $y $w
+}
+
+# hold ibias_det and det, with the VSS bar run on under both pairs
+hold_pair $x_bh1 $x_bh2 $bh_y $t_ibias $bar $ring_bottom
+hold_pair $x_dh1 $x_dh2 $dh_y $t_det $bar $ring_bottom
+rect metal1 [expr {$x_bh1 - 0.845}] [expr {$bar - 0.15}] 12.9 [expr {$bar + 0.15}]
+
+# run the follower's drain from its outer bus down to XPc2
+set drain_top [expr {$pair_y - 3.0 + 0.6}]
+set drain_y [expr {$pc_y + 1.2}]
+via via2 [expr {$x_mf - 0.765}] $drain_top
+rect metal3 [expr {$x_mf - 0.865}] [expr {$drain_y - 0.15}] [expr {$x_mf - 0.665}] [expr {$drain_top + 0.15}]
+stack [expr {$x_mf - 0.765}] $drain_y 1 3
+
+# join XPc2 to XPc1 on Metal2
+set link_y [expr {$pc_y - 1.0}]
+via via1 [expr {$x_pc2 + 0.255}] $link_y
+via via1 [expr {$x_pc1 - 0.255}] $link_y
+rect metal2 [expr {$x_pc2 + 0.105}] [expr {$link_y - 0.15}] [expr {$x_pc1 - 0.105}] [expr {$link_y + 0.15}]
+
+# tie XPc1's source and both n-well rings to VDD, lifted to the VDD label on Metal4
+set x_well [expr {($x_pc2 + $x_pc1) / 2.0}]
+rect metal1 [expr {$x_pc1 + 0.2}] [expr {$pc_y - 0.15}] [expr {$x_pc1 + 0.8}] [expr {$pc_y + 0.15}]
+rect metal1 [expr {$x_pc2 + 0.685}] [expr {$drain_y - 0.2}] [expr {$x_pc1 - 0.685}] [expr {$drain_y + 0.2}]
+stack $x_well $drain_y 1 4
+rect metal4 [expr {$x_mf - 0.915}] [expr {$drain_y - 0.15}] [expr {$x_mf - 0.615}] $t_vdd
+rect metal4 [expr {$x_mf - 0.915}] [expr {$drain_y - 0.15}] [expr {$x_well + 0.2}] [expr {$drain_y + 0.15}]
+
+# run the test_n and en_n buses under the rows, each gate on a Metal2 spur
+set bus_test_n [expr {$ring_bottom - 0.85}]
+set bus_en_n [expr {$ring_bottom - 1.55}]
+set gate_bottom [expr {$ring_bottom + 0.52}]
+foreach {x bus} [list $x_bh1 $bus_test_n $x_bh2 $bus_en_n $x_pc2 $bus_en_n $x_pc1 $bus_test_n \
+        $x_dh1 $bus_test_n $x_dh2 $bus_en_n] {
+    rect metal2 [expr {$x - 0.1}] [expr {$bus - 0.15}] [expr {$x + 0.1}] $gate_bottom
+    via via2 $x $bus
+}
+rect metal3 [expr {$x_bh1 - 0.2}] [expr {$bus_test_n - 0.15}] [expr {$x_dh1 + 0.2}] [expr {$bus_test_n + 0.15}]
+rect metal3 [expr {$x_bh2 - 0.2}] [expr {$bus_en_n - 0.15}] [expr {$x_dh2 + 0.2}] [expr {$bus_en_n + 0.15}]
+
+# bring both buses to the lower edge on Metal4
+set x_test_n 0.2
+set x_en_n 1.2
+via via3 $x_test_n $bus_test_n
+via via3 $x_en_n $bus_en_n
+rect metal4 [expr {$x_test_n - 0.15}] [expr {$bar - 0.15}] [expr {$x_test_n + 0.15}] [expr {$bus_test_n + 0.15}]
+rect metal4 [expr {$x_en_n - 0.15}] [expr {$bar - 0.15}] [expr {$x_en_n + 0.15}] [expr {$bus_en_n + 0.15}]
 
 # draw the tracks
 track $t_ibias [expr {$rg_first - 0.75}] [expr {$x_rm - 0.75}]
@@ -224,6 +316,8 @@ label_pin TEST_EN metal4 18.0 $t_enable
 label_pin ibias_det metal4 10.0 $t_ibias
 label_pin VDD metal4 [expr {$x_mf - 0.765}] $t_vdd
 label_pin VSS metal1 20.0 $bar
+label_pin test_n metal4 $x_test_n $bar
+label_pin en_n metal4 $x_en_n $bar
 
 # write the GDS into the current folder
 select top cell

@@ -52,6 +52,11 @@ foreach x $mirrors name {m4a m4b m4c m4e} {
     place $name sg13_lv_nmos $x $ym w [expr {2 * $hm}] l 0.26 nf 10 guard 1 conn_gates 1
 }
 
+# place the power-down switch above the diode
+set xo $xd
+set yo 11.3
+place m4off sg13_lv_nmos $xo $yo w 1 l 0.13 nf 1 guard 1
+
 # place the five followers
 foreach x $followers name {m3a m3b m3c m3d m3e} {
     place $name sg13_lv_nmos $x $yf w [expr {2 * $hf}] l 0.13 nf 4 guard 1 conn_gates 1
@@ -88,6 +93,23 @@ rect metal3 [expr {$xd - 0.52}] [expr {$yd + 0.09}] [expr {$xd - 0.12}] [expr {$
 vias via2 [expr {$xd - 0.32}] $gate_line [expr {$gate_line + 0.2}]
 vias via2 [expr {$xd + 0.32}] [expr {$yd - $hd + 0.3}] [expr {$yd - 0.29}]
 rect metal3 [expr {$xd + 0.12}] [expr {$ym - 0.5}] [expr {$xd + 0.52}] [expr {$yd - 0.19}]
+
+# drop the switch drain onto the diode's drain riser, its source onto the VSS strap
+# Both drops are on Metal3, because a Metal2 drop would pass 0.055 um from the
+# switch's lower gate contact.
+set xsd [expr {$xo - 0.255}]
+set xss [expr {$xo + 0.255}]
+vias via2 [list $xsd $xss] [expr {$yo - 0.1}] [expr {$yo + 0.1}]
+rect metal3 [expr {$xsd - 0.1}] $gate_line [expr {$xsd + 0.1}] [expr {$yo + 0.15}]
+rect metal3 [expr {$xss - 0.1}] [expr {$ym - 0.5}] [expr {$xss + 0.1}] [expr {$yo + 0.15}]
+
+# grow the switch's lower gate contact to the minimum Metal2 area
+rect metal2 [expr {$xo - 0.1}] [expr {$yo - 1.35}] [expr {$xo + 0.1}] [expr {$yo - 0.6}]
+
+# run en_n from the switch gate to the left edge
+set yen 13.0
+rect metal2 [expr {$xo - 0.1}] [expr {$yo + 0.6}] [expr {$xo + 0.1}] [expr {$yen + 0.1}]
+rect metal2 $xe [expr {$yen - 0.1}] [expr {$xo + 0.1}] [expr {$yen + 0.1}]
 
 # double the straps on Metal4, src also on Metal5 over both rows
 rect metal4 -28.82 [expr {$ym + 0.19}] 28.82 $mirror_high
@@ -178,6 +200,7 @@ rect metal6 -42.3 [expr {$yc + 43.14}] 42.3 [expr {$yc + 45.5}]
 label_pin out metal6 0.0 [expr {$ycc - 15.5}]
 label_pin RFOUT metal6 0.0 [expr {$yc + 44.3}]
 label_pin ibias metal2 [expr {$xe + 0.5}] [expr {$gate_line + 0.1}]
+label_pin en_n metal2 [expr {$xe + 0.5}] $yen
 label_pin VDD metal4 [expr {$xe + 0.5}] [expr {$yf + 0.5}]
 label_pin VSS metal4 [expr {$xe + 0.5}] [expr {$ym - 0.5}]
 

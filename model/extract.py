@@ -40,7 +40,7 @@ def fixture(mode):
 def circuit_deck(circuit, header):
     lines = head("Model operating point and S-parameters", header, circuit)
     lines += fixture("normal_mode.inc")
-    lines += ["xdut RFIN RFOUT TEST TEST_EN VDD 0 dualband_lna",
+    lines += ["xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna",
               "vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50",
               "vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50",
               ".control", "set num_threads=1", "set filetype=ascii",
@@ -53,7 +53,7 @@ def circuit_deck(circuit, header):
 def noise_deck(circuit, header):
     lines = head("Model comparison noise figure", header, circuit)
     lines += fixture("normal_mode.inc")
-    lines += ["xdut RFIN RFOUT TEST TEST_EN VDD 0 dualband_lna",
+    lines += ["xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna",
               "vsource source 0 dc 0 ac 1",
               "rsource source RFIN 50 noisy=0",
               "rload RFOUT 0 50 noisy=0",
@@ -68,7 +68,7 @@ def noise_deck(circuit, header):
 def test_mode_deck(circuit, header):
     lines = head("Model operating point in test mode", header, circuit)
     lines += fixture("test_mode.inc")
-    lines += ["xdut RFIN RFOUT TEST TEST_EN VDD 0 dualband_lna",
+    lines += ["xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna",
               "rport1 RFIN 0 50", "rport2 RFOUT 0 50",
               ".control", "set num_threads=1", "set filetype=ascii",
               "op", "write test.raw", ".endc", ".end"]

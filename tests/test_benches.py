@@ -434,3 +434,152 @@ def test_headroom_of_the_stack(tmp_path, mid_v, out_v):
     assert result["m1_vds"] == pytest.approx(mid_v, abs=1e-6)
     assert result["m2_vds"] == pytest.approx(out_v - mid_v, abs=1e-6)
     assert result["sink_vds"] == pytest.approx(0.4, abs=1e-6)
+
+
+# ideal enable: state and gate time constants, M1 and the rest of the supply, a leak
+POWER_DOWN = dict(tau=100e-9, gate_r=2e3, low_power=2, high_power=2, bias_v=0.5, leak=0.5e-6,
+                  test_r=1e6)
+GATE_C = 10e-12
+FALL = 0.1e-6
+RISE = 4.1e-6
+
+
+def gate_response(t, params):
+    """Gate voltage after a step of the enable state, as a share of its final value."""
+    tau, tau_gate = params["tau"], params["gate_r"] * GATE_C
+    return 1 - (tau * np.exp(-t / tau) - tau_gate * np.exp(-t / tau_gate)) / (tau - tau_gate)
+
+
+def band_gain(frequency, gate_v, out_v, params):
+    """Relative output of the ideal's two tanks, each fed a power of the gate."""
+    total = 0
+    for power, centre in ((params["low_power"], 2.45e9), (params["high_power"], 5.25e9)):
+        ratio = frequency / centre
+        tank = 50 / (1 + 20j * (ratio - 1 / ratio))
+        total = total + power * gate_v ** (power - 1) * out_v * tank
+    return total
+
+
+def gate_tolerance(params, step=1e-3):
+    """Gate offset that moves S21 by 1 dB, from the steeper side and band, as the bench takes it."""
+    out_v = SUPPLY - SUPPLY_RESISTANCE * (20e-3 * params["bias_v"] ** 2 + 1e-3 + params["leak"])
+    slopes = []
+    for frequency in (2.45e9, 5.25e9):
+        rest = band_gain(frequency, params["bias_v"], out_v, params)
+        for shift in (step, -step):
+            moved = band_gain(frequency, params["bias_v"] + shift, out_v, params)
+            slopes.append(abs(db(moved) - db(rest)) / step)
+    return 1 / max(slopes)
+
+
+def settle_time(condition, start, stop, points=200001):
+    """Last time in a window where a condition on the time still holds."""
+    t = np.linspace(start, stop, points)
+    held = condition(t)
+    return t[held].max() if held.any() else start
+
+
+@pytest.mark.parametrize("changes", [{}, dict(high_power=4), dict(tau=20e-9, gate_r=20e3),
+                                     dict(low_power=2, high_power=3),
+                                     dict(low_power=3, high_power=2)])
+def test_power_down_entry_leak_and_wake_up(tmp_path, changes):
+    params = {**POWER_DOWN, **changes}
+    result = run_bench(tmp_path, "power_down", "ideal_power_down.spice", **changes)
+    bias = params["bias_v"]
+    tolerance = gate_tolerance(params)
+    assert result["gate_tolerance_mv"] == pytest.approx(tolerance * 1e3, rel=0.01)
+
+    # entry: M1, the rest and the leak decay from the fall until under 10 uA
+    def supply(t):
+        state = np.exp(-t / params["tau"])
+        gate = bias * (1 - gate_response(t, params))
+        return 20e-3 * gate ** 2 + 1e-3 * state + params["leak"]
+    entry = settle_time(lambda t: supply(t) > 10e-6, 0, 2e-6)
+    assert result["pd_entry_us"] == pytest.approx(entry * 1e6, abs=0.004)
+    assert result["pd_current_ua"] == pytest.approx(params["leak"] * 1e6, rel=0.01)
+    assert result["pd_test_ua"] == pytest.approx(-0.2 / (1e3 + params["test_r"]) * 1e6, rel=0.01)
+
+    # wake-up: the latest of M1's current, the rest and the gate
+    def late(t):
+        gate = bias * gate_response(t, params)
+        state = 1 - np.exp(-t / params["tau"])
+        return ((abs(20e-3 * gate ** 2 - 20e-3 * bias ** 2) > 0.1 * 20e-3 * bias ** 2)
+                | (abs(1e-3 * state - 1e-3) > 0.1 * (1e-3 + params["leak"]))
+                | (abs(gate - bias) > tolerance))
+    wake = settle_time(late, 0, 2.5e-6)
+    assert result["wake_up_us"] == pytest.approx(wake * 1e6, abs=0.004)
+
+
+def test_power_down_takes_the_latest_condition():
+    # M1's current sets the wake-up of the default case, the gate that of a steeper band
+    steep = {**POWER_DOWN, "high_power": 4}
+    for params, gate_last in ((POWER_DOWN, False), (steep, True)):
+        tolerance = gate_tolerance(params)
+        current = settle_time(lambda t: gate_response(t, params) ** 2 < 0.9, 0, 2.5e-6)
+        gate = settle_time(lambda t: params["bias_v"] * (1 - gate_response(t, params)) > tolerance,
+                           0, 2.5e-6)
+        assert (gate > current) == gate_last
+
+
+def test_power_down_never_awake_gives_100(tmp_path):
+    result = run_bench(tmp_path, "power_down", "ideal_power_down.spice", tau=5e-6)
+    assert result["wake_up_us"] == 100
+
+
+def test_power_down_never_off_gives_100(tmp_path):
+    result = run_bench(tmp_path, "power_down", "ideal_power_down.spice", leak=20e-6)
+    assert result["pd_current_ua"] == pytest.approx(20, rel=0.01)
+    assert result["pd_entry_us"] == 100
+
+
+def test_power_down_dead_amplifier_gives_100(tmp_path):
+    result = run_bench(tmp_path, "power_down", "ideal_power_down.spice", bias_v=0.2)
+    assert result["wake_up_us"] == 100
+
+
+def test_power_down_without_coil_gives_no_time(tmp_path):
+    result = run_bench(tmp_path, "power_down", "ideal_amplifier.spice")
+    assert result.errors
+    assert result.missing("wake_up_us")
+
+
+# ideal overstress nets: M1's gate follows RFIN, the follower's drain is held
+OVERSTRESS = dict(mid_v=1.0, gate_pd=1.0, gate_hg=3.0, drain_v=0.8, follower_gate_v=0,
+                  out_v=1.1)
+
+
+@pytest.mark.parametrize("follower_gate_v, worst", [(0, "m1"), (1.5, "follower")])
+def test_overstress_takes_the_worst_device(tmp_path, follower_gate_v, worst):
+    params = {**OVERSTRESS, "follower_gate_v": follower_gate_v}
+    result = run_bench(tmp_path, "overstress", "ideal_overstress.spice",
+                       follower_gate_v=follower_gate_v)
+
+    # RFIN carries half the source EMF; M1's gate-drain peak is mid_v plus the gate's swing
+    rfin = {"pd": source_amplitude(0) / 2, "hg": source_amplitude(-10) / 2,
+            "hg_0dbm": source_amplitude(0) / 2}
+    m1 = {"pd": params["mid_v"] + params["gate_pd"] * rfin["pd"],
+          "hg": params["mid_v"] + params["gate_hg"] * rfin["hg"],
+          "hg_0dbm": params["mid_v"] + params["gate_hg"] * rfin["hg_0dbm"]}
+
+    # the PMOS supply switch holds VDD across it and the pin's gate holds EN in high gain
+    floor = {"pd": SUPPLY, "hg": SUPPLY, "hg_0dbm": SUPPLY}
+    for mode in ("pd", "hg", "hg_0dbm"):
+        expected = max(m1[mode], params["drain_v"], follower_gate_v, floor[mode],
+                       params["out_v"])
+        assert result[f"{mode}_v"] == pytest.approx(expected, rel=0.005), mode
+    assert f"overstress: pd at 2.45E+09 Hz, worst" in result.log
+    assert any(line.startswith("overstress: pd") and line.endswith(f"on {worst}")
+               for line in result.log.splitlines())
+
+    # junctions: EN in high gain is the largest reverse voltage, M1's gate the forward one
+    assert result["junction_v"] == pytest.approx(SUPPLY, rel=0.005)
+    assert result["junction_forward_v"] == pytest.approx(params["gate_hg"] * rfin["hg_0dbm"],
+                                                         rel=0.005)
+
+
+def test_overstress_missing_net_fails(tmp_path):
+    case = (tmp_path / "missing.spice")
+    text = open(os.path.join(CASES, "ideal_overstress.spice")).read()
+    case.write_text(text.replace("rpass xswitch_pass VSS 1meg\n", ""))
+    result = run_bench(tmp_path, "overstress", str(case))
+    assert any("xswitch_pass" in line for line in result.errors)
