@@ -7,7 +7,7 @@ LAYOUT_CELLS := $(filter-out place,$(basename $(notdir $(wildcard layout/*.tcl))
 LEAF_CELLS := $(filter-out dualband_top,$(LAYOUT_CELLS))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim test pytest signoff layout linearity crossings screening curves FORCE
+.PHONY: sim test pytest signoff layout linearity crossings screening curves edges FORCE
 
 # run the main benches at typical and print their figures
 sim: layout
@@ -58,8 +58,8 @@ $(LINEARITY_RUNS): CONFIG := signoff/dualband_lna.toml
 $(LINEARITY_RUNS): BENCHES := linearity
 
 # each block's shortest bench and the two-tone at the crossings, outside CI
-CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_low fast_cold_wcs
-CROSSING_BENCHES := sparam noise zero_state startup detector sort_tones linearity
+CROSSINGS := slow_cold_bcs slow_hot_bcs fast_hot_low fast_hot_high fast_cold_wcs
+CROSSING_BENCHES := sparam noise zero_state startup detector sort_tones linearity power_down
 CROSSING_RUNS := $(CROSSINGS:%=build/crossings/%.txt)
 
 crossings: $(CROSSING_RUNS)
@@ -67,6 +67,16 @@ crossings: $(CROSSING_RUNS)
 
 $(CROSSING_RUNS): CONFIG := benches/crossings.toml
 $(CROSSING_RUNS): BENCHES := $(CROSSING_BENCHES)
+
+# a -30 dBm tone through each EN edge at every corner, outside CI
+EDGE_CORNERS := tt slow_cold slow_hot fast_cold
+EDGE_RUNS := $(EDGE_CORNERS:%=build/edges/%.txt)
+
+edges: $(EDGE_RUNS)
+	@cat $^
+
+$(EDGE_RUNS): CONFIG := signoff/dualband_lna.toml
+$(EDGE_RUNS): BENCHES := edge_tones
 
 # model parameters at the specification's and the sort corners, then dies drawn through the model
 SCREENING_CORNERS := tt slow_cold slow_hot fast_cold sort_slow sort_fast
@@ -95,7 +105,7 @@ $(CURVE_RUNS): BENCHES = sparam_sweep noise_sweep \
 	$(if $(filter $(basename $(@F)),$(DETECTOR_CURVE_CORNERS)),detector_sweep)
 
 # run the benches at one corner from a configuration of its own, so corners can run in parallel
-$(LINEARITY_RUNS) $(CROSSING_RUNS) $(SCREENING_RUNS) $(CURVE_RUNS): FORCE | layout
+$(LINEARITY_RUNS) $(CROSSING_RUNS) $(SCREENING_RUNS) $(CURVE_RUNS) $(EDGE_RUNS): FORCE | layout
 	@mkdir -p $(@D)
 	@printf 'include = "%s"\n' $(CONFIG) > $(@D)/$(basename $(@F)).toml
 	@rm -f $@.part

@@ -24,7 +24,7 @@ save v(RFOUT) v(source)
 
 * 20 points a period of each band, 1.6 us in all
 set frequencies = ( 2.45e9 5.25e9 )
-set names = ( 2g45 5g25 )
+set names = ( low high )
 set band = 1
 repeat 2
   alterparam tone_freq = $frequencies[$band]
@@ -65,8 +65,10 @@ repeat 2
   let up = (centre gt 0.02u)*(centre lt 0.09u)
   let start_gain = mean(up*gain)/mean(up)
 
-  * last window outside 1 dB of the new level after each edge, counted from the edge
-  let off = (abs(gain - pd_gain) gt 1)*(centre gt 0.1u)*(centre lt 0.6u)
+  * After the fall, the last window less than 20 dB under the gain before it, because the
+  * power-down gain lies near the simulator's floor. After the rise, the last window outside
+  * 1 dB of the final gain. Both are counted from the edge.
+  let off = (gain gt start_gain - 20)*(centre gt 0.1u)*(centre lt 0.6u)
   let fall_us = (vecmax(centre*off) + 4n - 0.1u)/1u
   let on = (abs(gain - hg_gain) gt 1)*(centre gt 0.6u)
   let rise_us = (vecmax(centre*on) + 4n - 0.6u)/1u

@@ -8,9 +8,9 @@ vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 * tester in normal mode, EN through 1 kohm with 1 ns edges, down at fall and up at rise
 vtest test_force 0 0.2
 rtest test_force TEST 1k
-vtest_en test_enable_drive 0 0
+.param test_mode=0 fall=0.1u rise=4.1u
+vtest_en test_enable_drive 0 {test_mode*vdd}
 rtest_en test_enable_drive TEST_EN 1k
-.param fall=0.1u rise=4.1u
 ven enable_drive 0 pwl(0 {vdd} {fall} {vdd} {fall + 1n} 0 {rise} 0 {rise + 1n} {vdd})
 ren enable_drive EN 1k
 
@@ -111,11 +111,9 @@ meas tran pd_test avg i(vtest) from=3.6u to=4.1u
 if pd_current gt 10u
   let pd_entry_us = 100
 end
-let pd_current_ua = pd_current*1e6
-let pd_test_ua = pd_test*1e6
 echo "pd_entry_us = $&pd_entry_us"
-echo "pd_current_ua = $&pd_current_ua"
-echo "pd_test_ua = $&pd_test_ua"
+set pd_current = "$&pd_current"
+set pd_test = "$&pd_test"
 
 * wake-up: last time any of the four is outside its band after EN rises
 let outside = abs(im1 - $iop) gt 0.1*$iop
@@ -128,5 +126,29 @@ if late[last] + $dead gt 0
   let wake_up_us = 100
 end
 echo "wake_up_us = $&wake_up_us"
+
+* the same power-down with TEST_EN held high, where TEST must stay open
+alterparam test_mode=1
+reset
+tran 2n 4.1u 0 2n
+let isup = -i(vsup)
+meas tran test_mode_current avg isup from=3.6u to=4.1u
+meas tran test_mode_test avg i(vtest) from=3.6u to=4.1u
+let pd_current_test_mode_ua = test_mode_current*1e6
+let pd_test_test_mode_ua = test_mode_test*1e6
+echo "pd_current_test_mode_ua = $&pd_current_test_mode_ua"
+echo "pd_test_test_mode_ua = $&pd_test_test_mode_ua"
+
+* the worse of the two states
+let pd_current_ua = $pd_current*1e6
+if pd_current_test_mode_ua gt pd_current_ua
+  let pd_current_ua = pd_current_test_mode_ua
+end
+let pd_test_ua = $pd_test*1e6
+if abs(pd_test_test_mode_ua) gt abs(pd_test_ua)
+  let pd_test_ua = pd_test_test_mode_ua
+end
+echo "pd_current_ua = $&pd_current_ua"
+echo "pd_test_ua = $&pd_test_ua"
 .endc
 .end

@@ -18,28 +18,63 @@ rsource source RFIN 50
 set num_threads=1
 save v(TEST)
 
-* Each tone starts from the operating point and is held 110 ns, about six time constants of
-* the follower and switch into the 10 pF meter, which leaves it within 0.2 mV of its final level.
-set stop = 120n
+* Each tone starts from the operating point. By 60 ns TEST settles with one time constant of
+* the follower and switch into the 10 pF meter, so the level is read in three windows of ten
+* periods ending 60, 70 and 80 ns after the tone starts and extrapolated as a geometric series.
+set stop = 90n
 
-* idle level, then the rise at 3.3 GHz over its last ten periods
+* idle level, then the rise at 3.3 GHz
 tran 5p $stop 0 5p
 meas tran idle_v avg v(TEST) from=2n to=10n
-let from = $stop - 10/3.3e9
-meas tran level_v avg v(TEST) from=$&from to=$stop
-let rise_3g3_mv = (level_v - idle_v)*1e3
 echo "idle_v = $&idle_v"
-echo "rise_3g3_mv = $&rise_3g3_mv"
 set idle_v = "$&idle_v"
+let periods = 10/3.3e9
+let from = 70n - periods
+meas tran first_v avg v(TEST) from=$&from to=70n
+let from = 80n - periods
+meas tran second_v avg v(TEST) from=$&from to=80n
+let from = $stop - periods
+meas tran third_v avg v(TEST) from=$&from to=$stop
+let step_early = second_v - first_v
+let step_late = third_v - second_v
+let ratio = 0
+if abs(step_early) gt 1u
+  let ratio = step_late/step_early
+end
+let final_v = third_v
+if (ratio gt 0) & (ratio lt 0.9)
+  let final_v = third_v + step_late*ratio/(1 - ratio)
+end
+let rise_3g3_mv = (final_v - $idle_v)*1e3
+echo "settling_ratio_3g3 = $&ratio"
+echo "rise_3g3_mv = $&rise_3g3_mv"
 set rise_3g3_mv = "$&rise_3g3_mv"
 
-* the same from rest at 3.9 GHz
+* the same from rest at 3.9 GHz, with no idle window
+alterparam idle = 0
 alterparam tone_freq=3.9e9
 reset
+set stop = 80n
 tran 5p $stop 0 5p
-let from = $stop - 10/3.9e9
-meas tran level_v avg v(TEST) from=$&from to=$stop
-let rise_3g9_mv = (level_v - $idle_v)*1e3
+let periods = 10/3.9e9
+let from = 60n - periods
+meas tran first_v avg v(TEST) from=$&from to=60n
+let from = 70n - periods
+meas tran second_v avg v(TEST) from=$&from to=70n
+let from = $stop - periods
+meas tran third_v avg v(TEST) from=$&from to=$stop
+let step_early = second_v - first_v
+let step_late = third_v - second_v
+let ratio = 0
+if abs(step_early) gt 1u
+  let ratio = step_late/step_early
+end
+let final_v = third_v
+if (ratio gt 0) & (ratio lt 0.9)
+  let final_v = third_v + step_late*ratio/(1 - ratio)
+end
+let rise_3g9_mv = (final_v - $idle_v)*1e3
+echo "settling_ratio_3g9 = $&ratio"
 echo "rise_3g9_mv = $&rise_3g9_mv"
 
 * ratio of the two sides of the notch

@@ -41,11 +41,26 @@ xrb ibias gate VSS rppd w=0.5u l=38u b=0
 
 * ground M1's gate in power-down
 * Rb alone lets the gate ring with the input network and 0 dBm of transmitter leakage would
-* swing it by about 1 V. 40 um, about 25 ohm at slow_cold, holds the swing near 0.1 V.
+* swing it by about 1 V. 40 um, 13 to 22 ohm over the corners, holds the swing under 0.15 V.
 * Its 30 fF in high gain joins the gate's capacitance. Eight 5 um fingers.
-xgsw gate en_n VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
+xgsw gate switch_gate VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
 * holds the replica off in power-down
-xrepoff ibias en_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xrepoff ibias switch_gate VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* drive both switches a little below VDD
+* At 1.32 V a gate on VDD would see the supply plus M1's residual gate swing across its oxide.
+* 100 kohm into the sink's 0.5 to 1.1 uA drops 60 to 110 mV in power-down, and it keeps the
+* inverter's noise off M1's gate in high gain.
+xrsw en_n switch_gate VSS rppd w=0.5u l=192u b=0
+* eight 0.3/10 um devices in series, on in power-down only
+xsink1 switch_gate en_n sink1 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink2 sink1 en_n sink2 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink3 sink2 en_n sink3 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink4 sink3 en_n sink4 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink5 sink4 en_n sink5 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink6 sink5 en_n sink6 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink7 sink6 en_n sink7 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink8 sink7 en_n VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1
 
 * cascode, M2
 * Four instances split the gate resistance. 192 um keeps M1's drain near 0.5 V

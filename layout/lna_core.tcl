@@ -319,7 +319,7 @@ foreach side {-1 1} {
     rect metal1 [expr {min($x, $x + $side * 0.5)}] [expr {$sw_y - 0.1}] [expr {max($x, $x + $side * 0.5)}] [expr {$sw_y + 0.1}]
 }
 
-# Join the switch gates top and bottom, en_n out to the left on metal 4
+# Join the switch gates top and bottom, switch_gate out to the left on metal 4
 foreach side {-1 1} {
     set y1 [expr {$sw_y + $side * 2.615}]
     set y2 [expr {$sw_y + $side * 2.825}]
@@ -334,7 +334,7 @@ set rep_y [expr {$sw_y + 1.0}]
 rect metal2 [expr {$rep_x - 0.1}] $gate_top1 [expr {$sw_x + 1.885}] $gate_top2
 rect metal2 [expr {$sw_x - 3.86}] $gate_low1 [expr {$sw_x + 1.885}] $gate_low2
 stack [expr {$sw_x - 3.8}] [expr {$sw_y - 2.82}] [expr {$sw_x - 3.2}] [expr {$sw_y - 2.62}] 2 4
-rect metal4 -47.8 [expr {$sw_y - 2.87}] [expr {$sw_x - 3.14}] [expr {$sw_y - 2.57}]
+rect metal4 -47.0 [expr {$sw_y - 2.87}] [expr {$sw_x - 3.14}] [expr {$sw_y - 2.57}]
 
 # Place the replica hold beside the switch, gate up to the switch's gate bar
 # Its drain goes up to the ibias line and its source ties to its ring, which joins the switch's.
@@ -348,6 +348,108 @@ rect metal3 [expr {$rep_x - 2.1}] [expr {$rep_y - 0.25}] [expr {$rep_x - 0.105}]
 stack [expr {$rep_x - 2.0}] [expr {$rep_y - 0.2}] [expr {$rep_x - 1.6}] [expr {$rep_y + 0.2}] 3 4
 rect metal4 [expr {$rep_x - 2.0}] [expr {$rep_y - 0.2}] [expr {$rep_x - 1.6}] 1.2
 rect via4 [expr {$rep_x - 1.9}] 0.4 [expr {$rep_x - 1.7}] 1.2
+
+# Place Rsw in the free corner left of Rb
+# Eight 24 um segments chained in series leave both free heads on top.
+set rsw_x -53.3
+set rsw_pitch 1.3
+set rsw_head -19.0
+set rsw_y [expr {$rsw_head - 12.24}]
+set rsw_foot [expr {$rsw_y - 12.24}]
+set rsw_first [expr {$rsw_x - 3.5 * $rsw_pitch}]
+set rsw_last [expr {$rsw_x + 3.5 * $rsw_pitch}]
+place xrsw rppd $rsw_x $rsw_y w 0.5 l 24 nx 8 bar 0 res_spacing 0.8 guard 0
+
+# Chain the segments, feet and heads in turn
+for {set i 0} {$i < 7} {incr i} {
+    set x1 [expr {$rsw_first + $i * $rsw_pitch}]
+    set y [expr {$i % 2 == 0 ? $rsw_foot : $rsw_head}]
+    rect metal2 [expr {$x1 - 0.18}] [expr {$y - 0.15}] [expr {$x1 + $rsw_pitch + 0.18}] [expr {$y + 0.15}]
+}
+
+# Place the sink chain left of Rsw, top device level with its heads
+# Odd devices are mirrored, so the middle nodes alternate between the left and right ends
+# and each link stays short. The last source has no via and ties to its ring on Metal1.
+set sink_x -65.2
+set sink_pitch 2.3
+for {set k 1} {$k <= 8} {incr k} {
+    set y [expr {$rsw_head - ($k - 1) * $sink_pitch}]
+    set sink_y($k) $y
+    if {$k == 8} {
+        place xsink$k sg13_lv_nmos $sink_x $y w 0.3 l 10 nf 1 guard 1 viasrc 0
+    } else {
+        place xsink$k sg13_lv_nmos $sink_x $y w 0.3 l 10 nf 1 guard 1
+    }
+    if {$k % 2 == 1} {
+        select cell xsink$k
+        sideways
+        select clear
+    }
+}
+
+# Link the middle nodes round the gate ends, sink1 on the left
+for {set k 1} {$k < 8} {incr k} {
+    set y1 $sink_y($k)
+    set y2 $sink_y([expr {$k + 1}])
+    set side [expr {$k % 2 == 1 ? -1 : 1}]
+    set contact [expr {$sink_x + $side * 5.09}]
+    set x [expr {$sink_x + $side * 5.6}]
+    foreach y [list $y1 $y2] {
+        rect metal2 $contact [expr {$y - 0.145}] [expr {$x + $side * 0.15}] [expr {$y + 0.145}]
+    }
+    rect metal2 [expr {$x - 0.15}] [expr {$y2 - 0.145}] [expr {$x + 0.15}] [expr {$y1 + 0.145}]
+}
+
+# Join the sink gates down the middle
+for {set k 1} {$k < 8} {incr k} {
+    set y1 $sink_y($k)
+    set y2 $sink_y([expr {$k + 1}])
+    rect metal2 [expr {$sink_x - 0.15}] [expr {$y2 + 0.3}] [expr {$sink_x + 0.15}] [expr {$y1 - 0.3}]
+}
+
+# Widen the drain and source contacts to the minimum metal area
+for {set k 1} {$k <= 8} {incr k} {
+    foreach side {-1 1} {
+        if {$k == 8 && $side == 1} continue
+        set x [expr {$sink_x + $side * 5.28}]
+        rect metal1 [expr {$x - 0.15}] [expr {$sink_y($k) - 0.3}] [expr {$x + 0.15}] [expr {$sink_y($k) + 0.3}]
+    }
+}
+
+# Tie the last source and all sink rings together
+rect metal1 [expr {$sink_x + 5.1}] [expr {$sink_y(8) - 0.105}] [expr {$sink_x + 5.7}] [expr {$sink_y(8) + 0.105}]
+for {set k 1} {$k < 8} {incr k} {
+    rect metal1 [expr {$sink_x + 1.75}] [expr {$sink_y([expr {$k + 1}]) + 0.74}] \
+        [expr {$sink_x + 2.25}] [expr {$sink_y($k) - 0.74}]
+}
+
+# Bring VSS down from Crep's bottom plate to the lowest ring
+set vss_x [expr {$sink_x + 2.0}]
+set vss_y [expr {$sink_y(8) - 1.5}]
+stack [expr {$vss_x - 0.2}] [expr {$vss_y - 0.2}] [expr {$vss_x + 0.2}] [expr {$vss_y + 0.2}] 1 5
+rect metal1 [expr {$vss_x - 0.25}] $vss_y [expr {$vss_x + 0.25}] [expr {$sink_y(8) - 0.74}]
+rect metal5 [expr {$vss_x - 0.3}] [expr {$vss_y - 0.26}] [expr {$vss_x + 0.3}] 9.0
+
+# Keep en_n's label end and take it down on Metal3 to Rsw's last head and the sink gates
+# The via stands below the label so that the label stays on plain Metal4.
+set en_track -16.9
+rect metal4 -47.8 -11.9 -47.5 -11.07
+rect metal3 -47.8 [expr {$en_track - 0.15}] -47.5 -11.5
+rect via3 -47.75 -11.8 -47.55 -11.6
+rect metal3 [expr {$sink_x - 0.15}] [expr {$en_track - 0.15}] -47.5 [expr {$en_track + 0.15}]
+foreach {x bottom} [list $rsw_last $rsw_head $sink_x [expr {$rsw_head + 0.3}]] {
+    rect via2 [expr {$x - 0.1}] [expr {$en_track - 0.1}] [expr {$x + 0.1}] [expr {$en_track + 0.1}]
+    rect metal2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$en_track + 0.15}]
+}
+
+# Join the top sink drain to Rsw's first head, then up on Metal4 to the switch gates
+set switch_track -17.8
+set switch_x -59.0
+rect metal2 [expr {$sink_x + 5.09}] [expr {$rsw_head - 0.15}] [expr {$rsw_first + 0.18}] [expr {$rsw_head + 0.15}]
+rect metal2 [expr {$switch_x - 0.15}] $rsw_head [expr {$switch_x + 0.15}] $switch_track
+stack [expr {$switch_x - 0.2}] [expr {$switch_track - 0.2}] [expr {$switch_x + 0.2}] [expr {$switch_track + 0.2}] 2 4
+rect metal4 $switch_x [expr {$switch_track - 0.15}] -46.7 [expr {$switch_track + 0.15}]
+rect metal4 -47.0 [expr {$switch_track - 0.15}] -46.7 [expr {$sw_y - 2.57}]
 
 # Place Crep above Rb, ibias on its top, bottom to the ring
 place xcrep cap_cmim -64.4 23.6 w 30 l 30

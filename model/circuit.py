@@ -59,7 +59,7 @@ TRANSISTORS = {
     "m4": ("ibias_buf", "xbuffer_src", "0"),
     "m4d": ("ibias_buf", "ibias_buf", "0"),
     "mf": ("xdetector_gate", "xdetector_drain", "det"),
-    "mgsw": ("en_n", "gate", "0"),
+    "mgsw": ("xcore_switch_gate", "gate", "0"),
 }
 # nonlinear groups: the two terminals their sweeps move, and how far each way (V)
 NONLINEAR = {

@@ -359,6 +359,15 @@ def test_sort_tones_and_their_ratio(tmp_path, input_c):
     assert result["sort_ratio_db"] == pytest.approx(ratio, abs=0.03)
 
 
+@pytest.mark.parametrize("smooth_c", [2.5e-12, 3e-12])
+def test_sort_tones_extrapolate_a_slow_detector(tmp_path, smooth_c):
+    # 25 and 30 ns time constants leave 4 and 7% of the rise to come at the last window
+    result = run_bench(tmp_path, "sort_tones", "ideal_detector.spice", smooth_c=smooth_c)
+    for name, frequency in (("rise_3g3_mv", 3.3e9), ("rise_3g9_mv", 3.9e9)):
+        assert result[name] == pytest.approx(detector_rise_mv(-10, frequency, DETECTOR), rel=0.01)
+    assert 0.6 < result["settling_ratio_3g3"] < 0.8
+
+
 def test_dead_detector_gives_no_sort_ratio(tmp_path):
     result = run_bench(tmp_path, "sort_tones", "ideal_detector.spice", detector_gain=0)
     assert result.missing("sort_ratio_db")
@@ -521,6 +530,16 @@ def test_power_down_takes_the_latest_condition():
         assert (gate > current) == gate_last
 
 
+@pytest.mark.parametrize("changes, current, test", [
+    (dict(normal_extra=2e-6), 2.5, -0.1998), (dict(test_extra=2e-6), 2.5, -0.1998),
+    (dict(test_pin=0.3e-6), 0.5, -0.1998), (dict(test_pin=0.6e-6), 0.5, 0.6 - 0.1998),
+    (dict(test_pin=-0.6e-6), 0.5, -0.6 - 0.1998)])
+def test_power_down_takes_the_worse_test_enable_state(tmp_path, changes, current, test):
+    result = run_bench(tmp_path, "power_down", "ideal_power_down.spice", **changes)
+    assert result["pd_current_ua"] == pytest.approx(current, rel=0.01)
+    assert result["pd_test_ua"] == pytest.approx(test, abs=0.003)
+
+
 def test_power_down_never_awake_gives_100(tmp_path):
     result = run_bench(tmp_path, "power_down", "ideal_power_down.spice", tau=5e-6)
     assert result["wake_up_us"] == 100
@@ -583,3 +602,25 @@ def test_overstress_missing_net_fails(tmp_path):
     case.write_text(text.replace("rpass xswitch_pass VSS 1meg\n", ""))
     result = run_bench(tmp_path, "overstress", str(case))
     assert any("xswitch_pass" in line for line in result.errors)
+
+
+def test_edge_tones_follow_the_gate(tmp_path):
+    # a band's gain goes as the gate's DC level to the power less one, so the cubic upper band
+    # falls 20 dB early and rises within 1 dB late; the bench reads 8 ns windows every 4 ns
+    params = {**POWER_DOWN, "high_power": 4}
+    result = run_bench(tmp_path, "edge_tones", "ideal_power_down.spice", high_power=4)
+    for band, power in (("low", params["low_power"]), ("high", params["high_power"])):
+        order = power - 1
+        fall = settle_time(lambda t: (1 - gate_response(t, params)) ** order > 0.1, 0, 0.5e-6)
+        rise = settle_time(lambda t: gate_response(t, params) ** order < 10 ** (-1 / 20), 0, 1e-6)
+        assert result[f"fall_{band}_us"] == pytest.approx(fall * 1e6, abs=0.02), band
+        assert result[f"rise_{band}_us"] == pytest.approx(rise * 1e6, abs=0.02), band
+        assert result[f"hg_gain_{band}_db"] - result[f"pd_gain_{band}_db"] > 30
+    assert result["rise_high_us"] - result["fall_high_us"] > 0.1
+
+
+def test_edge_tones_without_gain_change_give_no_times(tmp_path):
+    # an amplifier that never settles back reads a start gain far from its end gain
+    result = run_bench(tmp_path, "edge_tones", "ideal_power_down.spice", tau=2e-6)
+    assert result.missing("rise_low_us")
+    assert "differ by more than 1 dB" in result.log

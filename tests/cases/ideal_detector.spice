@@ -1,16 +1,16 @@
 * Ideal square-law detector on a capacitive input
 
-.param input_c=1p detector_gain=10 idle_level=0.25
+.param input_c=1p detector_gain=10 idle_level=0.25 smooth_c=1p
 
 .subckt dualband_lna RFIN RFOUT TEST TEST_EN EN VDD VSS
 rin RFIN VSS 100
 cin RFIN VSS {input_c}
 rout RFOUT VSS 50
 
-* square the input and smooth it over 10 ns
+* square the input and smooth it over 10 ns, or smooth_c times 10 kohm
 bsquare square VSS v = {detector_gain}*v(RFIN)^2
 rsmooth square smooth 10k
-csmooth smooth VSS 1p
+csmooth smooth VSS {smooth_c}
 
 * drive TEST from the idle level
 vidle idle VSS {idle_level}

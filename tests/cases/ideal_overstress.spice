@@ -9,6 +9,7 @@ vmid xcore_mid VSS {mid_v}
 vdrain xdetector_drain VSS {drain_v}
 rcas xcore_cas VSS 1meg
 ren_n en_n VSS 1meg
+rswitch_gate xcore_switch_gate VSS 1meg
 ribias_core ibias_core VSS 1meg
 vfollower xdetector_gate VSS {follower_gate_v}
 rdrain_a xdetector_drain_a VSS 1meg

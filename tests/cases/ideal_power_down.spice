@@ -1,6 +1,7 @@
 * Ideal amplifier with an enable, two bias time constants and a leak
 
 .param tau=100n gate_r=2k low_power=2 high_power=2 bias_v=0.5 leak=0.5u test_r=1meg
++ normal_extra=0 test_extra=0 test_pin=0
 
 .subckt coil a b
 lcoil a b 1n
@@ -25,6 +26,10 @@ xind src VSS inductors
 brest VDD VSS i = 1m*v(state)
 ileak VDD VSS dc {leak}
 rtest TEST VSS {test_r}
+
+* extra supply current in normal or in test mode, and a current out of TEST in test mode
+bextra VDD VSS i = v(TEST_EN) > 0.6 ? {test_extra} : {normal_extra}
+btest VSS TEST i = v(TEST_EN) > 0.6 ? {test_pin} : 0
 
 * out at VDD through 100 ohm scales both bands
 rout VDD out 100
