@@ -112,6 +112,16 @@ if pd_current gt 10u
   let pd_entry_us = 100
 end
 echo "pd_entry_us = $&pd_entry_us"
+
+* the loop's hold: gate_p's distance below VDD and gate_n's above VSS, the worse of the two
+meas tran hold_p avg v(xdut.xtop.xbias_gate_p) from=3.6u to=4.1u
+meas tran hold_vdd avg v(VDD) from=3.6u to=4.1u
+meas tran hold_n avg v(xdut.xtop.xbias_gate_n) from=3.6u to=4.1u
+let pd_hold_mv = 1000*(hold_vdd - hold_p)
+if 1000*hold_n gt pd_hold_mv
+  let pd_hold_mv = 1000*hold_n
+end
+echo "pd_hold_mv = $&pd_hold_mv"
 set pd_current = "$&pd_current"
 set pd_test = "$&pd_test"
 

@@ -190,3 +190,47 @@ level of schematic path into it. The clamps now name the flat nets, and the benc
 prints 100 whenever M1 carries more than 10% of its current while the clamp should
 hold it, so a clamp off its net fails the row. A test case with the loop one level
 deeper than the clamp covers it.
+
+Gate switch oxide at fast_cold
+------------------------------
+The first cut of the power-down switch on M1's gate had its gate on en_n, which sits at VDD
+in power-down. With 0 dBm at RFIN, M1's gate still swings about 0.1 V through the switch's
+13 ohm, so the switch's gate-drain voltage reached 1.37 to 1.38 V at fast_cold (1.32 V
+supply) in the overstress bench on the extracted top cell, against 1.32 V. The switch and the
+replica hold now take their gate from en_n through 100 kohm of rppd, and a string of eight
+0.3/10 um NMOS, on only in power-down, sinks 0.5 to 1.1 uA through it, so the gate sits 60 to
+110 mV below VDD. The overstress bench on the schematic then read 1.239 V on the switch at
+fast_cold (scratch run); the sink adds about 0.6 uA to the power-down current at tt.
+
+Inverter noise through the gate switch
+--------------------------------------
+With the gate switch's gate wired straight to en_n, the channel noise of mode_control's
+inverter NMOS (on in high gain, holding en_n at VSS) reached M1's gate through the switch's
+gate-drain capacitance: 1.4% of the output noise at 2.45 GHz and 0.7% at 5.25 GHz in the noise
+bench's breakdown at tt. The 100 kohm resistor of the entry above also isolates that noise.
+
+High-band match after the gate switch
+-------------------------------------
+The gate switch's 30 fF of off-state capacitance at M1's gate lowered the input resonance,
+and the high-band S11 at slow_cold moved towards the limit. The extra gate capacitance was
+re-centred from 9 to 8 um of cap_cmim (0.12 to 0.1 pF) in the sparam bench at the four
+corners.
+
+A loop hold that the supply current does not show
+-------------------------------------------------
+With the hold that pulls gate_p to VDD in power-down left out, gate_p settles 0.21 to 0.30 V
+below VDD, but gate_n's hold still keeps the loop at zero current, so the power_down bench on
+the schematic read 0.96, 1.14, 1.34 and 0.71 uA at tt, slow_hot, fast_cold and slow_cold
+against 0.71, 0.49, 1.22 and 0.61 uA as built (scratch runs of ``signoff sim
+signoff/dualband_lna.toml power_down --schematic``). The pd_current rows pass it. The bench now
+prints pd_hold_mv, the worse of gate_p's distance below VDD and gate_n's above VSS in
+power-down (under 0.1 mV as built, 207 to 302 mV without the hold), and the row pd_loop_hold
+holds it to 50 mV; the planted fault fault_pd_hold is aimed at that row.
+
+ngspice list variables and small sweeps
+---------------------------------------
+Two ngspice behaviours broke the power-down bench's measures on the way, both seen in scratch
+runs: ``sp lin 2`` over the two band centres gave one frequency point, not two, and ``meas``
+would not take a negated branch current as its expression. The bench now runs ``sp lin 3``
+from 2.45 to 5.25 GHz and reads the first and last points, and it measures the supply current
+from a vector made first with ``let isup = -i(vsup)``.

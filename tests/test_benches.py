@@ -540,6 +540,14 @@ def test_power_down_takes_the_worse_test_enable_state(tmp_path, changes, current
     assert result["pd_test_ua"] == pytest.approx(test, abs=0.003)
 
 
+@pytest.mark.parametrize("changes, hold", [({}, 0), (dict(hold_p=0.2), 200),
+                                           (dict(hold_n=0.03), 30),
+                                           (dict(hold_p=0.02, hold_n=0.07), 70)])
+def test_power_down_loop_hold_takes_the_worse_gate(tmp_path, changes, hold):
+    result = run_bench(tmp_path, "power_down", "ideal_power_down.spice", **changes)
+    assert result["pd_hold_mv"] == pytest.approx(hold, abs=0.5)
+
+
 def test_power_down_never_awake_gives_100(tmp_path):
     result = run_bench(tmp_path, "power_down", "ideal_power_down.spice", tau=5e-6)
     assert result["wake_up_us"] == 100

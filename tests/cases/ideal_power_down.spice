@@ -1,7 +1,7 @@
 * Ideal amplifier with an enable, two bias time constants and a leak
 
 .param tau=100n gate_r=2k low_power=2 high_power=2 bias_v=0.5 leak=0.5u test_r=1meg
-+ normal_extra=0 test_extra=0 test_pin=0
++ normal_extra=0 test_extra=0 test_pin=0 hold_p=0 hold_n=0
 
 .subckt coil a b
 lcoil a b 1n
@@ -14,10 +14,18 @@ xls src VSS coil
 * The enable state follows EN with tau, the gate follows bias_v times the state through gate_r and
 * 10 pF, M1 draws 20 mA/V2 times the gate squared, the rest of the supply 1 mA times the
 * state, and the leak stays in power-down.
+* The bias loop's two gates, named as in the flat extraction of the top cell: on, gate_p sits
+* 0.6 V below VDD and gate_n 0.6 V above VSS; off, hold_p below VDD and hold_n above VSS.
+.subckt loop VDD state VSS
+bp xbias_gate_p VSS v = v(VDD) - {hold_p}*(1 - v(state)) - 0.6*v(state)
+bn xbias_gate_n VSS v = {hold_n}*(1 - v(state)) + 0.6*v(state)
+.ends
+
 .subckt dualband_lna RFIN RFOUT TEST TEST_EN EN VDD VSS
 bdrive drive VSS v = v(EN)/{vdd}
 rstate drive state 1k
 cstate state VSS {tau/1k}
+xtop VDD state VSS loop
 bbias bias VSS v = {bias_v}*v(state)
 rgate bias gate {gate_r}
 cgate RFIN gate 10p
