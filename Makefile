@@ -7,7 +7,7 @@ LAYOUT_CELLS := $(filter-out place,$(basename $(notdir $(wildcard layout/*.tcl))
 LEAF_CELLS := $(filter-out dualband_top,$(LAYOUT_CELLS))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim test pytest signoff layout linearity crossings screening curves edges FORCE
+.PHONY: sim test pytest signoff layout linearity crossings screening curves edges strong FORCE
 
 # run the main benches at typical and print their figures
 sim: layout
@@ -78,6 +78,17 @@ edges: $(EDGE_RUNS)
 $(EDGE_RUNS): CONFIG := signoff/dualband_lna.toml
 $(EDGE_RUNS): BENCHES := edge_tones
 
+# the overstress bench with 0 dBm in high gain added, at every corner, outside CI
+STRONG_CORNERS := tt slow_cold slow_hot fast_cold
+STRONG_RUNS := $(STRONG_CORNERS:%=build/strong/%.txt)
+
+strong: $(STRONG_RUNS)
+	@cat $^
+
+$(STRONG_RUNS): CONFIG := signoff/dualband_lna.toml
+$(STRONG_RUNS): BENCHES := overstress
+$(STRONG_RUNS): AT := --at hg_0dbm=1
+
 # model parameters at the specification's and the sort corners, then dies drawn through the model
 SCREENING_CORNERS := tt slow_cold slow_hot fast_cold sort_slow sort_fast
 SCREENING_RUNS := $(SCREENING_CORNERS:%=build/screening/%.txt)
@@ -105,15 +116,15 @@ $(CURVE_RUNS): BENCHES = sparam_sweep noise_sweep \
 	$(if $(filter $(basename $(@F)),$(DETECTOR_CURVE_CORNERS)),detector_sweep)
 
 # run the benches at one corner from a configuration of its own, so corners can run in parallel
-$(LINEARITY_RUNS) $(CROSSING_RUNS) $(SCREENING_RUNS) $(CURVE_RUNS) $(EDGE_RUNS): FORCE | layout
+$(LINEARITY_RUNS) $(CROSSING_RUNS) $(SCREENING_RUNS) $(CURVE_RUNS) $(EDGE_RUNS) $(STRONG_RUNS): FORCE | layout
 	@mkdir -p $(@D)
 	@printf 'include = "%s"\n' $(CONFIG) > $(@D)/$(basename $(@F)).toml
 	@rm -f $@.part
 	@corner=$(basename $(@F)); for bench in $(BENCHES); do \
 		echo "== $$bench at $$corner"; \
-		signoff sim $(@D)/$$corner.toml $$bench --corner $$corner > $(@D)/$$corner.$$bench.log 2>&1 \
+		signoff sim $(@D)/$$corner.toml $$bench --corner $$corner $(AT) > $(@D)/$$corner.$$bench.log 2>&1 \
 			|| { cat $(@D)/$$corner.$$bench.log; exit 1; }; \
-		grep -E "^$$bench $$corner:" $(@D)/$$corner.$$bench.log >> $@.part \
+		grep -E "^$$bench $$corner[ :]" $(@D)/$$corner.$$bench.log >> $@.part \
 			|| { cat $(@D)/$$corner.$$bench.log; echo "no figures from $$bench at $$corner"; exit 1; }; \
 	done
 	@mv $@.part $@

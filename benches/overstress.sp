@@ -20,6 +20,10 @@ ren enable_drive EN 1k
 btone source 0 v = {tone}*sin(2*pi*tone_freq*time)*(time < 2n ? 0.5 - 0.5*cos(pi*time/2n) : 1)
 rsource source RFIN 50
 
+* 1 adds the two high-gain runs at 0 dBm, printed without a row by make strong, outside CI
+.param hg_0dbm=0
+.csparam hg_0dbm={hg_0dbm}
+
 * a ground node that the control section can read
 vground ground 0 0
 
@@ -44,7 +48,8 @@ set count_gb = ( 1 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 )
 set n_junctions = ( xdut.gate xdut.src xdut.out TEST EN TEST_EN )
 set p_junctions = ( TEST )
 
-* runs: power-down at 0 dBm, high gain at -10 dBm, high gain at 0 dBm, each in both bands
+* runs: power-down at 0 dBm, high gain at -10 dBm, then with hg_0dbm high gain at 0 dBm,
+* each in both bands
 set modes = ( pd pd hg hg hg0 hg0 )
 set enables = ( 0 0 1 1 1 1 )
 set amplitudes = ( 632.5m 632.5m 200m 200m 632.5m 632.5m )
@@ -58,8 +63,12 @@ set forward_v = 0
 * keep only the nets the peaks are taken from
 save $drains $gates $sources $bulks $n_junctions $p_junctions
 
+set runs = 4
+if hg_0dbm > 0
+  set runs = 6
+end
 set run = 1
-repeat 6
+repeat $runs
   alterparam enable = $enables[$run]
   alterparam tone = $amplitudes[$run]
   alterparam tone_freq = $frequencies[$run]
@@ -154,7 +163,9 @@ end
 
 echo "pd_v = $pd_v"
 echo "hg_v = $hg_v"
-echo "hg_0dbm_v = $hg0_v"
+if $runs eq 6
+  echo "hg_0dbm_v = $hg0_v"
+end
 echo "junction_v = $junction_v"
 echo "junction_forward_v = $forward_v"
 .endc

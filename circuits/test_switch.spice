@@ -11,8 +11,16 @@ XMpd2 pulldown_mid VDD VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1
 
 * invert the mode select
 * threshold 0.55 to 0.69 V, test_n also drives the detector's switches
-XMip test_n TEST_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMin test_n TEST_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMip test_raw TEST_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMin test_raw TEST_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* low-pass test_n
+* Straight from the inverter, test_n followed VDD's RF ripple, and a hold device with its gate
+* on test_n and its drain at VSS saw 1.342 V at fast_cold with -10 dBm at RFIN. 19.4 kohm
+* (38 um of rppd in four 9.5 um segments) into 0.1 pF (8.2 um square of cap_cmim) puts the
+* corner near 80 MHz, and a 2 ns time constant slows test-mode entry by a few ns.
+xrtf test_raw test_n VSS rppd w=0.5u l=38u b=0
+xctf test_n VSS cap_cmim w=8.2u l=8.2u
 
 * pass det in test mode
 * Levels through either gate stay at or below 0.3 V, where the NMOS conducts. At slow_cold the

@@ -234,3 +234,28 @@ runs: ``sp lin 2`` over the two band centres gave one frequency point, not two, 
 would not take a negated branch current as its expression. The bench now runs ``sp lin 3``
 from 2.45 to 5.25 GHz and reads the first and last points, and it measures the supply current
 from a vector made first with ``let isup = -i(vsup)``.
+
+A hold device that sees VDD's ripple
+------------------------------------
+With -10 dBm at RFIN in high gain, the overstress bench on the extracted top cell read 1.342 V
+at fast_cold (1.32 V supply) on the detector's det hold, whose gate test_n came straight from
+test_switch's inverter and so followed VDD's RF ripple, about 30 mV over the on-chip mean.
+test_switch now drives test_n through 19.4 kohm of rppd into 0.1 pF of cap_cmim, drawn below
+the pull-down pair and reached on Metal5. Scratch runs on the extracted netlist with the filter
+added by hand read 1.317 V (20 kohm and 0.1 pF), 1.317 V (0.3 pF), 1.318 V (0.05 pF), 1.321 V
+(20 kohm alone) and 1.319 V (100 kohm alone); the drawn cell then read 1.317 V at fast_cold
+(``signoff sim signoff/dualband_lna.toml overstress --corner fast_cold``, extracted top cell).
+
+The fault on the bias ratio and the model bench
+-----------------------------------------------
+With the power-down holds in bias_gen, the planted fault fault_bias_ratio (the core mirror
+drawn as detector units) left the model bench's test-mode operating point without convergence
+at slow_cold (singular matrix), so the fault could not show its model row failing. It is now
+aimed at the S21 row of the sparam bench, which it breaks by starving M1.
+
+Run time of the overstress bench
+--------------------------------
+The overstress bench took 766 s of CPU at fast_cold (AMD EPYC, 8 cores at 2.25 GHz, one run
+of ``signoff sim``), most of it in six 8 ns transients of the extracted top cell. The two
+high-gain runs at 0 dBm, which carry no row, now run only from ``make strong``; CI runs the four
+with rows.

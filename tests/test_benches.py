@@ -55,17 +55,22 @@ def run_bench(tmp_path, bench, case, **params):
     with open(os.path.join(BENCHES, bench + ".sp")) as handle:
         lines = handle.read().splitlines()
 
-    # swap the chip for the ideal device and point the other includes home
+    # swap the chip for the ideal device and point the other includes home; the test's
+    # parameters go last, before .end, so they override the case's and the deck's own, as
+    # signoff's --at does
     deck = [lines[0], f".param vdd={SUPPLY}", ".temp 27"]
     for line in lines[1:]:
         words = line.split()
         if words[:2] == [".include", "chip.inc"]:
             deck.append(".include " + os.path.join(CASES, case))
-            deck += [f".param {name}={value!r}" for name, value in params.items()]
         elif words[:1] == [".include"]:
             deck.append(".include " + os.path.join(BENCHES, words[1]))
+        elif words[:1] == [".end"]:
+            continue
         else:
             deck.append(line)
+    deck += [f".param {name}={value!r}" for name, value in params.items()]
+    deck.append(".end")
     path = tmp_path / (bench + ".sp")
     path.write_text("\n".join(deck) + "\n")
 
@@ -579,7 +584,7 @@ OVERSTRESS = dict(mid_v=1.0, gate_pd=1.0, gate_hg=3.0, drain_v=0.8, follower_gat
 def test_overstress_takes_the_worst_device(tmp_path, follower_gate_v, worst):
     params = {**OVERSTRESS, "follower_gate_v": follower_gate_v}
     result = run_bench(tmp_path, "overstress", "ideal_overstress.spice",
-                       follower_gate_v=follower_gate_v)
+                       follower_gate_v=follower_gate_v, hg_0dbm=1)
 
     # RFIN carries half the source EMF; M1's gate-drain peak is mid_v plus the gate's swing
     rfin = {"pd": source_amplitude(0) / 2, "hg": source_amplitude(-10) / 2,
@@ -602,6 +607,15 @@ def test_overstress_takes_the_worst_device(tmp_path, follower_gate_v, worst):
     assert result["junction_v"] == pytest.approx(SUPPLY, rel=0.005)
     assert result["junction_forward_v"] == pytest.approx(params["gate_hg"] * rfin["hg_0dbm"],
                                                          rel=0.005)
+
+
+def test_overstress_leaves_0dbm_to_make_strong(tmp_path):
+    # without hg_0dbm the bench runs power-down and -10 dBm only, as in CI
+    result = run_bench(tmp_path, "overstress", "ideal_overstress.spice")
+    assert not result.errors
+    assert "pd_v" in result.figures and "hg_v" in result.figures
+    assert result.missing("hg_0dbm_v")
+    assert not any(line.startswith("overstress: hg0") for line in result.log.splitlines())
 
 
 def test_overstress_missing_net_fails(tmp_path):
