@@ -266,3 +266,49 @@ the current figures.
      - The crossings have a configuration of their own outside CI, run by
        make crossings.
      - crossings record.
+   * - 28
+     - In power-down M1's gate, held only through Rb, rings with the input
+       network, and 0 dBm of transmitter leakage at RFIN swings it about
+       1 V, turns M1 on at the peaks and puts near 2 V across it.
+     - high
+     - A 40 um NMOS grounds M1's gate in power-down, its gate driven from
+       en_n through 100 kohm and a sink so its own oxide holds at
+       fast_cold; its off-state capacitance is in the match and the model.
+     - overstress bench in power-down at every corner, row overstress_pd;
+       the noise and sparam rows in high gain.
+   * - 30
+     - Wake-up and mode edges timed with a tone cost too much CPU for CI.
+     - high
+     - The power_down bench times EN's edges on bias currents and DC levels
+       without RF; a -30 dBm tone through each edge runs from make edges,
+       outside CI.
+     - rows pd_entry and wake_up at every corner; the make edges record.
+   * - 31
+     - Outside test mode the detector peak-detects out and pumps det above
+       VDD.
+     - medium
+     - det and ibias_det held at VSS outside test mode, and the follower's
+       drain cut from VDD by a PMOS on only in test mode; test_n itself is
+       low-passed so the holds do not see VDD's ripple.
+     - overstress bench in high gain at -10 dBm (row overstress_hg) and at
+       0 dBm (make strong, no row); loading rows.
+   * - 32
+     - A 1.32 V limit across any device cannot be met by the pad junctions
+       and is not what the junctions are rated to.
+     - medium
+     - The overstress bench takes Vgs, Vgd, Vds and gate to bulk of each
+       MOS on a named list of nets against 1.32 V, and the junctions on
+       the pins against half the 10 V breakdown of the kit's lv MOS model
+       cards.
+     - rows overstress_pd, overstress_hg and junction_reverse at every
+       corner.
+   * - 33
+     - CI's time was stated from a faster machine, and the sort_tones
+       time-out was 1.5 times its CPU.
+     - high
+     - sort_tones shortened with an extrapolated hold; every bench's
+       time-out set to at least three times its worst run time measured on
+       the 8-core machine (README, Run time); the 0 dBm high-gain
+       overstress runs moved to make strong; .ci/run prints its wall time.
+     - CI's own wall time on the last line of .ci/run; the pending row
+       sort_tones_cpu.

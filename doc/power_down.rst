@@ -93,3 +93,15 @@ reactance (about j114 ohm at 2.45 GHz and j71 ohm at 5.25 GHz), 5.1 and 7.3 mA f
 switch's 12.5 ohm (fast_cold) to 21.5 ohm (slow_hot) leaves the swing above. Note that the
 switch's own gate sits at en_n, which is VDD, so its gate-drain voltage reaches VDD plus
 that swing. At fast_cold, where VDD is 1.32 V, that exceeds 1.32 V by the swing.
+
+As built, the switch and the replica hold take their gate from en_n through 100 kohm of rppd
+into a sink that is on only in power-down, so their gate sits 60 to 110 mV below VDD (failure
+notes, "Gate switch oxide at fast_cold"). The overstress bench on the extracted top cell read
+1.32 V in power-down and 1.317 V in high gain at -10 dBm at fast_cold (``signoff sim
+signoff/dualband_lna.toml overstress --corner fast_cold``, after test_n was low-passed); the
+sign-off run holds rows overstress_pd and overstress_hg at every corner.
+
+With TEST_EN high and EN low, test_switch's third transmission gate, switched by EN, cuts TEST
+from both det and irep, and the detector's holds keep det and ibias_det at VSS, since the
+detector is in use only with EN and TEST_EN both high; TEST then carries no current (row
+pd_test_current, with the tester forcing 0.2 V).
