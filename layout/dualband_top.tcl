@@ -31,17 +31,6 @@ proc stack {x1 y1 x2 y2 low high} {
     }
 }
 
-# Stack small vias centred on x y, with pads of the minimum metal area
-proc tap {x y low high} {
-    for {set level $low} {$level < $high} {incr level} {
-        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        if {$level > $low} {
-            rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
-    }
-    rect metal$high [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
 # Draw a port on TopMetal2 at the cell edge
 proc edge_pin {name x1 y1 x2 y2} {
     rect metal7 $x1 $y1 $x2 $y2
@@ -51,7 +40,7 @@ proc edge_pin {name x1 y1 x2 y2} {
 # Join Metal2 to Metal3 through one via with pads on both
 proc join23 {x y} {
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    tap $x $y 2 3
+    via_stack $x $y 2 3
 }
 
 # Place a leaf by its origin and name the instance
@@ -139,9 +128,9 @@ proc draw_top {name full} {
         set y [expr {203.65 + 0.6 * $index}]
         set x [expr {13.6 + $index}]
         rect metal3 12.5 [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        tap $x $y 3 4
+        via_stack $x $y 3 4
         rect metal4 [expr {$x - 0.15}] [expr {$row - 0.15}] [expr {$x + 0.15}] $y
-        tap $x $row 3 4
+        via_stack $x $row 3 4
         set turn($net) $x
         incr index
     }
@@ -151,12 +140,12 @@ proc draw_top {name full} {
     stack -52 161.2 -50 163.2 3 7
     rect metal3 [expr {$turn(ibias_buf) - 0.15}] 162.45 47.87 162.75
     rect metal2 47.62 161.0 47.82 162.9
-    tap 47.72 162.6 2 3
+    via_stack 47.72 162.6 2 3
     rect metal3 -8.6 163.45 [expr {$turn(ibias_det) + 0.15}] 163.75
-    tap -8.3 163.6 3 5
+    via_stack -8.3 163.6 3 5
     rect metal5 -8.6 118.7 -8.0 163.9
     rect metal3 -68.2 164.45 [expr {$turn(irep) + 0.15}] 164.75
-    tap -67.87 164.6 3 4
+    via_stack -67.87 164.6 3 4
 
     # Take the core's VSS down to its pin and up under the VDD strap to the blocks
     rect metal7 46 -89.6 54 -2.4
@@ -184,7 +173,7 @@ proc draw_top {name full} {
     stack 7.5 177.5 9.5 180.5 4 7
 
     # Tie the generator's VSS down the left edge to the strap
-    tap -79.7 190.7 3 4
+    via_stack -79.7 190.7 3 4
     rect metal4 -79.9 106.0 -78.9 190.9
     stack -79.4 169 -77.4 173 4 7
 
@@ -217,7 +206,7 @@ proc draw_mode_lines {} {
     edge_pin EN -80 157 -76 161
     stack -78.0 158.0 -76.1 160.0 3 7
     rect metal4 -77.2 160.0 -76.9 166.7
-    tap -77.05 166.55 3 4
+    via_stack -77.05 166.55 3 4
     rect metal3 -77.25 166.4 -9.3 166.7
 
     # Feed EN to mode_control from below and to the generator
@@ -233,15 +222,15 @@ proc draw_mode_lines {} {
     join23 -31.4 182.65
 
     # Take en_n down to its bus, across to the buffer and down the left edge to the core
-    tap -42.255 174.0 3 4
+    via_stack -42.255 174.0 3 4
     rect metal4 -42.405 165.6 -42.105 174.2
-    tap -42.255 165.75 3 4
+    via_stack -42.255 165.75 3 4
     rect metal3 -79.7 165.6 51.6 165.9
     rect metal2 51.4 161.2 51.6 165.75
     join23 51.5 165.75
     rect metal3 -79.7 -11.37 -79.35 165.9
     rect metal4 -79.7 -11.37 -47.6 -11.07
-    tap -79.525 -11.22 3 4
+    via_stack -79.525 -11.22 3 4
 
     # Tie mode_control's rails up to the VDD and VSS straps
     stack -24.6 179.95 -22.6 181.95 2 7
@@ -252,11 +241,11 @@ proc draw_mode_lines {} {
 proc draw_test_blocks {} {
     # Join the detector's ibias track to its bias line
     rect metal4 -9.8 118.85 -8.0 119.15
-    tap -8.3 119.0 4 5
+    via_stack -8.3 119.0 4 5
 
     # Lift the detector's VDD, TEST_EN, det and VSS tracks on Metal5 over its top edge
     foreach {x y top} {-17.735 121.4 181 -32.5 125.4 141.3 -43.5 122.2 138.3 -46.5 126.2 136.9} {
-        tap $x $y 4 5
+        via_stack $x $y 4 5
         rect metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] $top
     }
     stack -18.335 177.5 -16.335 180.5 5 7
@@ -265,43 +254,43 @@ proc draw_test_blocks {} {
 
     # Run det to the switch
     rect metal5 -72.7 137.7 -43.2 138.3
-    tap -72.4 138.0 4 5
+    via_stack -72.4 138.0 4 5
     rect metal4 -72.55 116.4 -72.25 138.3
-    tap -72.375 116.52 3 4
+    via_stack -72.375 116.52 3 4
 
     # Run TEST_EN to the switch and the left edge
     rect metal5 -79 140.7 -32.2 141.3
     rect metal2 -77.82 120.0 -77.62 122.2
-    tap -77.72 121.9 2 5
+    via_stack -77.72 121.9 2 5
     rect metal5 -78.02 121.6 -77.42 141.3
     stack -79.2 140.0 -77.2 142.0 5 7
     edge_pin TEST_EN -80 140 -76 142
 
     # Run irep down to the switch
     rect metal4 -68.02 116.3 -67.72 164.6
-    tap -67.87 116.52 3 4
+    via_stack -67.87 116.52 3 4
 
     # Take TEST from the switch's right edge to the left edge
-    tap -63.9 112.42 3 5
+    via_stack -63.9 112.42 3 5
     rect metal5 -79 112.12 -63.7 112.72
     stack -79.2 111.1 -77.2 113.1 5 7
     edge_pin TEST -80 111 -76 113.2
 
     # Bring EN down to the switch's lower edge
-    tap -60 166.55 3 4
+    via_stack -60 166.55 3 4
     rect metal4 -60.15 98.35 -59.85 166.7
     rect metal4 -65.07 98.35 -59.85 98.65
     join23 -64.92 98.5
-    tap -64.92 98.5 3 4
+    via_stack -64.92 98.5 3 4
     rect metal2 -65.02 98.5 -64.82 100.2
 
     # Bring en_n from its bus down to the switch and the detector
-    tap -64.92 165.75 3 4
+    via_stack -64.92 165.75 3 4
     rect metal4 -65.07 120.4 -64.77 165.9
     rect metal2 -65.02 120.2 -64.82 120.6
     join23 -64.92 120.6
-    tap -64.92 120.6 3 4
-    tap -15.7 165.75 3 4
+    via_stack -64.92 120.6 3 4
+    via_stack -15.7 165.75 3 4
     rect metal4 -15.85 134.47 -15.55 165.9
 
     # Run test_n from the switch's right edge over the detector to its upper edge
@@ -309,13 +298,13 @@ proc draw_test_blocks {} {
     rect metal3 -57.15 105.07 -56.85 136.15
     rect metal3 -57.15 135.85 -14.5 136.15
     rect metal4 -14.85 134.47 -14.55 136.35
-    tap -14.7 136.0 3 4
+    via_stack -14.7 136.0 3 4
 
     # Tie the switch supplies
-    tap -66.32 111.52 2 4
+    via_stack -66.32 111.52 2 4
     rect metal4 -66.47 111.3 -66.17 181
     stack -67.3 177.5 -65.3 180.5 4 7
-    tap -70.12 106.52 1 4
+    via_stack -70.12 106.52 1 4
     rect metal4 -79.9 106.37 -70.12 106.67
 }
 

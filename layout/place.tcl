@@ -32,3 +32,15 @@ proc label_pin {name layer x y} {
     label $name c $layer
     port make
 }
+
+# stack small vias centred on x y from metal level low up to level high, with pads of the
+# minimum metal area
+proc via_stack {x y low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        if {$level > $low} {
+            rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+    rect metal$high [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}

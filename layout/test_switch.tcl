@@ -173,18 +173,6 @@ rect metal1 5.75 [expr {$ym1 + 0.74}] 6.25 0.15
 rect metal1 5.75 [expr {$ym2 + 0.74}] 6.25 [expr {$ym1 - 0.74}]
 rect metal1 [expr {$xm - 5.7}] [expr {$ym2 - 0.105}] [expr {$xm - 5.1}] [expr {$ym2 + 0.105}]
 
-# Stack small vias centred on x y from metal level low up to level high, with pads of the
-# minimum metal area
-proc tap {x y low high} {
-    for {set level $low} {$level < $high} {incr level} {
-        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        if {$level > $low} {
-            rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
-    }
-    rect metal$high [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
 # place the test_n filter below the pull-down pair, the resistor over the capacitor
 # Metal2 to Metal4 are taken below the inverter by the pull-downs, the TEST_EN and test_n
 # buses and the top cell's VSS line on Metal4, so both nets come down on Metal5.
@@ -206,18 +194,18 @@ for {set i 0} {$i < 3} {incr i} {
 
 # take test_raw from the inverter's NMOS drain down to the first head
 set x [expr {$xa - 0.85}]
-tap $x $yn 2 5
+via_stack $x $yn 2 5
 rect metal5 [expr {$x - 0.15}] $rtf_head [expr {$x + 0.15}] $yn
 rect metal5 [expr {$rtf_first - 0.2}] [expr {$rtf_head - 0.15}] [expr {$x + 0.15}] [expr {$rtf_head + 0.15}]
-tap $rtf_first $rtf_head 2 5
+via_stack $rtf_first $rtf_head 2 5
 rect metal2 [expr {$rtf_first - 0.2}] [expr {$rtf_head - 0.2}] [expr {$rtf_first + 0.2}] [expr {$rtf_head + 0.2}]
 
 # take test_n from its lower bus down to the last head and on to TopMetal1
 set xt 6.0
-tap $xt -3.3 3 5
+via_stack $xt -3.3 3 5
 rect metal5 [expr {$xt - 0.2}] -13.5 [expr {$xt + 0.2}] -3.3
 rect metal2 [expr {$rtf_last - 0.18}] [expr {$rtf_head - 0.15}] [expr {$xt + 0.2}] [expr {$rtf_head + 0.15}]
-tap $xt $rtf_head 2 5
+via_stack $xt $rtf_head 2 5
 rect via5 [expr {$xt - 0.95}] -15.4 [expr {$xt + 0.95}] -13.5
 rect metal5 [expr {$xt - 1.05}] -15.5 [expr {$xt + 1.05}] -13.4
 rect metal6 [expr {$xt - 1.4}] -24.5 [expr {$xt + 1.4}] -13.05
@@ -228,7 +216,7 @@ set ctf_y -28.0
 place xctf cap_cmim $ctf_x $ctf_y w 8.2 l 8.2
 set xv 9.5
 rect metal5 [expr {$ctf_x + 4.5}] [expr {$ctf_y - 0.5}] [expr {$xv + 0.2}] [expr {$ctf_y + 0.5}]
-tap $xv $ctf_y 1 5
+via_stack $xv $ctf_y 1 5
 rect metal1 [expr {$xv - 0.25}] [expr {$ctf_y - 0.25}] [expr {$xv + 0.25}] -8.35
 
 # label the ports
