@@ -249,9 +249,10 @@ added by hand read 1.317 V (20 kohm and 0.1 pF), 1.317 V (0.3 pF), 1.318 V (0.05
 The fault on the bias ratio and the model bench
 -----------------------------------------------
 With the power-down holds in bias_gen, the planted fault fault_bias_ratio (the core mirror
-drawn as detector units) left the model bench's test-mode operating point without convergence
-at slow_cold (singular matrix), so the fault could not show its model row failing. It is now
-aimed at the S21 row of the sparam bench, which it breaks by starving M1.
+drawn as detector units) stopped the model bench at slow_cold on ngspice's singular-matrix
+warning in the test-mode operating point (see the next note), so the fault could not show its
+model row failing. It is now aimed at the S21 row of the sparam bench, which it breaks by
+starving M1.
 
 Run time of the overstress bench
 --------------------------------
@@ -259,3 +260,17 @@ The overstress bench took 766 s of CPU at fast_cold (AMD EPYC, 8 cores at 2.25 G
 of ``signoff sim``), most of it in six 8 ns transients of the extracted top cell. The two
 high-gain runs at 0 dBm, which carry no row, now run only from ``make strong``; CI runs the four
 with rows.
+
+The model bench and a singular first attempt
+--------------------------------------------
+In a clean-clone CI run at the commit that added the test_n filter, the model bench stopped at
+slow_cold: its test-mode operating point of the extracted top cell logged ``Warning: singular
+matrix`` on a node inside the 100 kohm rppd chain of M1's gate switch, and the model took every
+such line as a failed run. The log shows what ngspice did: the first Newton attempt met the
+singular matrix, dynamic gmin stepping followed and completed, and the operating point was
+written. The same deck with ``option noopiter`` (gmin stepping from the start, no warning) gave
+every node voltage within 9 nV of it. The model now takes a singular-matrix line as a failure
+only when no gmin or source stepping that completes follows it; a stepping that fails, or any
+other failure line, still stops the bench. Three cases in the model's tests hold the rule. The
+model bench then passed at slow_cold (``signoff sim signoff/dualband_lna.toml model --corner
+slow_cold``, extracted top cell).

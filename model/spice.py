@@ -11,6 +11,37 @@ import numpy as np
 FAILURES = re.compile(r"^(error|.*\berror:|.*timestep too small|.*singular matrix|"
                       r".*no convergence|.*gmin stepping failed|.*source stepping failed|"
                       r".*doanalyses:|.*fatal)", re.IGNORECASE)
+# the operating point's first Newton attempt may meet a singular matrix; ngspice
+# then steps gmin or the sources, and a completed stepping is a converged point
+SINGULAR = re.compile(r".*singular matrix", re.IGNORECASE)
+STEPPING = re.compile(r"note: starting .*stepping", re.IGNORECASE)
+STEPPED = re.compile(r"note: .*stepping completed", re.IGNORECASE)
+
+
+def problems_in(text):
+    """The failure lines of a log, less a singular first attempt that stepping then solved."""
+    lines = [line.strip() for line in text.splitlines()]
+    problems = []
+    for index, line in enumerate(lines):
+        if not FAILURES.match(line):
+            continue
+        if SINGULAR.match(line) and recovered(lines[index + 1:]):
+            continue
+        problems.append(line)
+    return problems
+
+
+def recovered(after):
+    """True if the lines after a singular matrix start a stepping that completes."""
+    following = [line for line in after if line][:3]
+    if not following or not STEPPING.match(following[0]):
+        return False
+    for line in after:
+        if FAILURES.match(line):
+            return False
+        if STEPPED.match(line):
+            return True
+    return False
 
 
 class SimulationError(RuntimeError):
@@ -40,7 +71,7 @@ def finish(folder, run, outputs=()):
     log.close()
     with open(os.path.join(folder, name + ".log")) as handle:
         text = handle.read()
-    problems = [line.strip() for line in text.splitlines() if FAILURES.match(line.strip())]
+    problems = problems_in(text)
     if process.returncode != 0 or problems:
         detail = problems[0] if problems else f"exit status {process.returncode}"
         raise SimulationError(f"{name}: {detail} (see {name}.log)")

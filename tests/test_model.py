@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from model import bench, measure, netlist, screen
+from model import bench, measure, netlist, screen, spice
 from model.detector import Detector
 from model.measure import MeasureError
 
@@ -257,3 +257,29 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
     assert "model bench failed: not set: SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# ngspice logs
+STEPPED_LOG = """Warning: singular matrix:  check node xdut.n1
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+Circuit: operating point
+"""
+
+
+def test_singular_first_attempt_solved_by_stepping_is_no_failure():
+    assert spice.problems_in(STEPPED_LOG) == []
+
+
+def test_singular_matrix_without_stepping_fails():
+    log = "Warning: singular matrix:  check node xdut.n1\n\nNo. of Data Rows : 1\n"
+    assert spice.problems_in(log) == ["Warning: singular matrix:  check node xdut.n1"]
+
+
+def test_singular_matrix_whose_stepping_fails_fails():
+    log = STEPPED_LOG.replace("Note: Dynamic gmin stepping completed",
+                              "Warning: Dynamic gmin stepping failed")
+    assert spice.problems_in(log) == ["Warning: singular matrix:  check node xdut.n1",
+                                      "Warning: Dynamic gmin stepping failed"]
