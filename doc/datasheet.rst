@@ -6,7 +6,8 @@ on IHP SG13G2. It amplifies 2.40 to 2.4835 GHz and 5.15 to 5.35 GHz at the same 
 one 50 ohm input into one 50 ohm output, with a notch between the bands. It runs from
 1.2 V (1.08 to 1.32 V) over -40 to 85 C and takes 12.6 mW at typical. A test mode switches
 a square-law detector on the LNA output to the TEST pin, so a wafer-sort tester can check
-the gain and the position of the bands with RF tones and a DC voltmeter.
+the gain and the position of the bands with RF tones and a DC voltmeter. A low level on
+EN powers the amplifier down for the access point's own transmit bursts.
 
 The core is an inductively degenerated cascode on sg13_lv MOS. A parallel L1-C1 tank in
 series with the gate of M1 matches both bands with one real part, and a series L2-C2
@@ -24,6 +25,7 @@ follower drives RFOUT. A constant-gm bias with a start-up circuit feeds every bl
              --ibias_buf---> sf_buffer                     test_switch <--------+
              --ibias_det---> power_detector                  |    ^---- irep (bias_gen)
                                                            TEST <---- TEST_EN
+    EN --> mode_control --en_n--> every block (EN itself to bias_gen, test_switch)
     @ = inductor terminal, a pin of the drawn cell; the inductors are off-cell
 
 Pins
@@ -41,6 +43,8 @@ TEST       analog out   test mode: detector voltage; normal mode: irep, about 50
                         tt, sourced into a tester that holds the pin at 0.2 V
 TEST_EN    in           high selects test mode; pulled low inside, so an open pin is
                         normal mode
+EN         in           high turns the amplifier on, low is power-down; pulled low
+                        inside, so an open pin is power-down
 VDD        supply       1.2 V, 1.08 to 1.32 V
 VSS        ground       RF and DC ground
 lg_in      inductor     Lg from lg_in to tank_in
@@ -72,12 +76,19 @@ L2        9 nH     l2_in, VDD         series branch with C2, the load's zero (no
 Modes
 -----
 
-=======  ===========  ===============  =========================================================
-TEST_EN  Mode         Detector         TEST
-=======  ===========  ===============  =========================================================
-0        normal       off, no current  irep, sourced into a tester holding 0.2 V
-1        test         on               det, read as DC with RF off and with each tone
-=======  ===========  ===============  =========================================================
+====  =======  ===========  ================  ==================================================
+EN    TEST_EN  Mode         Detector          TEST
+====  =======  ===========  ================  ==================================================
+1     0        normal       off, no current   irep, sourced into a tester holding 0.2 V
+1     1        test         on                det, read as DC with RF off and with each tone
+0     either   power-down   off, det held at  open: cut from det and irep, no current
+                            VSS
+====  =======  ===========  ================  ==================================================
+
+In power-down no block carries current: the bias loop is held at zero current, M1's gate
+is grounded by a switch of its own against the transmitter's leakage at RFIN, and the
+follower, the replica and the detector are off. The amplifier is back when EN rises, with
+the bias start-up device running at every wake-up (Power-down mode page).
 
 In normal mode the detector and switches change S21 by at most 0.06 and 0.18 dB at 2.45
 and 5.25 GHz. The wafer-sort procedure, its tones and its limits are in the Wafer-sort
@@ -345,12 +356,14 @@ Layout
 
 .. image:: dualband_top_layout.png
 
-The drawn cell is 386 by 300 um (115,800 um2) without the inductors. layout/dualband_top.tcl places the five leaf cells, each drawn by its own script,
-and wires them. The RF path runs up the cell from RFIN at the bottom edge through the core,
+The drawn cell is 386 by 300 um (115,800 um2) without the inductors. layout/dualband_top.tcl
+places the six leaf cells, each drawn by its own script, and wires them; mode_control
+(24 by 13 um) sits near the left edge, above the pin EN. The RF path runs up the cell from RFIN at the bottom edge through the core,
 out and the follower to RFOUT at the top edge. The inductor terminals sit on TopMetal2 at
 the left edge. The same script draws lna_rf_top, the cell without the detector and test
 switch, with the same placement and the same wiring of out, which the loading rows compare
-against. The picture is made by ``layout/plot_layout.py`` from ``build/gds/dualband_top.gds``.
+against. The picture is made by ``layout/plot_layout.py`` from ``build/gds/dualband_top.gds``
+at commit a9764ad, with the power-down mode drawn.
 
 Linearity
 ---------

@@ -1,7 +1,8 @@
 Wafer-sort procedure
 ====================
 
-At wafer sort you test each die through three DC readings and five RF tones at one pin.
+At wafer sort you test each die through three DC readings and five RF tones at one pin,
+and through its supply current in power-down.
 In normal mode TEST carries irep, a copy of the bias reference, into the tester's 0.2 V
 force. In test mode the detector on the LNA output drives TEST, and you read its rise with
 each tone. The procedure below screens the bias, the gain in each band and the position of
@@ -12,7 +13,9 @@ Conditions
 
 Sort at 27 C and 1.2 V. Apply RF at RFIN from a 50 ohm source and terminate RFOUT in 50 ohm.
 In normal mode, hold TEST at 0.2 V through at most 1 kohm. In test mode, read TEST with a DC
-voltmeter of at least 1 Mohm, with at most 10 pF of pin and cable.
+voltmeter of at least 1 Mohm, with at most 10 pF of pin and cable. Drive EN high (VDD) through
+at most 1 kohm at every step except the power-down step; an open EN pin is power-down,
+because mode_control pulls it low inside.
 
 Sequence
 --------
@@ -25,6 +28,9 @@ Sequence
 4. Apply each tone below from RF off, wait 1 us, read TEST, and turn RF off. Wait 1 us
    before the next tone. The rise is the reading less the idle reading.
 5. Apply the 0.2 V force again, then lower TEST_EN.
+6. Lower EN with RF off, TEST_EN low and the force still applied. Wait 50 us, then read the
+   supply current (power-down current) and the current at TEST.
+7. Raise EN, wait 10 us and read irep again (irep after wake-up).
 
 ============  ============  ============================================
 Tone          Power         Reads
@@ -64,7 +70,8 @@ and the 10 pF of the pin, about 0.35 V in about 80 ns at -10 dBm. That fall was 
 from the sink current and was not simulated, so the procedure waits 1 us.
 
 The circuit needs about 10 us for the power-up and under 1 us for each step after it,
-about 20 us in all with the waits above. The test time is then set by the tester's own
+about 20 us in all with the waits above, and then the power-down step's 50 us and the
+wake-up's 10 us, about 80 us in all. The test time is then set by the tester's own
 RF source switching and voltmeter aperture, which the test program chooses.
 
 Limits
@@ -86,6 +93,12 @@ Rise at 3.3 GHz      0.38 mV        112.1 mV       a notch moved onto or far abo
 Rise at 3.9 GHz      0.38 mV        92.5 mV        a notch moved onto or far below the tone
 Sort ratio           -23.1 dB       24.0 dB        which way the bands moved (the 3.3 GHz rise
 (3.3 over 3.9 GHz)                                 over the 3.9 GHz rise, in dB)
+Power-down current                  5 uA           a power-down that does not cut the bias loop,
+                                                   the follower or the detector, an EN pull-down
+                                                   or inverter that does not switch
+TEST in power-down   -0.1 uA        0.1 uA         a test switch that does not open in power-down
+irep after wake-up   39 uA          66 uA          a bias loop that stays in its zero-current
+                                                   state when EN rises
 ===================  =============  =============  ===============================================
 
 The detector limits come from the screening run of the model (Band-shift screening page,
@@ -102,3 +115,26 @@ the window holds only at the sort condition.
 
 The idle window is wide on purpose. Idle is 0.105 to 0.177 V over the corners (detector
 bench) and 0.152 to 0.166 V at the sort condition.
+
+The power-down limits come from the power_down bench on the extracted top cell (``signoff sim
+benches/screening.toml power_down --corner sort_slow,sort_fast`` and ``signoff sim
+signoff/dualband_lna.toml power_down --corner tt --samples 10``, commit 9b0b709). The bench
+reads the supply current 3.5 to 4 us after EN falls, when it still holds the follower's
+subthreshold charging of Cout (Power-down mode page, Leakage in power-down):
+
+==========================  ==========  ==========  ==========  ========================
+Figure of the power_down    sort_slow   tt          sort_fast   tt, 10 mismatch samples
+bench                                                           (sigma)
+==========================  ==========  ==========  ==========  ========================
+Supply current in           0.596 uA    0.715 uA    0.998 uA    0.703 to 0.723 uA
+power-down                                                      (5.2 nA)
+Current at TEST, 0.2 V      -0.006 nA   -0.10 nA    -0.63 nA    -0.12 to -0.08 nA
+forced
+Wake-up                     0.276 us    0.244 us    0.214 us    0.241 to 0.246 us
+==========================  ==========  ==========  ==========  ========================
+
+The 5 uA limit sits five times above the fast sort corner's reading, taken earlier than the
+procedure's 50 us; the current at 50 us was not simulated and can only be lower. A die whose
+loop is not held, or whose follower or detector still conducts, draws from tens of
+microamperes to the 10.5 mA of normal mode. The wait of 10 us after EN rises is forty times
+the slowest wake-up above.

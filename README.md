@@ -9,7 +9,10 @@ with one real part, and a series L2-C2 branch at the cascode drain puts a load
 zero between the two gain peaks. A source follower drives the output. In test
 mode a square-law detector on the LNA output is switched to the TEST pin, so a
 wafer-sort tester can check gain and band position with RF tones and a DC
-voltmeter.
+voltmeter. A low level on EN (or an open EN pin) powers the amplifier down
+for the access point's own transmit bursts: no block then carries current,
+M1's gate is grounded against the transmitter's leakage, and the amplifier
+is back within a microsecond of EN rising, inside the SIFS.
 
 ```
              Lg      L1 || C1                 VDD: Ld + Rd, L2 - C2
@@ -21,6 +24,7 @@ voltmeter.
           --ibias_buf---> sf_buffer                     test_switch <--------+
           --ibias_det---> power_detector                  |    ^---- irep (bias_gen)
                                                         TEST <---- TEST_EN
+ EN --> mode_control --en_n--> every block (EN itself to bias_gen, test_switch)
  @ = inductor terminal, outside the drawn cells; every inductor has Q = 12
 ```
 
@@ -143,6 +147,7 @@ packages and runs `make test`.
 | RFOUT | out | 50 ohm RF output, DC blocked inside |
 | TEST | analog out | test mode: detector voltage, idle near 0.16 V at tt; normal mode: copy of the bias reference current (about 50 uA at tt) sourced into a tester that forces 0.2 V |
 | TEST_EN | in | high selects test mode; pulled low inside, so an open pin is normal mode |
+| EN | in | high turns the amplifier on; low is power-down; pulled low inside, so an open pin is power-down |
 | VDD | supply | 1.2 V, 1.08 to 1.32 V |
 | VSS | ground | RF and DC ground |
 | lg_in, tank_in, gate, src, out, ld_in, l2_in | inductor | terminals of the five off-cell inductors (Lg, L1, Ls, Ld, L2), on TopMetal2 |
@@ -151,18 +156,19 @@ packages and runs `make test`.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file: the five leaf cells (lna_core, sf_buffer, bias_gen, power_detector, test_switch), the drawn top cell dualband_top and its twin lna_rf_top, the inductor model ind_q12 and the inductor set, and dualband_lna and lna_rf, each a top cell with its inductors |
+| `circuits/` | one subcircuit a file: the six leaf cells (lna_core, sf_buffer, bias_gen, power_detector, test_switch, mode_control), the drawn top cell dualband_top and its twin lna_rf_top, the inductor model ind_q12 and the inductor set, and dualband_lna and lna_rf, each a top cell with its inductors |
 | `layout/` | one Magic script a leaf cell, the script that places and wires the leaves into the top cell and its twin, the script that marks rppd bodies for extraction, and the script that plots a layout |
-| `benches/` | ngspice decks: sparam, noise, loading, startup, slow_ramp, zero_state, function, detector and sort_tones, which the sign-off rows judge, supply, headroom, test_entry and linearity, which have no row, the datasheet's sweeps, one bench a drawn cell for its own configuration, and the crossings' and the screening's corners |
+| `benches/` | ngspice decks: sparam, noise, loading, startup, slow_ramp, zero_state, function, detector, sort_tones, power_down and overstress, which the sign-off rows judge, supply, headroom, test_entry, edge_tones and linearity, which have no row, the datasheet's sweeps, one bench a drawn cell for its own configuration, and the crossings' and the screening's corners |
 | `model/` | the equation model, its sign-off bench and the band-shift screening |
 | `measure/` | the noise breakdown printed after the noise bench |
 | `signoff/` | the main configuration, one configuration a drawn cell, the locked limits and the pending list |
 | `tests/` | tests of the measurement code on ideal devices and known files, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its plot scripts, the wafer-sort procedure, the model and screening pages, the design review table, the notes on design failures, and the records of the detector, linearity and crossings runs |
+| `doc/` | the datasheet and its plot scripts, the wafer-sort procedure, the power-down page, the model and screening pages, the design review table, the notes on design failures, and the records of the detector, linearity and crossings runs |
 
 The benches feed the IP as the chip does: RF from 50 ohm with 80 fF of pad
-estimate at RFIN and RFOUT, VDD through 0.5 ohm and 0.5 nH, TEST_EN through
-1 kohm. In normal mode TEST is held at 0.2 V through 1 kohm, and in test mode
+estimate at RFIN and RFOUT, VDD through 0.5 ohm and 0.5 nH, TEST_EN and EN
+through 1 kohm with 1 ns edges, EN high except where the power_down,
+overstress and edge_tones benches lower it. In normal mode TEST is held at 0.2 V through 1 kohm, and in test mode
 it is loaded by 1 Mohm and 10 pF. Every net between the blocks carries the
 capacitance that the extraction of the top cell gives it.
 
