@@ -5,11 +5,6 @@ snap internal
 
 source [file join [file dirname [info script]] place.tcl]
 
-# paint a via of height h centred on x y
-proc via {layer x y {h 0.2}} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - $h / 2.0}] [expr {$x + 0.1}] [expr {$y + $h / 2.0}]
-}
-
 # set the EN column (inverter, pull-down pair) and rows
 # The LG pin's copy of this column is to be drawn mirrored about x = 10.2, with LG on the right
 # edge and lg_n on the top edge. Only the rails cross that half now.

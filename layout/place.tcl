@@ -33,6 +33,11 @@ proc label_pin {name layer x y} {
     port make
 }
 
+# paint a via w wide and h high centred on x y
+proc via {layer x y {h 0.2} {w 0.2}} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
 # stack small vias centred on x y from metal level low up to level high, with pads of the
 # minimum metal area
 proc via_stack {x y low high} {

@@ -5,12 +5,6 @@ snap internal
 
 source [file join [file dirname [info script]] place.tcl]
 
-# paint a square via centred on x y
-proc via {layer x y {size 0.2}} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
 # run a Metal3 line from y1 to a Metal4 track at y2
 proc drop {x y1 y2} {
     via via2 $x $y1
@@ -197,7 +191,7 @@ via via3 $x $t_vss
 proc stack {x y low high} {
     for {set level $low} {$level < $high} {incr level} {
         via via$level $x $y
-        if {$level > $low} {via metal$level $x $y 0.4}
+        if {$level > $low} {via metal$level $x $y 0.4 0.4}
     }
 }
 
@@ -289,7 +283,7 @@ proc top_plate {x y_inside y_via track} {
 proc tap {x y_inside y_via} {
     rect metal6 [expr {$x - 0.82}] [expr {$y_via - 0.8}] [expr {$x + 0.82}] $y_inside
     rect metal5 [expr {$x - 0.5}] [expr {$y_via - 0.5}] [expr {$x + 0.5}] [expr {$y_via + 0.5}]
-    via via5 $x $y_via 0.62
+    via via5 $x $y_via 0.62 0.62
 }
 top_plate 36.0 26.0 22.4 $t_det
 

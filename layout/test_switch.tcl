@@ -5,11 +5,6 @@ snap internal
 
 source [file join [file dirname [info script]] place.tcl]
 
-# paint a via of height h centred on x y
-proc via {layer x y {h 0.2}} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - $h / 2.0}] [expr {$x + 0.1}] [expr {$y + $h / 2.0}]
-}
-
 # set the columns (inverter, TG1, TG2, TG3) and rows
 set xa 0.0
 set xb 4.0
