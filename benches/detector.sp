@@ -37,6 +37,8 @@ set idle_v = "$&idle_v"
 * the same from rest at 5.25 GHz
 alterparam tone_freq=5.25e9
 reset
+* reset drops the save list, so it is given again after each reset
+save v(TEST)
 tran 10p $stop 0 10p
 let from = $stop - 21/5.25e9
 meas tran level_v avg v(TEST) from=$&from to=$stop

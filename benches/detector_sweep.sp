@@ -16,7 +16,6 @@ rsource source RFIN 50
 
 .control
 set num_threads=1
-save v(TEST)
 set stop = 120n
 set minus = "_m"
 set unit = "_mv"
@@ -34,6 +33,8 @@ foreach band 2.45 5.25
     alterparam tone=$&amplitude
     alterparam tone_freq=$&frequency_hz
     reset
+    * reset drops the save list, so it is given again after each reset
+    save v(TEST)
     tran 10p $stop 0 10p
 
     * rise over whole periods in the last 4 ns

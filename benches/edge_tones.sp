@@ -20,7 +20,6 @@ rsource source RFIN 50
 
 .control
 set num_threads=1
-save v(RFOUT) v(source)
 
 * 20 points a period of each band, 1.6 us in all
 set frequencies = ( 2.45e9 5.25e9 )
@@ -29,6 +28,8 @@ set band = 1
 repeat 2
   alterparam tone_freq = $frequencies[$band]
   reset
+  * reset drops the save list, so it is given again after each reset
+  save v(RFOUT) v(source)
   let step = 0.05/$frequencies[$band]
   set step = "$&step"
   tran $step 1.6u 0 $step

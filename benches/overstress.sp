@@ -60,9 +60,6 @@ set hg0_v = 0
 set junction_v = 0
 set forward_v = 0
 
-* keep only the nets the peaks are taken from
-save $drains $gates $sources $bulks $n_junctions $p_junctions
-
 set runs = 4
 if hg_0dbm > 0
   set runs = 6
@@ -73,6 +70,9 @@ repeat $runs
   alterparam tone = $amplitudes[$run]
   alterparam tone_freq = $frequencies[$run]
   reset
+  * keep only the nets the peaks are taken from; reset drops the save list, so it is given
+  * after each reset
+  save $drains $gates $sources $bulks $n_junctions $p_junctions
 
   * 8 ns holds 20 periods of the lower band after the 2 ns onset, and the peaks of a
   * 12 ns run at a 5 ps step were within 1 mV in power-down at fast_cold

@@ -54,6 +54,8 @@ set rise_3g3_mv = "$&rise_3g3_mv"
 alterparam idle = 0
 alterparam tone_freq=3.9e9
 reset
+* reset drops the save list, so it is given again after each reset
+save v(TEST)
 set stop = 80n
 tran 5p $stop 0 5p
 let periods = 10/3.9e9

@@ -335,13 +335,13 @@ constant-gm loop holds the gm of its own devices. The rows are met with that spr
 Curves
 ------
 
-The curves come from ``make curves`` at commit 267f2a1 on the extracted top cell with its
-inductor models: the sparam_sweep and noise_sweep decks at the four corners, and the
+The curves come from ``make curves`` at commit 5e0467f, with the power-down mode built, on
+the extracted top cell with its inductor models: the sparam_sweep and noise_sweep decks at the four corners, and the
 detector_sweep deck at tt and slow_hot, each power a transient from the operating point.
 ``doc/plot_curves.py`` draws them into ``build/curves/plots``, and the four PNG files below
 are copies of s21_wide, s11_zoom, noise_figure and detector_rise from that run. The sweeps
-repeat the sign-off benches at the band centres (S21 13.42 and 12.36 dB, NF 2.17 and
-3.19 dB, rises 34.6 and 29.5 mV at tt).
+repeat the sign-off benches at the band centres (S21 13.56 and 12.42 dB, NF 2.16 and
+3.19 dB, rises 33.3 and 27.9 mV at tt).
 
 .. image:: datasheet_s21.png
 

@@ -274,3 +274,18 @@ only when no gmin or source stepping that completes follows it; a stepping that 
 other failure line, still stops the bench. Three cases in the model's tests hold the rule. The
 model bench then passed at slow_cold (``signoff sim signoff/dualband_lna.toml model --corner
 slow_cold``, extracted top cell).
+
+Benches that saved every node after a reset
+-------------------------------------------
+Four of the edge_tones runs (``make edges``) and two detector_sweep runs (``make curves``),
+running at once on the extracted top cell, filled the machine's 24 GiB and ngspice was
+killed: each edge_tones run grew by about 200 MB a minute. ngspice's ``reset``, which the
+benches use after ``alterparam``, drops the save list, so every run after the first kept
+every node of the extraction. A three-element deck showed it: after ``reset`` the second
+transient held every node, and a ``save`` given after the reset held only the node named.
+The detector, detector_sweep, sort_tones, overstress and edge_tones benches now give their
+save list again after each reset. The figures do not move: the detector bench at tt read
+33.3333 and 27.9356 mV with and without the fix, and the overstress bench at tt read the same
+1.2, 1.197 and 1.6778 V (``signoff sim signoff/dualband_lna.toml detector sort_tones
+overstress --corner tt``, extracted top cell). The largest of those three runs now peaks at
+137 MB. The sort_tones bench at slow_hot took 330 s of CPU alone, against 404 s before.
