@@ -62,3 +62,28 @@ margins are thinnest in three places:
 
 Power is only limited at tt. The 13.9 mW at fast_hot_low is the highest
 supply power seen anywhere.
+
+Power-down at the crossings
+---------------------------
+
+The power_down bench ran once at each crossing on the extracted top cell, with
+fast_hot_high (ff, 1.32 V, 85 C) added as the leakage's worst case (``signoff
+sim benches/crossings.toml power_down --corner slow_cold_bcs,slow_hot_bcs,
+fast_hot_low,fast_hot_high,fast_cold_wcs``, commit ea384ba). The rest of
+``make crossings`` was not rerun with the power-down mode built; the table
+above is from commit af5a754.
+
+====================================  =============  ============  ============  =============  =============
+Figure                                slow_cold_bcs  slow_hot_bcs  fast_hot_low  fast_hot_high  fast_cold_wcs
+====================================  =============  ============  ============  =============  =============
+Supply current in power-down (uA)     0.60           0.48          2.90          3.52           1.23
+Current at TEST, 0.2 V forced (nA)    -0.0001        0.19          -6.7          -6.7           -0.014
+Loop hold (mV)                        0.000003       0.081         0.34          0.29           0.001
+Entry (us)                            0.025          0.026         0.026         0.025          0.026
+Wake-up (us)                          0.26           0.27          0.25          0.23           0.28
+====================================  =============  ============  ============  =============  =============
+
+Every figure is inside the power-down rows' limits (10 uA, 0.1 uA, 50 mV,
+1 us, 2 us). The supply current at fast_hot_high, 3.5 uA, is near the 3.7 uA
+of the hand calculation (Power-down mode page); the 1 uA held at typical is
+not a limit there.

@@ -4,7 +4,7 @@ Dual-band LNA datasheet
 The IP is a concurrent dual-band low-noise amplifier for an 802.11a/b/g access-point chip
 on IHP SG13G2. It amplifies 2.40 to 2.4835 GHz and 5.15 to 5.35 GHz at the same time from
 one 50 ohm input into one 50 ohm output, with a notch between the bands. It runs from
-1.2 V (1.08 to 1.32 V) over -40 to 85 C and takes 12.6 mW at typical. A test mode switches
+1.2 V (1.08 to 1.32 V) over -40 to 85 C and takes 12.7 mW at typical. A test mode switches
 a square-law detector on the LNA output to the TEST pin, so a wafer-sort tester can check
 the gain and the position of the bands with RF tones and a DC voltmeter. A low level on
 EN powers the amplifier down for the access point's own transmit bursts.
@@ -90,15 +90,16 @@ is grounded by a switch of its own against the transmitter's leakage at RFIN, an
 follower, the replica and the detector are off. The amplifier is back when EN rises, with
 the bias start-up device running at every wake-up (Power-down mode page).
 
-In normal mode the detector and switches change S21 by at most 0.06 and 0.18 dB at 2.45
+In normal mode the detector and switches change S21 by at most 0.06 and 0.17 dB at 2.45
 and 5.25 GHz. The wafer-sort procedure, its tones and its limits are in the Wafer-sort
 procedure page.
 
 Performance
 -----------
 
-Every row of the specification at each corner, from ``signoff run
-signoff/dualband_lna.toml``, run by ``.ci/run`` on a clean clone at commit e8f493a. Rows
+Every row of the specification, and the project's own rows of the power-down mode, at each
+corner, from ``signoff run signoff/dualband_lna.toml``, run by ``.ci/run`` on a clean clone at
+commit ea384ba. Rows
 marked extracted are simulated on the extracted layout of the whole drawn cell
 (dualband_top, flat, with its wiring) and the inductor models. The IIP3 rows and the model's
 S21 error come from the model, whose parameters come from simulations of the same
@@ -120,178 +121,178 @@ values and pasted here.
    * - S21 at 2.45 GHz, extracted
      - at least 8 dB
      - extracted
-     - 13.42
-     - 10.56
-     - 12.26
-     - 13.85
+     - 13.56
+     - 10.68
+     - 12.41
+     - 13.98
    * - S21 at 5.25 GHz, extracted
      - at least 8 dB
      - extracted
-     - 12.35
-     - 10.01
-     - 11.7
-     - 12.15
+     - 12.42
+     - 10.1
+     - 11.8
+     - 12.17
    * - Noise figure at 2.45 GHz from .noise, 290 K source, extracted
      - at most 5 dB
      - extracted
-     - 2.168
-     - 2.157
-     - 2.694
-     - 1.69
+     - 2.161
+     - 2.145
+     - 2.69
+     - 1.68
    * - Noise figure at 5.25 GHz from .noise, 290 K source, extracted
      - at most 5.5 dB
      - extracted
-     - 3.193
-     - 3.228
-     - 3.748
-     - 2.79
+     - 3.19
+     - 3.194
+     - 3.725
+     - 2.796
    * - Worst S11 from 2.40 to 2.4835 GHz, extracted
      - at most -7 dB
      - extracted
-     - -12.41
-     - -17.7
-     - -15.15
-     - -10.75
+     - -12.9
+     - -18.15
+     - -15.86
+     - -11.16
    * - Worst S11 from 5.15 to 5.35 GHz, extracted
      - at most -7 dB
      - extracted
-     - -15.6
-     - -10.49
-     - -11.55
-     - -12.56
+     - -16.74
+     - -10.61
+     - -11.84
+     - -12.96
    * - Frequency of the S21 minimum between the bands, extracted
      - at least 3.3 GHz, at most 3.9 GHz
      - extracted
-     - 3.58
+     - 3.581
      - 3.421
      - 3.421
      - 3.764
    * - S21 at 2.45 GHz less S21 at the notch minimum, extracted
      - at least 12 dB
      - extracted
-     - 32.65
-     - 33.13
-     - 32.54
-     - 32.49
+     - 32.97
+     - 33.35
+     - 32.81
+     - 32.85
    * - Least Rollett factor K from 0.1 to 15 GHz, above 1, extracted
      - at least 1
      - extracted
-     - 40.14
-     - 55.65
-     - 43.99
-     - 39.46
+     - 39.71
+     - 54.18
+     - 43.25
+     - 39.28
    * - IIP3 at 2.45 GHz, from the model
      - at least -12 dBm
      - model
-     - -7.206
-     - -9.374
-     - -6.776
-     - -7.463
+     - -7.326
+     - -9.51
+     - -7.111
+     - -7.635
    * - IIP3 at 5.25 GHz, from the model
      - at least -12 dBm
      - model
-     - -6.521
-     - -8.689
-     - -6.301
-     - -6.034
+     - -6.478
+     - -8.761
+     - -6.54
+     - -6.047
    * - Model S21 at 2.45 GHz against the extracted transistors, absolute error
      - at most 1 dB
      - model
-     - 0.0067
-     - 0.0001
-     - 0.0016
-     - 0.0144
+     - 0.0116
+     - 0.0293
+     - 0.0171
+     - 0.0096
    * - Model S21 at 5.25 GHz against the extracted transistors, absolute error
      - at most 1 dB
      - model
-     - 0.0144
-     - 0.0168
-     - 0.0165
-     - 0.0133
+     - 0.0255
+     - 0.0401
+     - 0.0337
+     - 0.0194
    * - Test mode: detector output rise at the test pin with -25 dBm in at 2.45 GHz, extracted
      - at least 10 mV
      - extracted
-     - 34.62
-     - 29.74
-     - 26.69
-     - 40.65
+     - 33.33
+     - 29.09
+     - 24
+     - 40.46
    * - Test mode: detector output rise at the test pin with -25 dBm in at 5.25 GHz, extracted
      - at least 10 mV
      - extracted
-     - 29.46
-     - 28.54
-     - 25.07
-     - 30.9
+     - 27.94
+     - 27.83
+     - 23.09
+     - 29.93
    * - Normal mode: absolute change of S21 at 2.45 GHz caused by the detector and switches, extracted
      - at most 0.3 dB
      - extracted
-     - 0.03699
-     - 0.05949
-     - 0.05749
-     - 0.01427
+     - 0.04026
+     - 0.06062
+     - 0.05873
+     - 0.02018
    * - Normal mode: absolute change of S21 at 5.25 GHz caused by the detector and switches, extracted
      - at most 0.3 dB
      - extracted
-     - 0.09204
-     - 0.1781
-     - 0.1597
-     - 0.02077
+     - 0.08983
+     - 0.1717
+     - 0.1531
+     - 0.02442
    * - Supply power in normal mode, from a transient, extracted
      - at most 14 mW
      - extracted
-     - 12.58
+     - 12.7
      - 
      - 
      - 
    * - Bias settled after the start of a 1 us supply ramp
      - at most 2 us
      - extracted
-     - 0.9261
-     - 0.988
-     - 0.998
-     - 0.894
+     - 0.9222
+     - 0.9857
+     - 0.9948
+     - 0.8911
    * - Least concurrent gain of two tones at 2.45 and 5.25 GHz, whole circuit in transient
      - at least 8 dB
      - extracted
-     - 12.2
+     - 12.26
      - 
      - 
      - 
    * - Least concurrent gain of two tones at 2.45 and 5.25 GHz, whole circuit in transient
      - at least 8 dB
      - extracted
-     - 12.2
-     - 9.733
-     - 11.52
-     - 12.03
+     - 12.26
+     - 9.822
+     - 11.61
+     - 12.06
    * - S21 at 2.45 GHz over mismatch samples (10 mismatch samples)
      - at least 8 dB
      - extracted
-     - 13.1 to 13.52
+     - 13.33 to 13.89
      - 
      - 
      - 
    * - S21 at 5.25 GHz over mismatch samples (10 mismatch samples)
      - at least 8 dB
      - extracted
-     - 12.05 to 12.45
+     - 12.21 to 12.69
      - 
      - 
      - 
    * - Bias start-up over mismatch samples (10 mismatch samples)
      - at most 2 us
      - extracted
-     - 0.9241 to 0.9286
+     - 0.9188 to 0.9251
      - 
      - 
      - 
    * - Test mode: det idles at or below 0.3 V, where the test switch passes, in the sort-tone runs
      - at most 0.3 V
      - extracted
-     - 0.1594
-     - 0.1048
-     - 0.1771
-     - 0.1338
+     - 0.1573
+     - 0.1037
+     - 0.1733
+     - 0.1327
    * - Bias settled after the end of a 100 us supply ramp
      - at most 2 us
      - extracted
@@ -302,10 +303,10 @@ values and pasted here.
    * - Bias settled after the loop is released from its zero-current state with the supply up
      - at most 2 us
      - extracted
-     - 0.2364
-     - 0.2858
-     - 0.3
-     - 0.1774
+     - 0.2417
+     - 0.2924
+     - 0.3024
+     - 0.1793
    * - Least Edwards-Sinsky factor mu from 0.1 to 15 GHz, above 1
      - at least 1
      - extracted
@@ -313,24 +314,137 @@ values and pasted here.
      - 1.107
      - 1.086
      - 1.053
+   * - Supply current in power-down at typical, from a transient 3.5 us after EN falls
+     - at most 1 uA
+     - extracted
+     - 0.7152
+     - 
+     - 
+     - 
+   * - Supply current in power-down, from a transient 3.5 us after EN falls
+     - at most 10 uA
+     - extracted
+     - 0.7152
+     - 0.6099
+     - 0.4883
+     - 1.225
+   * - Current at TEST in power-down, with the tester forcing 0.2 V
+     - at least -0.1 uA, at most 0.1 uA
+     - extracted
+     - -0.000102
+     - -8.582e-08
+     - 0.0001857
+     - -1.441e-05
+   * - In power-down, the worse of gate_p's distance below VDD and gate_n's above VSS
+     - at most 50 mV
+     - extracted
+     - 0.017
+     - 3.285e-06
+     - 0.081
+     - 0.001
+   * - EN falling to the supply current under 10 uA
+     - at most 1 us
+     - extracted
+     - 0.02413
+     - 0.02791
+     - 0.02956
+     - 0.02047
+   * - EN rising to M1's and the follower's currents within 10% and M1's gate and out within the offsets that move S21 by 1 dB
+     - at most 2 us
+     - extracted
+     - 0.2436
+     - 0.3094
+     - 0.3116
+     - 0.1883
+   * - Peak gate-source, gate-drain and drain-source voltage of the devices on the signal nets, 0 dBm at 2.45 and 5.25 GHz in power-down
+     - at most 1.32 V
+     - extracted
+     - 1.2
+     - 1.082
+     - 1.112
+     - 1.32
+   * - The same in high gain with -10 dBm at 2.45 and 5.25 GHz
+     - at most 1.32 V
+     - extracted
+     - 1.197
+     - 1.078
+     - 1.076
+     - 1.317
+   * - Largest reverse voltage across an n+ or p+ junction on a pin, in every overstress run
+     - at most 5 V
+     - extracted
+     - 1.678
+     - 1.529
+     - 1.518
+     - 1.81
 
-The stretch rows are met too: NF at 2.45 GHz at most 2.69 dB (limit 4 dB) and S11 at most
--10.75 and -10.49 dB in the low and high band (limit -10 dB).
+The stretch rows are met too: NF at 2.45 GHz at most 2.69 dB (limit 4 dB), S11 at most
+-11.16 and -10.61 dB in the low and high band (limit -10 dB), and the wake-up within
+0.312 us (aim 1 us).
 
 Other figures of the same run, printed by the benches and not held to a limit:
 
 ============================================  =======  =========  ========  =========
 Figure                                        tt       slow_cold  slow_hot  fast_cold
 ============================================  =======  =========  ========  =========
-Supply power, normal mode (mW)                12.58    6.25       10.81     13.76
-irep into 0.2 V (uA)                          50.8     30.9       52.8      46.9
-Detector idle in test mode (V)                0.159    0.105      0.177     0.134
-Rise, -10 dBm at 3.3 GHz (mV)                 10.8     1.3        1.2       59.7
-Rise, -10 dBm at 3.9 GHz (mV)                 11.6     40.9       36.5      1.8
+Supply power, normal mode (mW)                12.70    6.32       10.93     13.89
+irep into 0.2 V (uA)                          50.8     30.9       52.7      46.9
+Detector idle in test mode (V)                0.157    0.104      0.173     0.133
+Rise, -10 dBm at 3.3 GHz (mV)                 9.7      1.3        1.0       56.3
+Rise, -10 dBm at 3.9 GHz (mV)                 10.3     38.7       31.7      1.6
 ============================================  =======  =========  ========  =========
 
 M1's current follows the corner (2.76 mA at slow_cold against 5.09 mA at tt), because the
 constant-gm loop holds the gm of its own devices. The rows are met with that spread.
+
+Power-down
+----------
+
+EN low, or an open EN pin, powers the amplifier down; EN high turns it on. Drive EN from
+a CMOS output at VDD; the benches drive it through 1 kohm with 1 ns edges.
+
+=========================================  =======  =========  ========  =========
+Figure (same run as the table above)       tt       slow_cold  slow_hot  fast_cold
+=========================================  =======  =========  ========  =========
+Supply current 3.5 us after EN falls (uA)  0.72     0.61       0.49      1.23
+EN falling to under 10 uA (ns)             24       28         30        20
+EN rising to the amplifier settled (us)    0.24     0.31       0.31      0.19
+Current at TEST, 0.2 V forced (nA)         -0.10    -0.0001    0.19      -0.014
+Peak device voltage, 0 dBm at RFIN (V)     1.20     1.08       1.11      1.32
+=========================================  =======  =========  ========  =========
+
+The supply current still holds the follower's subthreshold charge of Cout 3.5 us after
+entry, about 90 nA, and falls after it. Over ten mismatch samples at tt it was 0.703 to
+0.723 uA and the wake-up 0.241 to 0.246 us (``signoff sim signoff/dualband_lna.toml
+power_down --corner tt --samples 10``, commit 9b0b709). At the crossing of fast
+transistors, 1.32 V and 85 C it was 3.5 uA (Crossings page). The wake-up is the time until
+M1's and the follower's currents are within 10% and M1's gate and RFOUT within the offsets
+that move S21 by 1 dB, inside the 10 us SIFS at 2.4 GHz and 16 us at 5 GHz with a wide
+margin. With 0 dBm of the transmitter's own signal at RFIN in power-down, M1's gate is held
+by its own switch and no device sees more than VDD.
+
+A -30 dBm tone through each edge of EN (``make edges``: the edge_tones bench on the
+extracted top cell at the four corners, commit ea384ba, one 1.6 us transient a band with
+EN falling at 0.1 us and rising at 0.6 us, the gain taken in 8 ns windows every 4 ns). The
+fall is the time until the gain is 20 dB under its level before the edge, and the rise the
+time until it is within 1 dB of its final level, both counted from the edge and rounded up
+to the 4 ns window step:
+
+===============================  =======  =========  ========  =========
+Figure                           tt       slow_cold  slow_hot  fast_cold
+===============================  =======  =========  ========  =========
+Gain at 2.45 GHz, on (dB)        13.35    10.36      12.10     13.88
+Gain at 2.45 GHz, off (dB)       -77.4    -76.7      -76.2     -78.0
+Gain at 5.25 GHz, on (dB)        12.14    9.65       11.41     12.07
+Gain at 5.25 GHz, off (dB)       -61.7    -60.8      -60.3     -62.3
+Fall, both bands (ns)            8        12         12        8
+Rise at 2.45 GHz (us)            0.192    0.260      0.252     0.152
+Rise at 5.25 GHz (us)            0.188    0.256      0.248     0.140
+===============================  =======  =========  ========  =========
+
+The gain with a tone agrees with the power_down bench's wake-up on bias currents and DC
+levels (0.19 to 0.31 us). The on gain is the transient's, within 0.5 dB of S21 from the
+sparam bench.
 
 Curves
 ------

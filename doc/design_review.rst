@@ -309,6 +309,8 @@ the current figures.
      - sort_tones shortened with an extrapolated hold; every bench's
        time-out set to at least three times its worst run time measured on
        the 8-core machine (README, Run time); the 0 dBm high-gain
-       overstress runs moved to make strong; .ci/run prints its wall time.
+       overstress runs moved to make strong; every bench gives its save
+       list again after each reset, so its later runs keep only the nets
+       they read; .ci/run prints its wall time.
      - CI's own wall time on the last line of .ci/run; the pending row
        sort_tones_cpu.

@@ -33,41 +33,50 @@ is back within a microsecond of EN rising, inside the SIFS.
 Worst case over the corners tt, slow_cold (ss, wcs, 1.08 V, -40 C), slow_hot
 (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -40 C), from
 `signoff run signoff/dualband_lna.toml` run by `.ci/run` in a clean clone at
-commit e8f493a. Figures marked extracted are from the extracted layout of the
+commit ea384ba. Figures marked extracted are from the extracted layout of the
 whole drawn circuit (the top cell dualband_top, with every block and the wiring
 between them) and the inductor models. The model's figures come from the model
 bench, whose parameters are simulated on the same extraction at the same
 corner. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
+The power-down rows are the project's own, not the specification's.
 
 | Figure | Limit | Source | tt | Worst (corner) |
 |---|---|---|---|---|
-| S21 at 2.45 GHz | at least 8 dB | extracted | 13.4 dB | 10.6 dB (slow_cold) |
-| S21 at 5.25 GHz | at least 8 dB | extracted | 12.4 dB | 10.0 dB (slow_cold) |
-| Noise figure at 2.45 GHz | at most 5.0 dB | extracted | 2.17 dB | 2.69 dB (slow_hot) |
-| Noise figure at 5.25 GHz | at most 5.5 dB | extracted | 3.19 dB | 3.75 dB (slow_hot) |
-| Worst S11, 2.40 to 2.4835 GHz | at most -7 dB | extracted | -12.4 dB | -10.8 dB (fast_cold) |
-| Worst S11, 5.15 to 5.35 GHz | at most -7 dB | extracted | -15.6 dB | -10.5 dB (slow_cold) |
+| S21 at 2.45 GHz | at least 8 dB | extracted | 13.56 dB | 10.68 dB (slow_cold) |
+| S21 at 5.25 GHz | at least 8 dB | extracted | 12.42 dB | 10.10 dB (slow_cold) |
+| Noise figure at 2.45 GHz | at most 5.0 dB | extracted | 2.16 dB | 2.69 dB (slow_hot) |
+| Noise figure at 5.25 GHz | at most 5.5 dB | extracted | 3.19 dB | 3.73 dB (slow_hot) |
+| Worst S11, 2.40 to 2.4835 GHz | at most -7 dB | extracted | -12.9 dB | -11.2 dB (fast_cold) |
+| Worst S11, 5.15 to 5.35 GHz | at most -7 dB | extracted | -16.7 dB | -10.6 dB (slow_cold) |
 | Notch frequency | 3.3 to 3.9 GHz | extracted | 3.58 GHz | 3.42 to 3.76 GHz |
-| Notch depth below S21 at 2.45 GHz | at least 12 dB | extracted | 32.7 dB | 32.5 dB (fast_cold) |
-| Least Rollett K, 0.1 to 15 GHz | above 1 | extracted | | 39.5 (fast_cold) |
+| Notch depth below S21 at 2.45 GHz | at least 12 dB | extracted | 33.0 dB | 32.8 dB (slow_hot) |
+| Least Rollett K, 0.1 to 15 GHz | above 1 | extracted | | 39.3 (fast_cold) |
 | Least Edwards-Sinsky mu, 0.1 to 15 GHz | above 1 | extracted | | 1.053 (fast_cold) |
-| IIP3 at 2.45 GHz | at least -12 dBm | model | -7.2 dBm | -9.4 dBm (slow_cold) |
-| IIP3 at 5.25 GHz | at least -12 dBm | model | -6.5 dBm | -8.7 dBm (slow_cold) |
-| Model S21 against the transistors, 2.45 / 5.25 GHz | within 1 dB | model | | 0.014 / 0.017 dB |
-| Detector rise, -25 dBm at 2.45 GHz | at least 10 mV | extracted | 34.6 mV | 26.7 mV (slow_hot) |
-| Detector rise, -25 dBm at 5.25 GHz | at least 10 mV | extracted | 29.5 mV | 25.1 mV (slow_hot) |
+| IIP3 at 2.45 GHz | at least -12 dBm | model | -7.3 dBm | -9.5 dBm (slow_cold) |
+| IIP3 at 5.25 GHz | at least -12 dBm | model | -6.5 dBm | -8.8 dBm (slow_cold) |
+| Model S21 against the transistors, 2.45 / 5.25 GHz | within 1 dB | model | | 0.029 / 0.040 dB (slow_cold) |
+| Detector rise, -25 dBm at 2.45 GHz | at least 10 mV | extracted | 33.3 mV | 24.0 mV (slow_hot) |
+| Detector rise, -25 dBm at 5.25 GHz | at least 10 mV | extracted | 27.9 mV | 23.1 mV (slow_hot) |
 | S21 change from detector and switches, 2.45 GHz | under 0.3 dB | extracted | 0.04 dB | 0.06 dB (slow_cold) |
-| S21 change from detector and switches, 5.25 GHz | under 0.3 dB | extracted | 0.09 dB | 0.18 dB (slow_cold) |
-| Supply power, normal mode | at most 14 mW at tt | extracted | 12.6 mW | |
-| Bias start-up, 1 us ramp | at most 2 us | extracted | 0.93 us | 1.00 us (slow_hot) |
+| S21 change from detector and switches, 5.25 GHz | under 0.3 dB | extracted | 0.09 dB | 0.17 dB (slow_cold) |
+| Supply power, normal mode | at most 14 mW at tt | extracted | 12.7 mW | |
+| Bias start-up, 1 us ramp | at most 2 us | extracted | 0.92 us | 0.99 us (slow_hot) |
 | Bias settled after a 100 us ramp | at most 2 us | extracted | 0 us | 0 us |
 | Bias start from its zero-current state | at most 2 us | extracted | 0.24 us | 0.30 us (slow_hot) |
-| Least gain of two concurrent tones, -30 dBm each | at least 8 dB | extracted | 12.2 dB | 9.7 dB (slow_cold) |
-| S21 over 10 mismatch samples at tt, 2.45 / 5.25 GHz | at least 8 dB | extracted | | 13.1 / 12.0 dB |
+| Least gain of two concurrent tones, -30 dBm each | at least 8 dB | extracted | 12.3 dB | 9.8 dB (slow_cold) |
+| S21 over 10 mismatch samples at tt, 2.45 / 5.25 GHz | at least 8 dB | extracted | | 13.3 / 12.2 dB |
 | Start-up over 10 mismatch samples at tt | at most 2 us | extracted | | 0.93 us |
+| Supply current in power-down, 3.5 us after EN falls | at most 1 uA at tt, 10 uA at every corner | extracted | 0.72 uA | 1.23 uA (fast_cold) |
+| Current at TEST in power-down, 0.2 V forced | within 0.1 uA | extracted | -0.1 nA | 0.19 nA (slow_hot) |
+| Bias loop hold in power-down | at most 50 mV | extracted | 0.017 mV | 0.081 mV (slow_hot) |
+| Power-down entry, EN falling to under 10 uA | at most 1 us | extracted | 0.024 us | 0.030 us (slow_hot) |
+| Wake-up, EN rising to the bias and M1's gate settled | at most 2 us (aim 1 us) | extracted | 0.24 us | 0.31 us (slow_hot) |
+| Peak device voltage, 0 dBm at RFIN in power-down | at most 1.32 V | extracted | 1.20 V | 1.32 V (fast_cold) |
+| Peak device voltage, -10 dBm at RFIN in high gain | at most 1.32 V | extracted | 1.197 V | 1.317 V (fast_cold) |
+| Largest reverse junction voltage on a pin | at most 5 V | extracted | 1.68 V | 1.81 V (fast_cold) |
 
 The verdict of that run is SIGNOFF PASS for the main configuration and for
-the configurations of the top cell and of the five leaves. What the run does
+the configurations of the top cell and of the six leaves. What the run does
 not judge, the aims that are not met and the items outside CI, are listed in
 `signoff/pending`, which `make test` prints.
 
@@ -88,33 +97,38 @@ on the left edge. The picture is generated by `layout/plot_layout.py` from
 ## Run time
 
 Measured on an AMD EPYC machine with 8 cores at 2.25 GHz, on the extracted top
-cell. The table gives each bench's wall time inside one full `signoff run
-signoff/dualband_lna.toml` at commit b5f0326 (one thread a run, eight runs at
-once, with up to four other simulations sharing the machine, so each figure is an
-upper bound on the bench's CPU time); each bench's time-out in
-signoff/dualband_lna.toml is at least three times its worst figure here.
+cell. The table gives each bench's wall time inside the clean-clone `.ci/run`
+at commit ea384ba (one thread a run, eight runs at once, with four edge_tones
+runs sharing the machine, so each figure is an upper bound on the bench's CPU
+time). Each bench's time-out in signoff/dualband_lna.toml is at least three
+times its worst figure here; most were set from a slower run at commit b5f0326,
+before the benches kept their save lists through each reset (failure notes).
+That `.ci/run` took 1045 s of wall time and 4371 s (73 minutes) of user time.
 
 | Bench | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| sparam | | | | 16 s at most |
-| noise | | | | 14 s at most |
-| startup | 35 s | 42 s | 41 s | 42 s |
-| zero_state | 26 s | 24 s | | |
-| slow_ramp | 95 s | 104 s | 94 s | 96 s |
-| power_down | 124 s | 149 s | 129 s | 133 s |
-| function | 250 s | 257 s | 248 s | 248 s |
-| detector | 686 s | 697 s | 693 s | 678 s |
-| sort_tones | 718 s | 746 s | 729 s | 730 s |
-| overstress, six runs | 611 s | 1205 s | 565 s | 1031 s |
+| sparam | 6 s | 9 s | 6 s | 5 s |
+| noise | 2 s | 3 s | 2 s | 2 s |
+| loading | 3 s | 4 s | 4 s | 6 s |
+| model | 21 s | 22 s | 21 s | 21 s |
+| startup | 20 s | 23 s | 21 s | 22 s |
+| zero_state | 24 s | 25 s | 13 s | 15 s |
+| slow_ramp | 42 s | 56 s | 51 s | 55 s |
+| power_down | 89 s | 86 s | 71 s | 75 s |
+| function | 108 s | 112 s | 104 s | 110 s |
+| overstress | 153 s | 204 s | 129 s | 170 s |
+| detector | 370 s | 417 s | 450 s | 331 s |
+| sort_tones | 476 s | 472 s | 498 s | 434 s |
 
-Blank cells were under the 16 s shown for their row. Runs of one bench alone
-(`/usr/bin/time signoff sim signoff/dualband_lna.toml BENCH --corner C`, user
-time) took 404 s for sort_tones at slow_hot, 766 s for the six-run overstress at
-fast_cold and 81 s for test_entry at tt. The overstress bench in CI now runs
-four of those six transients (power-down and -10 dBm in high gain); the two at
+Runs of one bench alone (`/usr/bin/time signoff sim signoff/dualband_lna.toml
+BENCH --corner C`, user time) took 330 s for sort_tones at slow_hot at commit
+ea384ba, and 81 s for test_entry at tt at commit 855fc56. The overstress bench
+in CI runs four transients (power-down and -10 dBm in high gain); the two at
 0 dBm in high gain, which carry no row, run from `make strong`. The sort tones
 stay at a 5 ps step, because their rises moved by 10 to 14% at 10 ps. supply,
-test_entry and edge_tones have no row and run only from `signoff sim` or make.
+test_entry and edge_tones have no row and run only from `signoff sim` or make;
+`make -j4 edges` at commit ea384ba took up to 4379 s of wall time a corner
+(slow_cold), with a `.ci/run` sharing the machine for its first 17 minutes.
 `.ci/run` prints its own wall time on its last line.
 
 ## Using it
