@@ -99,7 +99,10 @@ into a sink that is on only in power-down, so their gate sits 60 to 110 mV below
 notes, "Gate switch oxide at fast_cold"). The overstress bench on the extracted top cell read
 1.32 V in power-down and 1.317 V in high gain at -10 dBm at fast_cold (``signoff sim
 signoff/dualband_lna.toml overstress --corner fast_cold``, after test_n was low-passed); the
-sign-off run holds rows overstress_pd and overstress_hg at every corner.
+sign-off run holds rows overstress_pd and overstress_hg at every corner. In the clean-clone CI run at commit
+ea384ba they read 1.082 to 1.32 V in power-down and 1.076 to 1.317 V in high gain over the
+four corners, the highest at fast_cold on the gate of the detector's det hold, where 1.32 V is
+VDD itself, the hold's gate being at test_n.
 
 With TEST_EN high and EN low, test_switch's third transmission gate, switched by EN, cuts TEST
 from both det and irep, and the detector's holds keep det and ibias_det at VSS, since the
