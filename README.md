@@ -10,9 +10,10 @@ zero between the two gain peaks. A source follower drives the output. In test
 mode a square-law detector on the LNA output is switched to the TEST pin, so a
 wafer-sort tester can check gain and band position with RF tones and a DC
 voltmeter. A low level on EN (or an open EN pin) powers the amplifier down
-for the access point's own transmit bursts: no block then carries current,
-M1's gate is grounded against the transmitter's leakage, and the amplifier
-is back within a microsecond of EN rising, inside the SIFS.
+for the access point's own transmit bursts: every block's bias is then off
+(0.72 uA in all at tt), M1's gate is grounded against the transmitter's
+leakage, and the amplifier is back within 0.31 us of EN rising at every
+corner, well inside the SIFS.
 
 ```
              Lg      L1 || C1                 VDD: Ld + Rd, L2 - C2
