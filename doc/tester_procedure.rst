@@ -134,7 +134,8 @@ Wake-up                     0.276 us    0.244 us    0.214 us    0.241 to 0.246 u
 ==========================  ==========  ==========  ==========  ========================
 
 The 5 uA limit sits five times above the fast sort corner's reading, taken earlier than the
-procedure's 50 us; the current at 50 us was not simulated and can only be lower. A die whose
-loop is not held, or whose follower or detector still conducts, draws from tens of
-microamperes to the 10.5 mA of normal mode. The wait of 10 us after EN rises is forty times
+procedure's 50 us; the current at 50 us was not simulated, and it is expected to be lower,
+because the follower's charging of Cout decays with time. A die whose loop is not held, or
+whose follower or detector still conducts, is expected to draw from tens of microamperes up to
+the 10.5 mA of normal mode; no such faulty die was simulated. The wait of 10 us after EN rises is forty times
 the slowest wake-up above.

@@ -13,7 +13,8 @@ voltmeter. A low level on EN (or an open EN pin) powers the amplifier down
 for the access point's own transmit bursts: every block's bias is then off
 (0.72 uA in all at tt), M1's gate is grounded against the transmitter's
 leakage, and the amplifier is back within 0.31 us of EN rising at every
-corner, well inside the SIFS.
+corner, well inside the SIFS (extracted top cell, in the CI run named under
+Results).
 
 ```
              Lg      L1 || C1                 VDD: Ld + Rd, L2 - C2
