@@ -1,6 +1,6 @@
 Output currents of the bias generator alone
-* en high and en_n low, so the generator runs
-xdut VDD 0 ibias_core ibias_buf ibias_det irep VDD 0 bias_gen
+* en high and en_n low, so the generator runs, test_n low for test mode
+xdut VDD 0 ibias_core ibias_buf ibias_det irep VDD 0 0 bias_gen
 
 * ramp the supply from 0 V in 1 us
 vdd VDD 0 pwl(0 0 1u {vdd})
@@ -18,13 +18,21 @@ vdet ibias_det 0 0.6
 vtest test_force 0 0.2
 rtest test_force irep 1k
 
-* power down a second copy, on a supply of its own, with its outputs held where the loads sit
-xoff VDD_off 0 off_core off_buf off_det off_rep 0 VDD_off bias_gen
+* power down a second copy in test mode, on a supply of its own, with its outputs held where the loads sit
+xoff VDD_off 0 off_core off_buf off_det off_rep 0 VDD_off 0 bias_gen
 vdd_off VDD_off 0 pwl(0 0 1u {vdd})
 vcore_off off_core 0 0.5
 vbuf_off off_buf 0 0.5
 vdet_off off_det 0 0.6
 vrep_off off_rep 0 0.2
+
+* run a third copy outside test mode, its ibias_det held at VSS as the detector's hold does
+xcut VDD_cut 0 cut_core cut_buf cut_det cut_rep VDD_cut 0 VDD_cut bias_gen
+vdd_cut VDD_cut 0 pwl(0 0 1u {vdd})
+vcore_cut cut_core 0 0.5
+vbuf_cut cut_buf 0 0.5
+vdet_cut cut_det 0 0
+vrep_cut cut_rep 0 0.2
 
 .options method=gear reltol=1e-4
 .control
@@ -63,5 +71,10 @@ echo "off_buf_ua = $&off_buf_ua"
 echo "off_det_ua = $&off_det_ua"
 echo "off_rep_ua = $&off_rep_ua"
 echo "off_supply_ua = $&off_supply_ua"
+
+* average the cut copy's detector bias over the same window
+meas tran cut_det_a avg i(vdet_cut) from=2.8u to=3u
+let cut_det_ua = cut_det_a*1e6
+echo "cut_det_ua = $&cut_det_ua"
 .endc
 .end

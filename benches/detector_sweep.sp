@@ -2,7 +2,7 @@ Detector rise at TEST against input power in both bands
 .include chip.inc
 .include supply.inc
 .include test_mode.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 rload RFOUT 0 50
 
 * one tone from 50 ohm after an idle window, its amplitude set from the power of each run

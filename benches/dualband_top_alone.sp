@@ -6,7 +6,7 @@ S21 of the drawn top cell with its inductors
 .include normal_mode.inc
 
 * hang the inductors on the top cell's pins
-xtop RFIN RFOUT TEST TEST_EN EN lg_in tank_in gate src out ld_in l2_in VDD 0 dualband_top
+xtop RFIN RFOUT TEST TEST_EN EN LG lg_in tank_in gate src out ld_in l2_in VDD 0 dualband_top
 xind lg_in tank_in gate src out ld_in l2_in VDD 0 lna_inductors
 
 * load both RF pins with the pad and ESD estimate

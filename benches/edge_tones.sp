@@ -1,7 +1,7 @@
 A -30 dBm tone through the power-down edges of EN
 .include chip.inc
 .include supply.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 rload RFOUT 0 50
 
 * tester in normal mode, EN through 1 kohm with 1 ns edges, down at fall and up at rise
@@ -12,6 +12,9 @@ rtest_en test_enable_drive TEST_EN 1k
 .param fall=0.1u rise=0.6u
 ven enable_drive 0 pwl(0 {vdd} {fall} {vdd} {fall + 1n} 0 {rise} 0 {rise + 1n} {vdd})
 ren enable_drive EN 1k
+.param low_gain=0
+vlg gain_drive 0 {low_gain*vdd}
+rlg gain_drive LG 1k
 
 * -30 dBm from 50 ohm throughout
 .param tone_freq=2.45e9

@@ -2,7 +2,7 @@ Two concurrent tones through the whole dual-band LNA
 .include chip.inc
 .include supply.inc
 .include normal_mode.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 
 * -30 dBm available in each tone from 50 ohm
 vtone_low tone_mid 0 dc 0 sin(0 20m 2.45e9)

@@ -2,7 +2,7 @@ Two-tone intercept of the dual-band LNA in each band
 .include chip.inc
 .include supply.inc
 .include normal_mode.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 
 * two tones 20 MHz apart around the band centre, -35 dBm each from 50 ohm
 .param centre=2.45e9 tone=11.25m

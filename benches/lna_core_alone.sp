@@ -1,9 +1,9 @@
 Transconductance of the LNA core alone
-xdut RFIN lg_in tank_in gate src out ld_in l2_in ibias en_n VDD 0 lna_core
+xdut RFIN lg_in tank_in gate src out ld_in l2_in ibias m1_off VDD 0 lna_core
 
 * supply and replica bias as bias_gen feeds it
 vdd VDD 0 {vdd}
-ven_n en_n 0 0
+vm1_off m1_off 0 0
 ibias VDD ibias 220u
 
 * load: out at VDD through Ld, the source through Ls to ground

@@ -2,7 +2,7 @@ Loading of the RF path by the detector and test switch
 .include chip.inc
 .include supply.inc
 .include normal_mode.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -13,7 +13,8 @@ lsup_bare vdd_wire_bare VDD_BARE 0.5n
 cpad_in_bare RFIN_BARE 0 80f
 cpad_out_bare RFOUT_BARE 0 80f
 ren_bare enable_drive EN_BARE 1k
-xbare RFIN_BARE RFOUT_BARE EN_BARE out_bare 0 0 VDD_BARE 0 lna_rf
+rlg_bare gain_drive LG_BARE 1k
+xbare RFIN_BARE RFOUT_BARE EN_BARE LG_BARE out_bare 0 0 VDD_BARE 0 lna_rf
 vport3 RFIN_BARE 0 dc 0 ac 0 portnum 3 z0 50
 vport4 RFOUT_BARE 0 dc 0 ac 0 portnum 4 z0 50
 

@@ -2,7 +2,7 @@ Noise figure of the dual-band LNA in normal mode
 .include chip.inc
 .include supply.inc
 .include normal_mode.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 
 * noiseless source and load, so F is referred to a 290 K source
 vsource source 0 dc 0 ac 1
@@ -32,5 +32,23 @@ else
   echo "noise: no gain from RFIN to RFOUT"
 end
 print all > noise_5g25.txt
+
+* the same in low gain, printed against the 10 dB aimed at
+alterparam low_gain=1
+reset
+noise v(RFOUT) vsource lin 1 2.45e9 2.45e9 1
+if inoise_spectrum gt 0
+  let nf_2g45_db_lg = 10*log10(1 + inoise_spectrum^2/ktr)
+  echo "nf_2g45_db_lg = $&nf_2g45_db_lg"
+else
+  echo "noise: no gain from RFIN to RFOUT in low gain"
+end
+noise v(RFOUT) vsource lin 1 5.25e9 5.25e9 1
+if inoise_spectrum gt 0
+  let nf_5g25_db_lg = 10*log10(1 + inoise_spectrum^2/ktr)
+  echo "nf_5g25_db_lg = $&nf_5g25_db_lg"
+else
+  echo "noise: no gain from RFIN to RFOUT in low gain"
+end
 .endc
 .end

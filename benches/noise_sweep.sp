@@ -2,7 +2,7 @@ Noise figure of the dual-band LNA against frequency for the datasheet
 .include chip.inc
 .include supply.inc
 .include normal_mode.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 
 * noiseless source and load, so F is referred to a 290 K source
 vsource source 0 dc 0 ac 1

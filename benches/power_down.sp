@@ -1,7 +1,7 @@
 Power-down entry, leakage and wake-up of the dual-band LNA
 .include chip.inc
 .include supply.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -13,6 +13,9 @@ vtest_en test_enable_drive 0 {test_mode*vdd}
 rtest_en test_enable_drive TEST_EN 1k
 ven enable_drive 0 pwl(0 {vdd} {fall} {vdd} {fall + 1n} 0 {rise} 0 {rise + 1n} {vdd})
 ren enable_drive EN 1k
+.param low_gain=0
+vlg gain_drive 0 {low_gain*vdd}
+rlg gain_drive LG 1k
 
 * DC offsets of M1's gate and out for the small-signal tolerance, idle in the transient
 igate 0 xdut.gate dc 0

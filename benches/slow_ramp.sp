@@ -1,7 +1,7 @@
 Start-up of the dual-band LNA bias on a slow supply ramp
 .include chip.inc
 .include normal_mode.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 rsource RFIN 0 50
 rload RFOUT 0 50
 

@@ -2,7 +2,7 @@ Test-mode detector response to the sort tones
 .include chip.inc
 .include supply.inc
 .include test_mode.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 rload RFOUT 0 50
 
 * -10 dBm from 50 ohm after an idle window, one tone a run

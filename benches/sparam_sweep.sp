@@ -2,7 +2,7 @@ S-parameter sweeps of the dual-band LNA for the datasheet
 .include chip.inc
 .include supply.inc
 .include normal_mode.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -1,7 +1,7 @@
 Test-mode entry and exit as the wafer-sort tester drives them
 .include chip.inc
 .include supply.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 rsource RFIN 0 50
 rload RFOUT 0 50
 
@@ -18,6 +18,9 @@ vtest_en test_enable_drive 0 pwl(0 0 0.5u 0 0.501u {vdd} 4.5u {vdd} 4.501u 0
 rtest_en test_enable_drive TEST_EN 1k
 ven enable_drive 0 {vdd}
 ren enable_drive EN 1k
+.param low_gain=0
+vlg gain_drive 0 {low_gain*vdd}
+rlg gain_drive LG 1k
 
 * force 0.2 V through 1 kohm, switched by force_on in 1 ns
 vtest test_force 0 0.2

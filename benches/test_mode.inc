@@ -1,7 +1,10 @@
-* Tester in test mode
+* Tester in test mode, high gain unless a bench raises low_gain
 vtest_en test_enable_drive 0 {vdd}
 rtest_en test_enable_drive TEST_EN 1k
 ven enable_drive 0 {vdd}
 ren enable_drive EN 1k
+.param low_gain=0
+vlg gain_drive 0 {low_gain*vdd}
+rlg gain_drive LG 1k
 rmeter TEST 0 1meg
 cmeter TEST 0 10p

@@ -2,7 +2,7 @@ Start-up of the bias loop from its zero-current state
 .include chip.inc
 .include supply.inc
 .include normal_mode.inc
-xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna
+xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 rsource RFIN 0 50
 rload RFOUT 0 50
 

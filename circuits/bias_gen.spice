@@ -1,6 +1,6 @@
 * Constant-gm bias generator
 
-.subckt bias_gen VDD VSS ibias_core ibias_buf ibias_det irep en en_n
+.subckt bias_gen VDD VSS ibias_core ibias_buf ibias_det irep en en_n test_n
 
 * Build the K = 4 beta multiplier
 * Unit of every PMOS mirror, 10 uA at a Vdsat near 0.2 V, 1 um long for output resistance
@@ -45,7 +45,12 @@ XBUF ibias_buf gate_p VDD VDD sg13_lv_pmos w=50u l=1u ng=25
 
 * Source the detector bias
 * 10 units for 100 uA, one instance of 20 fingers
-XDET ibias_det gate_p VDD VDD sg13_lv_pmos w=40u l=1u ng=20
+XDET det_source gate_p VDD VDD sg13_lv_pmos w=40u l=1u ng=20
+* cut it outside test mode
+* The detector's hold sinks ibias_det to VSS outside test mode, and without the cut it sank
+* the whole 100 uA there. In test mode its source sits near 0.75 V, where 8 um drops about
+* 130 mV and leaves XDET 99% of its current (4 um dropped 200 mV and left 98%).
+XDETCUT ibias_det test_n det_source VDD sg13_lv_pmos w=8u l=0.13u ng=1
 
 * Copy the reference for TEST
 * 5 units for 50 uA, 2.5 times the reference branch, one instance of 10 fingers

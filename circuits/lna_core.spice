@@ -1,6 +1,6 @@
 * Dual-band LNA core
 
-.subckt lna_core RFIN lg_in tank_in gate src out ld_in l2_in ibias en_n VDD VSS
+.subckt lna_core RFIN lg_in tank_in gate src out ld_in l2_in ibias m1_off VDD VSS
 
 * block DC at the input
 * 2.4 pF, five times the gate-side capacitance, so it shifts the match little
@@ -39,7 +39,7 @@ xcrep ibias VSS cap_cmim w=30u l=30u
 * 19.4 kohm, Rb*(Cin + C) near 60 ns, well under the 250 ns budget
 xrb ibias gate VSS rppd w=0.5u l=38u b=0
 
-* ground M1's gate in power-down
+* ground M1's gate in power-down and in low gain
 * Rb alone lets the gate ring with the input network and 0 dBm of transmitter leakage would
 * swing it by about 1 V. 40 um, 13 to 22 ohm over the corners, holds the swing under 0.15 V.
 * Its 30 fF in high gain joins the gate's capacitance. Eight 5 um fingers.
@@ -49,18 +49,19 @@ xrepoff ibias switch_gate VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * drive both switches a little below VDD
 * At 1.32 V a gate on VDD would see the supply plus M1's residual gate swing across its oxide.
-* 100 kohm into the sink's 0.5 to 1.1 uA drops 60 to 110 mV in power-down, and it keeps the
-* inverter's noise off M1's gate in high gain.
-xrsw en_n switch_gate VSS rppd w=0.5u l=192u b=0
-* eight 0.3/10 um devices in series, on in power-down only
-xsink1 switch_gate en_n sink1 VSS sg13_lv_nmos w=0.3u l=10u ng=1
-xsink2 sink1 en_n sink2 VSS sg13_lv_nmos w=0.3u l=10u ng=1
-xsink3 sink2 en_n sink3 VSS sg13_lv_nmos w=0.3u l=10u ng=1
-xsink4 sink3 en_n sink4 VSS sg13_lv_nmos w=0.3u l=10u ng=1
-xsink5 sink4 en_n sink5 VSS sg13_lv_nmos w=0.3u l=10u ng=1
-xsink6 sink5 en_n sink6 VSS sg13_lv_nmos w=0.3u l=10u ng=1
-xsink7 sink6 en_n sink7 VSS sg13_lv_nmos w=0.3u l=10u ng=1
-xsink8 sink7 en_n VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1
+* 100 kohm into the sink's 0.5 to 1.1 uA drops 60 to 110 mV in power-down and in low gain, and
+* it keeps the gate's noise off M1's gate in high gain. Drive and sink share m1_off, so the
+* switch also stays below VDD in low gain, where 0 dBm at RFIN passes mA through it.
+xrsw m1_off switch_gate VSS rppd w=0.5u l=192u b=0
+* eight 0.3/10 um devices in series
+xsink1 switch_gate m1_off sink1 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink2 sink1 m1_off sink2 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink3 sink2 m1_off sink3 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink4 sink3 m1_off sink4 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink5 sink4 m1_off sink5 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink6 sink5 m1_off sink6 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink7 sink6 m1_off sink7 VSS sg13_lv_nmos w=0.3u l=10u ng=1
+xsink8 sink7 m1_off VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1
 
 * cascode, M2
 * Four instances split the gate resistance. 192 um keeps M1's drain near 0.5 V
@@ -88,10 +89,6 @@ xrd ld_in VDD VSS rppd w=9u l=1u b=0
 * About 325 ohm in parallel with the load holds its loaded Q near 4, so a few
 * tens of fF at out (the detector and its wiring) move S21 at 5.25 GHz by under 0.2 dB.
 xrq out VDD VSS rppd w=2u l=2.5u b=0
-
-* centre the high-band peak
-* 73 fF brings the high-band gain peak from about 5.7 down to 5.3 GHz at tt.
-xcq out VSS cap_cmim w=7u l=7u
 
 * place the load zero
 * 0.21 pF, series resonance with L2 (9 nH) near 3.6 GHz

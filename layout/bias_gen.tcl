@@ -57,8 +57,8 @@ set unit 2.76
 set row1 0.0
 set row2 6.2
 set shift 0.69
-array set bus {gate_n 1.6 ibias_core 2.2 ibias_buf 2.8 ibias_det 3.4 irep 4.0 gate_p 4.6}
-array set drain_net {C ibias_core U ibias_buf T ibias_det R irep A gate_n B gate_p}
+array set bus {gate_n 1.6 ibias_core 2.2 ibias_buf 2.8 det_source 3.4 irep 4.0 gate_p 4.6}
+array set drain_net {C ibias_core U ibias_buf T det_source R irep A gate_n B gate_p}
 set order1 CUTCRCUCTCUCABCUCTCRCUTCUTR
 set order2 TUCTUCRCTCUCBACUCTCUCRCTUC
 set pmos {sg13_lv_pmos}
@@ -134,9 +134,14 @@ rect metal3 [expr {$xl1 - 0.25}] [expr {$row1 - 1.37}] 78.0 [expr {$row1 - 1.07}
 rect metal3 [expr {$xl1 - 0.25}] [expr {$row2 + 1.07}] 78.0 [expr {$row2 + 1.37}]
 rect metal3 [expr {$xl2 - 0.25}] [expr {$bus(gate_n) - 0.15}] 78.0 [expr {$bus(gate_n) + 0.15}]
 rect metal3 [expr {$xl1 - 0.25}] [expr {$bus(gate_p) - 0.15}] 78.0 [expr {$bus(gate_p) + 0.15}]
-foreach net {ibias_core ibias_buf ibias_det irep} {
+foreach net {ibias_core ibias_buf irep} {
     rect metal3 -3.0 [expr {$bus($net) - 0.15}] 84.0 [expr {$bus($net) + 0.15}]
 }
+
+# stop det_source short of the edge, where ibias_det takes over its track
+rect metal3 -3.0 [expr {$bus(det_source) - 0.15}] 80.75 [expr {$bus(det_source) + 0.15}]
+set bus(ibias_det) $bus(det_source)
+rect metal3 83.2 [expr {$bus(ibias_det) - 0.15}] 84.0 [expr {$bus(ibias_det) + 0.15}]
 
 # draw the n-well and its tap ring, tied to both VDD straps on the right side
 rect nwell -4.5 -2.8 79.9 9.0
@@ -292,12 +297,33 @@ rect metal1 [expr {$xp + 0.3}] [expr {$yr - 0.105}] [expr {$xp + 0.8}] [expr {$y
 # run en along the bottom edge between the two switches it drives
 rect metal2 [expr {$xc - 0.1}] [expr {$yen - 0.1}] [expr {$xp + 0.1}] [expr {$yen + 0.1}]
 
+# place the detector bias cut right of the VDD line, its gate taken down to the bottom edge
+# Its well is joined to the array's and its ring strapped to the VDD line. The unused upper
+# gate contact is grown to the minimum Metal2 area.
+set xd 82.0
+set yd -8.0
+place_turned xdetcut sg13_lv_pmos $xd $yd none w 8 l 0.13 nf 1 guard 1
+rect nwell 79.0 -3.4 [expr {$xd + 1.225}] -2.0
+rect metal1 79.24 [expr {$yd - 0.15}] [expr {$xd - 0.8}] [expr {$yd + 0.15}]
+stack 79.3 [expr {$yd - 0.25}] 79.5 [expr {$yd + 0.25}] 1 4
+rect metal2 [expr {$xd - 0.1}] [expr {$yd + 4.075}] [expr {$xd + 0.1}] -3.0
+rect metal2 [expr {$xd - 0.1}] [expr {$yen - 0.1}] [expr {$xd + 0.1}] [expr {$yd - 4.2}]
+
+# take the source up to det_source and the drain up to ibias_det
+set yjog [expr {$yd + 3.0}]
+foreach {x column} [list 80.5 [expr {$xd - 0.255}] 83.5 [expr {$xd + 0.255}]] {
+    rect metal2 [expr {min($x, $column) - 0.1}] [expr {$yjog - 0.15}] [expr {max($x, $column) + 0.1}] [expr {$yjog + 0.15}]
+    rect metal2 [expr {$x - 0.1}] [expr {$yjog - 0.15}] [expr {$x + 0.1}] [expr {$bus(ibias_det) + 0.15}]
+    cut via2 $x $bus(ibias_det)
+}
+
 # name the loop's inner nets and label the ports
 name gate_p metal4 $xl1 3.0
 name gate_n metal4 $xl2 0.0
 name degeneration metal3 10.0 $nbus(degeneration)
 name sense metal3 52.0 $ys
 name start_tail metal2 51.0 $yr
+name det_source metal3 78.0 $bus(det_source)
 name ibias_core metal3 83.5 $bus(ibias_core) 1
 name ibias_buf metal3 83.5 $bus(ibias_buf) 1
 name ibias_det metal3 83.5 $bus(ibias_det) 1
@@ -306,6 +332,7 @@ name VDD metal4 79.4 -5.0 1
 name VSS metal3 -8.3 $nbus(VSS) 1
 name en metal2 62.0 $yen 1
 name en_n metal2 $xh $yen 1
+name test_n metal2 $xd $yen 1
 
 # write the GDS into the current folder
 select top cell

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] place.tcl]
 # share a kit device read it twice under one name, which is harmless because
 # the generator names a device by its parameters.
 gds readonly true
-foreach leaf {lna_core sf_buffer bias_gen power_detector test_switch mode_control} {
+foreach leaf {lna_core sf_buffer bias_gen power_detector test_switch mode_control bypass} {
     if {![file exists $leaf.gds]} {
         puts stderr "dualband_top: $leaf.gds not found, draw the leaves first"
         exit 1
@@ -67,13 +67,25 @@ proc draw_top {name full} {
     leaf sf_buffer xbuffer 90 38.5 104.3
     leaf bias_gen xbias 0 -71.4 201.45
     leaf mode_control xmode 0 -42 174
+    leaf bypass xbypass 0 0 -91
     if {$full} {
         leaf power_detector xdetector 180 -14.5 117.2
         leaf test_switch xswitch 0 -76.12 108.52
     }
 
-    # Extend RFIN to the bottom edge
-    edge_pin RFIN -6 -89.6 6 -86
+    # Join the core's RFIN to the bypass's trunk, which carries it to the bottom edge
+    rect metal7 -6 -91 6 -86
+    edge_pin RFIN -6 -171 6 -167
+
+    # Take the bypass's out stub up the left side to the out line on TopMetal2
+    # Metal5 carries it past m1_off's Metal4 line to the core, and Metal4 runs under the
+    # replica's capacitor.
+    rect metal4 -75.8 -91 -75.2 -12.4
+    via_stack -75.5 -12.6 4 5
+    rect metal5 -75.8 -12.8 -75.2 -9.6
+    via_stack -75.5 -9.8 4 5
+    rect metal4 -75.8 -10.0 -75.2 41.5
+    stack -76.5 41 -74.5 43 4 7
 
     # Bring the input-side inductor terminals straight out to the left edge
     rect metal7 -80 -60 -26 -54
@@ -148,8 +160,9 @@ proc draw_top {name full} {
     via_stack -67.87 164.6 3 4
 
     # Take the core's VSS down to its pin and up under the VDD strap to the blocks
-    rect metal7 46 -89.6 54 -2.4
-    edge_pin VSS 46 -89.6 54 -85.6
+    rect metal7 46 -171 54 -2.4
+    edge_pin VSS 46 -171 54 -167
+    rect metal7 37.5 -131 46 -113
     rect metal7 20 -2.4 52 1.6
     rect metal7 20 -2.4 28 53
     stack 21 47 27 52.4 6 7
@@ -187,10 +200,12 @@ proc draw_top {name full} {
     if {$full} {
         draw_test_blocks
     } else {
-        # End the detector and switch bias lines in ports of the twin
+        # End the detector and switch bias lines and the detector cut's gate in ports of the twin
         label_pin ibias_det metal5 -8.3 119.0
         rect metal4 -68.02 116.3 -67.72 164.6
         label_pin irep metal4 -67.87 116.5
+        rect metal2 10.5 183.0 10.7 183.9
+        label_pin test_n metal2 10.6 183.4
     }
 
     # Write the GDS into the current folder
@@ -221,20 +236,47 @@ proc draw_mode_lines {} {
     rect metal2 -31.5 182.65 -31.3 183.9
     join23 -31.4 182.65
 
-    # Take en_n down to its bus, across to the buffer and down the left edge to the core
+    # Take en_n down to its bus and across to the buffer
     via_stack -42.255 174.0 3 4
     rect metal4 -42.405 165.6 -42.105 174.2
     via_stack -42.255 165.75 3 4
-    rect metal3 -79.7 165.6 51.6 165.9
+    rect metal3 -65.3 165.6 51.6 165.9
     rect metal2 51.4 161.2 51.6 165.75
     join23 51.5 165.75
-    rect metal3 -79.7 -11.37 -79.35 165.9
+
+    # Drop m1_off, bypass_on and bypass_off over mode_control's input tracks on Metal4, then
+    # run each left on Metal3 to a line of its own down the left edge
+    # The line furthest left turns highest, so no line crosses another.
+    foreach {x y left} {-49.455 170.75 -79.7 -59.055 169.95 -79.05 -55.855 169.15 -78.64} {
+        via_stack $x 180.3 3 4
+        rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 180.5
+        via_stack $x $y 3 4
+        rect metal3 $left [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+
+    # Take m1_off down the left edge to the core's gate switch
+    rect metal3 -79.7 -11.37 -79.35 170.9
     rect metal4 -79.7 -11.37 -47.6 -11.07
     via_stack -79.525 -11.22 3 4
 
+    # Take bypass_on and bypass_off down the left edge and in to the bypass's stubs
+    rect metal3 -79.05 -93.9 -78.85 170.1
+    rect metal3 -79.05 -93.9 -77.9 -93.5
+    rect metal3 -78.64 -92.3 -78.44 169.3
+    rect metal3 -78.64 -92.3 -77.9 -91.9
+
+    # Bring LG in on the left edge and over to mode_control's right edge on Metal5
+    edge_pin LG -80 150 -76 154
+    stack -79.0 151.0 -77.0 153.0 5 7
+    rect metal5 -79.0 151.7 -20.7 152.3
+    rect metal5 -21.3 151.7 -20.7 171.6
+    via_stack -21.0 171.4 4 5
+    rect metal4 -21.15 171.25 -19.85 171.55
+    via_stack -20.0 171.4 2 4
+
     # Tie mode_control's rails up to the VDD and VSS straps
     stack -24.6 179.95 -22.6 181.95 2 7
-    stack -24.6 168.05 -22.6 170.05 2 7
+    stack -47.0 168.05 -45.0 170.05 2 7
 }
 
 # Wire the detector and the test switch
@@ -293,12 +335,17 @@ proc draw_test_blocks {} {
     via_stack -15.7 165.75 3 4
     rect metal4 -15.85 134.47 -15.55 165.9
 
-    # Run test_n from the switch's right edge over the detector to its upper edge
+    # Run test_n from the switch's right edge over the detector to its upper edge, and on up to
+    # the generator's detector cut
     rect metal3 -63.8 105.07 -56.85 105.37
     rect metal3 -57.15 105.07 -56.85 136.15
     rect metal3 -57.15 135.85 -14.5 136.15
-    rect metal4 -14.85 134.47 -14.55 136.35
+    rect metal4 -14.85 134.47 -14.55 183.15
     via_stack -14.7 136.0 3 4
+    via_stack -14.7 183.0 3 4
+    rect metal3 -14.85 182.85 10.75 183.15
+    join23 10.6 183.0
+    rect metal2 10.5 183.0 10.7 183.9
 
     # Tie the switch supplies
     via_stack -66.32 111.52 2 4

@@ -243,11 +243,6 @@ rect metal5 -9.5 [up 7.7] -5 [up 9.5]
 rect metal2 -9.2 [up 12.65] -7.8 [up 15.8]
 rect metal2 -14.5 [up 14.8] -7.8 [up 15.8]
 
-# Place Cq right of out, top plate on out, bottom plate to the ring
-# Keep Cq 1.5 um clear of a C2 of twice the area, so the fault copy still extracts.
-place xcq cap_cmim 13.5 [up 10.7] w 7 l 7
-rect metal6 5 [up 7.6] 11 [up 10.1]
-stack [expr {$ring_x - 0.4}] [expr {$ring_top - 1}] $ring_x $ring_top 1 5
 
 # Take src down to its pin
 stack -11 -9.5 11 [expr {$plate_bottom - 0.1}] 4 7
@@ -430,7 +425,7 @@ stack [expr {$vss_x - 0.2}] [expr {$vss_y - 0.2}] [expr {$vss_x + 0.2}] [expr {$
 rect metal1 [expr {$vss_x - 0.25}] $vss_y [expr {$vss_x + 0.25}] [expr {$sink_y(8) - 0.74}]
 rect metal5 [expr {$vss_x - 0.3}] [expr {$vss_y - 0.26}] [expr {$vss_x + 0.3}] 9.0
 
-# Keep en_n's label end and take it down on Metal3 to Rsw's last head and the sink gates
+# Keep m1_off's label end and take it down on Metal3 to Rsw's last head and the sink gates
 # The via stands below the label so that the label stays on plain Metal4.
 set en_track -16.9
 rect metal4 -47.8 -11.9 -47.5 -11.07
@@ -526,9 +521,9 @@ rect metal5 84 -14.8 91 -12.6
 stack 48 -2.4 52 1.6 5 7
 pin VSS 48 -2.4 52 1.6
 
-# Label en_n at the left end of its line
+# Label m1_off at the left end of its line
 box -47.6 [expr {$sw_y - 2.72}] -47.6 [expr {$sw_y - 2.72}]
-label en_n c metal4
+label m1_off c metal4
 port make
 
 gds write lna_core

@@ -587,19 +587,22 @@ def test_overstress_takes_the_worst_device(tmp_path, follower_gate_v, worst):
                        follower_gate_v=follower_gate_v, hg_0dbm=1)
 
     # RFIN carries half the source EMF; M1's gate-drain peak is mid_v plus the gate's swing
+    # the ideal circuit ignores LG, so low gain at 0 dBm reads as high gain at 0 dBm
     rfin = {"pd": source_amplitude(0) / 2, "hg": source_amplitude(-10) / 2,
-            "hg_0dbm": source_amplitude(0) / 2}
+            "hg_0dbm": source_amplitude(0) / 2, "lg": source_amplitude(0) / 2}
     m1 = {"pd": params["mid_v"] + params["gate_pd"] * rfin["pd"],
           "hg": params["mid_v"] + params["gate_hg"] * rfin["hg"],
-          "hg_0dbm": params["mid_v"] + params["gate_hg"] * rfin["hg_0dbm"]}
+          "hg_0dbm": params["mid_v"] + params["gate_hg"] * rfin["hg_0dbm"],
+          "lg": params["mid_v"] + params["gate_hg"] * rfin["lg"]}
 
     # the PMOS supply switch holds VDD across it and the pin's gate holds EN in high gain
-    floor = {"pd": SUPPLY, "hg": SUPPLY, "hg_0dbm": SUPPLY}
-    for mode in ("pd", "hg", "hg_0dbm"):
+    floor = {"pd": SUPPLY, "hg": SUPPLY, "hg_0dbm": SUPPLY, "lg": SUPPLY}
+    for mode in ("pd", "hg", "hg_0dbm", "lg"):
         expected = max(m1[mode], params["drain_v"], follower_gate_v, floor[mode],
                        params["out_v"])
         assert result[f"{mode}_v"] == pytest.approx(expected, rel=0.005), mode
-    assert f"overstress: pd at 2.45E+09 Hz, worst" in result.log
+    assert "overstress: pd at 2.45E+09 Hz, LG 0 open 1, worst" in result.log
+    assert "overstress: pd at 2.45E+09 Hz, LG 1 open 0, worst" in result.log
     assert any(line.startswith("overstress: pd") and line.endswith(f"on {worst}")
                for line in result.log.splitlines())
 

@@ -4,7 +4,7 @@
 .param gain_in=4 gain_out=2 trap_hz=3.6022e9 trap_l=2n trap_r=1
 .param feedback=10k detector_load=2k
 
-.subckt lna_rf RFIN RFOUT EN out ibias_det irep VDD VSS
+.subckt lna_rf RFIN RFOUT EN LG out ibias_det irep VDD VSS
 * input branch, the only noisy element
 rin RFIN in_mid {rin}
 lin in_mid in_low {lin}
@@ -24,8 +24,8 @@ rfeedback RFOUT RFIN {feedback} noisy=0
 .ends
 
 * detector load on the trap node
-.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN VDD VSS
-xrf RFIN RFOUT EN out ibias_det irep VDD VSS lna_rf
+.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN LG VDD VSS
+xrf RFIN RFOUT EN LG out ibias_det irep VDD VSS lna_rf
 rdetector out VSS {detector_load} noisy=0
 .ends
 

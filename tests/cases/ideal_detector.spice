@@ -2,7 +2,7 @@
 
 .param input_c=1p detector_gain=10 idle_level=0.25 smooth_c=1p
 
-.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN VDD VSS
+.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN LG VDD VSS
 rin RFIN VSS 100
 cin RFIN VSS {input_c}
 rout RFOUT VSS 50

@@ -18,7 +18,7 @@ vsrc xbuffer_src VSS {sink_v}
 vout out VSS {out_v}
 .ends
 
-.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN VDD VSS
+.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN LG VDD VSS
 xtop VDD VSS src out top
 xind src VSS inductors
 .ends

@@ -1,12 +1,12 @@
 * Ideal amplifier with no path to its output
 
-.subckt lna_rf RFIN RFOUT EN out ibias_det irep VDD VSS
+.subckt lna_rf RFIN RFOUT EN LG out ibias_det irep VDD VSS
 rin RFIN VSS 100
 rout RFOUT VSS 50 noisy=0
 .ends
 
-.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN VDD VSS
-xrf RFIN RFOUT EN out ibias_det irep VDD VSS lna_rf
+.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN LG VDD VSS
+xrf RFIN RFOUT EN LG out ibias_det irep VDD VSS lna_rf
 .ends
 
 .options method=gear reltol=1e-4

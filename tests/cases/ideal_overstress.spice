@@ -18,9 +18,15 @@ rtest_n test_n VSS 1meg
 ribias_det ibias_det VSS 1meg
 rirep irep VSS 1meg
 rpass xswitch_pass VSS 1meg
+rbypass_in xbypass_inner_in VSS 1meg
+rbypass_middle xbypass_middle VSS 1meg
+rbypass_out xbypass_inner_out VSS 1meg
+rbypass_gate_in xbypass_gate_in VSS 1meg
+rbypass_gate_out xbypass_gate_out VSS 1meg
+rbypass_gate_shunt xbypass_gate_shunt VSS 1meg
 .ends
 
-.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN VDD VSS
+.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN LG VDD VSS
 rin RFIN VSS 50
 xtop RFIN EN gate VSS top
 rsrc src VSS 1meg

@@ -21,7 +21,7 @@ bp xbias_gate_p VSS v = v(VDD) - {hold_p}*(1 - v(state)) - 0.6*v(state)
 bn xbias_gate_n VSS v = {hold_n}*(1 - v(state)) + 0.6*v(state)
 .ends
 
-.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN VDD VSS
+.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN LG VDD VSS
 bdrive drive VSS v = v(EN)/{vdd}
 rstate drive state 1k
 cstate state VSS {tau/1k}

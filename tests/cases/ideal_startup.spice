@@ -17,7 +17,7 @@ cfilter filtered VSS {bias_c}
 gm1 VDD source filtered VSS {bias_gm}
 .ends
 
-.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN VDD VSS
+.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN LG VDD VSS
 xtop VDD VSS source bias_core
 xind source VSS inductors
 rsupply VDD VSS {supply_load}

@@ -2,7 +2,7 @@
 
 .param supply_c=15p supply_r=3 supply_shunt=500
 
-.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN VDD VSS
+.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN LG VDD VSS
 cdecouple VDD mid {supply_c}
 rdamp mid VSS {supply_r}
 rshunt VDD VSS {supply_shunt}

@@ -18,7 +18,7 @@ cgate xbias_gate_n VSS {bias_c}
 gm1 VDD source xbias_gate_n VSS {bias_gm}
 .ends
 
-.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN VDD VSS
+.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN LG VDD VSS
 xtop VDD VSS source top
 xind source VSS inductors
 .ends

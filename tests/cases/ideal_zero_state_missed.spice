@@ -22,7 +22,7 @@ gm1 VDD source gate_n VSS {bias_gm}
 xbias VDD VSS source bias
 .ends
 
-.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN VDD VSS
+.subckt dualband_lna RFIN RFOUT TEST TEST_EN EN LG VDD VSS
 xtop VDD VSS source top
 xind source VSS inductors
 .ends
