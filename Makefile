@@ -7,7 +7,7 @@ LAYOUT_CELLS := $(filter-out place,$(basename $(notdir $(wildcard layout/*.tcl))
 LEAF_CELLS := $(filter-out dualband_top,$(LAYOUT_CELLS))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim test pytest signoff layout linearity crossings screening curves edges strong FORCE
+.PHONY: sim test pytest signoff layout linearity crossings screening curves edges strong compression FORCE
 
 # run the main benches at typical and print their figures
 sim: layout
@@ -68,15 +68,28 @@ crossings: $(CROSSING_RUNS)
 $(CROSSING_RUNS): CONFIG := benches/crossings.toml
 $(CROSSING_RUNS): BENCHES := $(CROSSING_BENCHES)
 
-# a -30 dBm tone through each EN edge at every corner, outside CI
+# a -30 dBm tone through each EN edge and each LG edge at every corner, outside CI
 EDGE_CORNERS := tt slow_cold slow_hot fast_cold
 EDGE_RUNS := $(EDGE_CORNERS:%=build/edges/%.txt)
+GAIN_EDGE_RUNS := $(EDGE_CORNERS:%=build/gain_edges/%.txt)
 
-edges: $(EDGE_RUNS)
+edges: $(EDGE_RUNS) $(GAIN_EDGE_RUNS)
 	@cat $^
 
-$(EDGE_RUNS): CONFIG := signoff/dualband_lna.toml
-$(EDGE_RUNS): BENCHES := edge_tones
+$(EDGE_RUNS) $(GAIN_EDGE_RUNS): CONFIG := signoff/dualband_lna.toml
+$(EDGE_RUNS) $(GAIN_EDGE_RUNS): BENCHES := edge_tones
+$(GAIN_EDGE_RUNS): AT := --at gain_edges=1
+
+# the compression bench with the high-gain compression added, at every corner, outside CI
+COMPRESSION_CORNERS := tt slow_cold slow_hot fast_cold
+COMPRESSION_RUNS := $(COMPRESSION_CORNERS:%=build/compression/%.txt)
+
+compression: $(COMPRESSION_RUNS)
+	@cat $^
+
+$(COMPRESSION_RUNS): CONFIG := signoff/dualband_lna.toml
+$(COMPRESSION_RUNS): BENCHES := compression
+$(COMPRESSION_RUNS): AT := --at high_gain_runs=1
 
 # the overstress bench with 0 dBm in high gain added, at every corner, outside CI
 STRONG_CORNERS := tt slow_cold slow_hot fast_cold
@@ -94,13 +107,13 @@ SCREENING_CORNERS := tt slow_cold slow_hot fast_cold sort_slow sort_fast
 SCREENING_RUNS := $(SCREENING_CORNERS:%=build/screening/%.txt)
 
 screening: $(SCREENING_RUNS)
-	python3 -m model.screening 'build/signoff/{corner}.sim.model/spec/model/{corner}/model_{corner}.json' \
+	python3 -m model.screening 'build/signoff/screening_{corner}.sim.model/spec/model/{corner}/model_{corner}.json' \
 		'build/screening/{corner}.txt' > build/screening/report.part
 	@mv build/screening/report.part build/screening/report.txt
 	@cat build/screening/report.txt
 
 $(SCREENING_RUNS): CONFIG := benches/screening.toml
-$(SCREENING_RUNS): BENCHES := model detector sort_tones
+$(SCREENING_RUNS): BENCHES := model detector sort_tones gain_step
 
 # datasheet sweeps at every corner and their plots, outside CI
 CURVE_CORNERS := tt slow_cold slow_hot fast_cold
@@ -116,13 +129,13 @@ $(CURVE_RUNS): BENCHES = sparam_sweep noise_sweep \
 	$(if $(filter $(basename $(@F)),$(DETECTOR_CURVE_CORNERS)),detector_sweep)
 
 # run the benches at one corner from a configuration of its own, so corners can run in parallel
-$(LINEARITY_RUNS) $(CROSSING_RUNS) $(SCREENING_RUNS) $(CURVE_RUNS) $(EDGE_RUNS) $(STRONG_RUNS): FORCE | layout
+$(LINEARITY_RUNS) $(CROSSING_RUNS) $(SCREENING_RUNS) $(CURVE_RUNS) $(EDGE_RUNS) $(GAIN_EDGE_RUNS) $(STRONG_RUNS) $(COMPRESSION_RUNS): FORCE | layout
 	@mkdir -p $(@D)
-	@printf 'include = "%s"\n' $(CONFIG) > $(@D)/$(basename $(@F)).toml
+	@printf 'include = "%s"\n' $(CONFIG) > $(@D)/$(notdir $(@D))_$(basename $(@F)).toml
 	@rm -f $@.part
 	@corner=$(basename $(@F)); for bench in $(BENCHES); do \
 		echo "== $$bench at $$corner"; \
-		signoff sim $(@D)/$$corner.toml $$bench --corner $$corner $(AT) > $(@D)/$$corner.$$bench.log 2>&1 \
+		signoff sim $(@D)/$(notdir $(@D))_$$corner.toml $$bench --corner $$corner $(AT) > $(@D)/$$corner.$$bench.log 2>&1 \
 			|| { cat $(@D)/$$corner.$$bench.log; exit 1; }; \
 		grep -E "^$$bench $$corner[ :]" $(@D)/$$corner.$$bench.log >> $@.part \
 			|| { cat $(@D)/$$corner.$$bench.log; echo "no figures from $$bench at $$corner"; exit 1; }; \

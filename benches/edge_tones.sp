@@ -1,20 +1,22 @@
-A -30 dBm tone through the power-down edges of EN
+A -30 dBm tone through the edges of EN or LG
 .include chip.inc
 .include supply.inc
 xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna
 rload RFOUT 0 50
 
-* tester in normal mode, EN through 1 kohm with 1 ns edges, down at fall and up at rise
+* tester in normal mode, EN and LG through 1 kohm with 1 ns edges
+* With gain_edges=0, EN falls at fall and rises at rise, into power-down and back. With
+* gain_edges=1, EN stays high and LG rises at fall and falls at rise, into low gain and back.
 vtest test_force 0 0.2
 rtest test_force TEST 1k
 vtest_en test_enable_drive 0 0
 rtest_en test_enable_drive TEST_EN 1k
-.param fall=0.1u rise=0.6u
-ven enable_drive 0 pwl(0 {vdd} {fall} {vdd} {fall + 1n} 0 {rise} 0 {rise + 1n} {vdd})
+.param fall=0.1u rise=0.6u gain_edges=0
+ven enable_drive 0 pwl(0 {vdd} {fall} {vdd} {fall + 1n} {gain_edges*vdd} {rise} {gain_edges*vdd} {rise + 1n} {vdd})
 ren enable_drive EN 1k
-.param low_gain=0
-vlg gain_drive 0 {low_gain*vdd}
+vlg gain_drive 0 pwl(0 0 {fall} 0 {fall + 1n} {gain_edges*vdd} {rise} {gain_edges*vdd} {rise + 1n} 0)
 rlg gain_drive LG 1k
+.csparam gain_edges={gain_edges}
 
 * -30 dBm from 50 ohm throughout
 .param tone_freq=2.45e9
@@ -62,17 +64,21 @@ repeat 2
     let k = k + 1
   end
 
-  * settled levels: power-down just before the rise, high gain at the end
+  * settled levels: power-down or low gain just before the rise, high gain at the end
   let down = (centre gt 0.5u)*(centre lt 0.59u)
-  let pd_gain = mean(down*gain)/mean(down)
+  let middle_gain = mean(down*gain)/mean(down)
   let hg_gain = gain[count - 1]
   let up = (centre gt 0.02u)*(centre lt 0.09u)
   let start_gain = mean(up*gain)/mean(up)
 
-  * After the fall, the last window less than 20 dB under the gain before it, because the
-  * power-down gain lies near the simulator's floor. After the rise, the last window outside
-  * 1 dB of the final gain. Both are counted from the edge.
+  * Into power-down, the last window less than 20 dB under the gain before it, because the
+  * power-down gain lies near the simulator's floor. Into low gain, the last window outside
+  * 1 dB of the low gain. After the rise, the last window outside 1 dB of the final gain.
+  * Each is counted from its edge.
   let off = (gain gt start_gain - 20)*(centre gt 0.1u)*(centre lt 0.6u)
+  if gain_edges > 0
+    let off = (abs(gain - middle_gain) gt 1)*(centre gt 0.1u)*(centre lt 0.6u)
+  end
   let fall_us = (vecmax(centre*off) + 4n - 0.1u)/1u
   let on = (abs(gain - hg_gain) gt 1)*(centre gt 0.6u)
   let rise_us = (vecmax(centre*on) + 4n - 0.6u)/1u
@@ -86,7 +92,11 @@ repeat 2
     echo "edge_tones: gain before the fall and after the rise differ by more than 1 dB"
   else
     echo "hg_gain_$names[$band]_db = $&hg_gain"
-    echo "pd_gain_$names[$band]_db = $&pd_gain"
+    if gain_edges > 0
+      echo "lg_gain_$names[$band]_db = $&middle_gain"
+    else
+      echo "pd_gain_$names[$band]_db = $&middle_gain"
+    end
     echo "fall_$names[$band]_us = $&fall_us"
     echo "rise_$names[$band]_us = $&rise_us"
   end

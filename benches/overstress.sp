@@ -92,6 +92,20 @@ repeat $runs
   save $drains $gates $sources $bulks $n_junctions $p_junctions RFOUT
   tran 10p $stops[$run] 0 10p
 
+  * A first step can fail to converge at one step length and not at another, so a run that
+  * stops short is repeated once with a 9 ps step, and one that stops short again gives no
+  * figures.
+  let reached = time[length(time) - 1]
+  if reached lt 0.999*$stops[$run]
+    echo "overstress: run $run stopped at $&reached s, repeated with a 9 ps step"
+    tran 9p $stops[$run] 0 9p
+    let reached = time[length(time) - 1]
+  end
+  if reached lt 0.999*$stops[$run]
+    echo "overstress: run $run stopped at $&reached s again"
+    quit 1
+  end
+
   * peak across each terminal pair of each device
   set mode = $modes[$run]
   set worst = 0

@@ -282,7 +282,11 @@ the current figures.
      - The power_down bench times EN's edges on bias currents and DC levels
        without RF; a -30 dBm tone through each edge runs from make edges,
        outside CI.
-     - rows pd_entry and wake_up at every corner; the make edges record.
+     - rows pd_entry and wake_up at every corner; for LG, the gain_switch
+       bench, which times both LG edges on the bias currents, M1's gate, out
+       and the bypass's gate and middle nodes against the offsets that move
+       each gain's S21 by 1 dB, row lg_switch at every corner; a -30 dBm
+       tone through each EN and LG edge from make edges, outside CI.
    * - 31
      - Outside test mode the detector peak-detects out and pumps det above
        VDD.
@@ -301,7 +305,10 @@ the current figures.
        the pins against half the 10 V breakdown of the kit's lv MOS model
        cards.
      - rows overstress_pd, overstress_hg and junction_reverse at every
-       corner.
+       corner. For LG, every bypass switch on the RFIN side is NMOS, and
+       the bench adds the bypass's three switches with their gate nodes to
+       its list and runs 0 dBm in low gain (row overstress_lg) and in
+       power-down with LG high as well as open (row overstress_pd).
    * - 33
      - CI's time was stated from a faster machine, and the sort_tones
        time-out was 1.5 times its CPU.
@@ -314,3 +321,62 @@ the current figures.
        they read; .ci/run prints its wall time.
      - CI's own wall time on the last line of .ci/run; the pending row
        sort_tones_cpu.
+   * - 35
+     - The datasheet gave no output match, reverse isolation, or input
+       match and isolation in power-down.
+     - medium
+     - The sparam bench prints S22 and S12 in each gain and S11 and S21 in
+       power-down at every corner, with no limit; the datasheet gives them
+       with the cost of raising S22.
+     - sparam bench at every corner (CI run named in the README);
+       datasheet, Output and reverse figures.
+   * - 36
+     - Outside test mode bias_gen sourced the detector's 100 uA into the
+       hold to VSS.
+     - low
+     - A PMOS in series with the detector's output of bias_gen, its gate on
+       test_n, cuts the current at its source; det and ibias_det stay held
+       at VSS.
+     - bias_gen's own configuration, row det_bias_cut; the power row at tt
+       (startup bench) and the detector and loading rows.
+   * - 37
+     - Low gain grounds M1's gate through the power-down switch, whose sink
+       ran on en_n alone, so the switch's gate would sit at VDD with 0 dBm
+       at RFIN.
+     - high
+     - The switch's 100 kohm drive and its sink share m1_off, on in
+       power-down or low gain.
+     - row overstress_lg at every corner.
+   * - 38
+     - An on bypass switch with its channel at VSS and its gate at VDD sees
+       VDD plus the signal.
+     - high
+     - Every bypass gate is fed through 50 kohm, so it rides its channel,
+       and the channel is held near a quarter of VDD.
+     - row overstress_lg; row lg_switch, which watches the gate nodes.
+   * - 39
+     - The off bypass conducts in power-down on the negative half of 0 dBm
+       at RFIN and rectifies toward out.
+     - medium
+     - The channel is held near a quarter of VDD in every mode, and the
+       middle is shunted to that node while the bypass is off.
+     - row overstress_pd with LG open and high, the LG-high run at
+       2.45 GHz lasting 40 ns; the bench prints RFOUT's peak in
+       power-down.
+   * - 40
+     - The gain step read at one tone level is lost in the detector's
+       error.
+     - medium
+     - The tester reads each gain at its own level, 16 dB apart (-27 and
+       -11 dBm), both rises in the square-law range, and limits the step
+       corrected for the level difference.
+     - gain_step bench from make screening and over mismatch; Wafer-sort
+       procedure page.
+   * - 41
+     - Steering M1's current overstresses M2 if the cascode gate goes to
+       VSS.
+     - medium
+     - Not applicable: the hand calculation chose grounding M1's gate (Low-
+       gain mode page), so nothing is steered and the cascode gate stays at
+       VDD.
+     - row overstress_lg, which keeps M1 and M2 on its list.

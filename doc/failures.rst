@@ -289,3 +289,59 @@ save list again after each reset. The figures do not move: the detector bench at
 1.2, 1.197 and 1.6778 V (``signoff sim signoff/dualband_lna.toml detector sort_tones
 overstress --corner tt``, extracted top cell). The largest of those three runs now peaks at
 137 MB. The sort_tones bench at slow_hot took 330 s of CPU alone, against 404 s before.
+
+The off bypass detuned the load
+-------------------------------
+The first drawn bypass took S21 at 5.25 GHz in high gain from 12.42 to 10.35 dB at tt and
+from 10.10 to 7.62 dB at slow_cold, under the specification's 8 dB (``signoff sim
+signoff/dualband_lna.toml sparam`` at the four corners, extracted top cell). The schematic
+had shown 0.1 dB. Every capacitance at the bypass's inner nodes appears at out and at RFIN,
+because the 5.4 pF DC blocks are short circuits at RF: the extraction put about 85 fF on the
+out side (the off switch's junctions, its wiring to the shunted middle and the block's
+bottom plate) and about 110 fF on the RFIN side. Cq, the 73 fF that had moved the high-band
+peak down to 5.3 GHz, was taken out of lna_core, which brought S21 back to 13.13 / 11.52 dB at
+tt and 10.30 / 9.26 dB at slow_cold. Shortening Ld by 0.1 to 0.3 nH, tried first in one-off
+runs on the same extraction, lowered both bands and was dropped.
+
+The bypass shunt past 1.32 V
+----------------------------
+With the bypass's middle shunted to VSS by an NMOS whose gate sits at VDD, the overstress
+bench read 1.404 V on the shunt in high gain and 1.34 V in power-down at fast_cold (extracted
+top cell). The middle carries a few tens of millivolts of the RFIN and out swings through the
+switches' extracted coupling (26 and 24 fF), and the shunt's gate, fed through 50 kohm, rides
+it, so the gate-source voltage exceeded the supply. Any level below VDD on that gate had to
+hold in power-down, where the supply current is held under 1 uA. The channel is now held at a
+quarter of VDD by a stack of four long NMOS diodes (1 to 130 nA) with 1.8 pF to VSS, and the
+shunt returns to that node instead of VSS. Its gate then sits about 1 V above its source, and
+the off channel sits above VSS as the design review asked (finding 39).
+
+A window one sample too long
+----------------------------
+The compression bench's first two-tone window included both its end points. At 2.45 GHz,
+where the step is 10.2 ps, the extra sample leaked the tones into the third-order bins and
+the intercept of an ideal cubic read 10.8 dBm against 15.5 dBm (bench test on
+``ideal_cubic.spice``); at 5.25 GHz, with twice as many samples, it read right. The window
+now leaves its last sample out. A test of the gain_step bench against the detector bench's
+own source formula then found every level of both benches 3 dB under its label: they took
+the source amplitude as 2 sqrt(50 P) instead of sqrt(8 x 50 P). The compression tests had
+used the same wrong formula, so they passed; they now take the amplitude from the formula
+the other bench tests share. The first extracted run's compression points and intercepts
+were therefore 3 dB too high, and its intercepts at 2.45 GHz also carried the window's
+leakage.
+
+A transient that stopped at its first step
+------------------------------------------
+In low gain at slow_hot, the compression bench's two-tone run and the overstress bench's 0 dBm
+run at 2.45 GHz stopped at 0.1 ps with ``Timestep too small ... trouble with node rfin``
+(extracted top cell). The operating point had gone through the singular-matrix warning on the
+gate switch's rppd chain and gmin stepping (The model bench and a singular first attempt). In
+a one-off copy of the run, other methods, tolerances and step limits left it stopping, while
+``option noopiter`` or ``rshunt=1e12`` let it run through. chip.inc now sets ``rshunt=1e12``,
+1 pA per volt from every node, which also removes the warning. Both benches also repeat a run
+that stops short and print no figure if it stops again.
+
+A fault patch that no longer applied
+------------------------------------
+fault_pd_cut patched layout/bias_gen.tcl, and after the detector's bias cut was drawn its
+context no longer matched (``git apply --check`` failed on the layout hunk). It was regenerated
+so that it makes the same change to the schematic and the layout script as before.

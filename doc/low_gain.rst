@@ -89,19 +89,26 @@ The bypass
 The bypass is a T of NMOS switches between two DC blocks. Every switch is NMOS (finding 32).
 
 - Series switches of 60 um at 0.13 um. Their gates are fed from bypass_on through 50 kohm,
-  so an on gate rides its channel at RF. An rppd divider on bypass_on puts the channel at a
-  fifth of VDD in low gain (0.24 V at 1.2 V), so an on switch holds about 0.84 V of Vgs at
-  slow_cold (about 12 ohm each) and 1.06 V at fast_cold, and with 0 dBm at RFIN (0.32 to
-  0.46 V peak) no terminal pair sees VDD plus the signal (finding 38). The divider draws
-  12 uA in low gain and nothing otherwise.
+  so an on gate rides its channel at RF. The first cut set the channel at a fifth of VDD with
+  an rppd divider on bypass_on, so that an on switch holds about 0.84 V of Vgs at slow_cold
+  and 1.06 V at fast_cold, and with 0 dBm at RFIN (0.32 to 0.46 V peak) no terminal pair sees
+  VDD plus the signal (finding 38).
 - A 10 um shunt at the middle node, on whenever the bypass is off (power-down and high
   gain). In high gain the two off series switches then isolate RFIN from out, so S12 and mu
-  do not move. In power-down 0 dBm swings RFIN 0.5 to 0.6 V peak. The channel on the RFIN
-  side then sits at VSS, and its off switch can conduct on the negative half, but only into
-  the shunted middle and never on toward out (finding 39). Its gate rides the channel
-  through 50 kohm, so it sees about half of the swing.
-- DC blocks of 5.4 pF on each side (four 30 um cap_cmim squares each) and 0.3 pF from the
-  middle to VSS.
+  do not move. In power-down 0 dBm swings RFIN 0.5 to 0.6 V peak, and the off switch on the
+  RFIN side can conduct on the negative half, but only into the shunted middle and never on
+  toward out (finding 39). Its gate rides the channel through 50 kohm, so it sees about half
+  of the swing.
+- DC blocks of 5.4 pF on each side (3600 um2 of cap_cmim each) and 0.3 pF from the middle
+  to VSS.
+
+As drawn, the shunt returned to VSS with its gate at VDD, and the middle's few tens of
+millivolts of swing took it past 1.32 V (Design failures page, The bypass shunt past
+1.32 V). The channel is now held at a quarter of VDD in every mode by a stack of four long
+NMOS diodes, which hangs from whichever of bypass_on and bypass_off is high and draws 1 to
+130 nA, with 1.8 pF to VSS. The shunt returns to that node. The divider is gone, so the
+channel no longer moves when LG switches, and in power-down the off channel sits about
+0.25 V above VSS, as finding 39 asked.
 
 In high gain the off bypass adds the RFIN side's junction and overlap capacitance to RFIN
 and the out side's to out. The match is recentred on the extracted top cell with it; the

@@ -3,9 +3,9 @@ Model
 
 The model is the LNA's small-signal circuit written as nodal equations, with every element
 named as in the netlists and every value taken from the corner it describes. It gives S21 and
-S11, the noise figure, IIP3 in each band and the detector's rise, and it evaluates thousands
-of dies with their own capacitor and inductor values in seconds. The package is ``model/`` and
-needs numpy, scipy and scikit-rf.
+S11, the noise figure, IIP3 in each band and the detector's rise in high gain, and S21, S11
+and IIP3 in low gain. It evaluates thousands of dies with their own capacitor and inductor
+values in seconds. The package is ``model/`` and needs numpy, scipy and scikit-rf.
 
 Equations
 ---------
@@ -15,7 +15,9 @@ The equations are Kirchhoff's current law at the nets below, solved at each freq
 
 ``rfin``, ``lg_in``, ``tank_in``, ``gate``, ``src``, ``xcore_mid``, ``xcore_cas``, ``out``,
 ``ld_in``, ``l2_in``, ``vdd``, ``xcore_damp``, ``xbuffer_gate``, ``xbuffer_src``, ``rfout``,
-``xdetector_gate``, ``ibias_buf`` and ``det``
+``xdetector_gate``, ``ibias_buf``, ``det``, ``xbypass_inner_in``, ``xbypass_middle``,
+``xbypass_inner_out``, ``xbypass_gate_in``, ``xbypass_gate_out``, ``xbypass_gate_shunt``,
+``xbypass_channel_bias`` and ``xcore_switch_gate``
 
 Nets inside an instance carry its name (``xcore_mid`` is ``mid`` in ``xcore``), the names
 that signoff gives a flat extraction of dualband_top. Every other net is AC ground, which
@@ -35,22 +37,49 @@ pads, supply wire      80 fF at RFIN and RFOUT, 0.5 ohm and 0.5 nH from VDD, fro
                        fixture files
 =====================  =========================================================================
 
-The inductors are Lg, L1, Ls, Ld and L2. The capacitors are Cin, C1, Cgs, Ccas, Cq, C2, Cdec,
-Cdamp, the two coupling capacitors Cc, Cout, Cm4 and Cf. The resistors are Rb, Rcas, Rd, Rq,
-Rdamp and the gate resistors of the buffer and the detector. The transistor groups are M1, M2,
-M3, M4, M4's diode, the detector follower XMf and M1's gate switch, the 40 um NMOS from M1's
-gate to ground that is on only in power-down. Measured Y-parameters run from 10 MHz to
-11 GHz and are interpolated over frequency.
+The inductors are Lg, L1, Ls, Ld and L2. The capacitors are Cin, C1, Cgs, Ccas, C2, Cdec,
+Cdamp, the two coupling capacitors Cc, Cout, Cm4, Cf, and in the bypass the two 5.4 pF DC
+blocks, the 0.3 pF capacitor at the middle node and the two hold capacitors from channel_bias
+to ground (1.8 pF together). The resistors are Rb, Rcas, Rd, Rq, Rdamp, the gate resistors of
+the buffer and the detector, the 100 kohm feed of M1's gate switch, and in the bypass the
+three 50 kohm gate feeds and the three 40 kohm resistors from channel_bias to the channel
+nodes. The transistor groups are M1, M2, M3, M4, M4's diode, the detector follower XMf, M1's
+gate switch (the 40 um NMOS from M1's gate to ground, on in power-down and in low gain) and
+the bypass's three switches, the 60 um series switches xs1 and xs2 and the 10 um shunt xsh
+from the middle node to channel_bias. Measured Y-parameters run from 10 MHz to 11 GHz and are
+interpolated over frequency.
 
-In normal mode the gate switch is off, and its group adds its off-state capacitance and
-leakage at M1's gate. The model takes the switch's own gate (``xcore_switch_gate``) as AC
-ground, as it does every net outside the list above. In the circuit that gate reaches en_n
-through 100 kohm of rppd and is held at RF only by the switch's gate-source capacitance and
-the resistor chain's own, so part of M1's gate swing appears on it and the model, which puts
-the whole gate-drain capacitance across M1's gate, slightly overstates the load there. The
-model_s21 rows hold the difference: at slow_cold the model's S21 was within 0.03 dB at
-2.45 GHz and 0.04 dB at 5.25 GHz of the extracted top cell's (``signoff sim
-signoff/dualband_lna.toml model --corner slow_cold``, commit 9b0b709).
+The diode stack that sets channel_bias is left out, because its devices carry 1 to 130 nA
+and add only 22 fF at tt and 27 fF at fast_cold to the 1.8 pF of the hold capacitors (with
+its two lower diodes in the equations, S21 moved by less than 0.0001 dB at both corners on
+the leaf cells' schematics).
+
+In high gain the gate switch is off, and its group adds its off-state capacitance and leakage
+at M1's gate. The switch's own gate (``xcore_switch_gate``) is a net of the equations. It
+reaches m1_off through the 100 kohm feed and is held at RF only by the switch's gate
+capacitance and the feed's own, so part of M1's gate swing appears on it. Taken as AC ground,
+it made the model's high-gain S21 0.06 dB low at 2.45 GHz with the bypass in the equations
+(model bench at tt on a flat netlist of the leaf cells' schematics with every finger an
+instance). As a net it leaves 0.02 dB.
+
+The bypass's gates are nets of the equations for the same reason, since their 50 kohm feeds
+let each gate ride its channel at RF. The feeds' other ends, bypass_on, bypass_off and m1_off,
+are driven by logic gates and are AC ground.
+
+Gain states
+~~~~~~~~~~~
+
+The equations have two states with the same nets and elements. In high gain every transistor
+group and resistor takes the Y-parameters of its operating point with LG low. The bypass is
+then off. Its series switches add their off-state capacitance at RFIN and out, and the shunt
+holds the middle node to channel_bias, which the hold capacitors keep near AC ground, so the
+bypass stays in the equations. Without it the model's S21 at 5.25 GHz was 0.42 dB below the
+transistors' (model bench at tt on the leaf cells' schematics).
+In low gain every group and resistor takes the Y-parameters of its operating point with LG
+high. M1's gate is grounded through the gate switch, M1 and M2 are off, and the two
+series switches join RFIN to out. You select the state with ``Model(parameters,
+low_gain=True)``. The noise and the test mode are measured in high gain only, and the model
+raises an error if you ask for them in low gain.
 
 The cap scale is 1.1 at cap wcs and 0.9 at bcs. The side-wall term of cap_cmim is the kit's
 and is not scaled. The classic quantities of the design come out of the same solution and
@@ -61,6 +90,9 @@ are written to the log at each band centre:
 - M1's effective transconductance, degenerated by Ls, Gm = Id(M1)/V(gate)
 - load impedance at out with the input at rest, the follower and detector included
 - follower gain, V(rfout)/V(xbuffer_gate)
+
+In low gain the log gives the input impedance, the follower gain and the intercept of each
+nonlinear part alone.
 
 Noise
 -----
@@ -77,24 +109,50 @@ the gain from the source EMF to RFOUT and T0 is 290 K.
 Linearity
 ---------
 
-IIP3 comes from the power series of each transistor group in two control voltages, up to the
+IIP3 comes from the power series of each transistor group in its control voltages, up to the
 third order:
 
-======  ================================  ==========================================
-Group   Controls                          Current drawn from / returned into
-======  ================================  ==========================================
-M1      gate - src, xcore_mid - src       xcore_mid / src
-M2      xcore_mid, out                    out / xcore_mid
-M3      xbuffer_gate - xbuffer_src,       vdd / xbuffer_src
+======  ======================================  ==========================================
+Group   Controls                                Current drawn from / returned into
+======  ======================================  ==========================================
+M1      gate - src, xcore_mid - src             xcore_mid / src
+M2      xcore_mid, out                          out / xcore_mid
+M3      xbuffer_gate - xbuffer_src,             vdd / xbuffer_src
         xbuffer_src
-M4      ibias_buf, xbuffer_src            xbuffer_src / ground
-======  ================================  ==========================================
+M4      ibias_buf, xbuffer_src                  xbuffer_src / ground
+xs1     xbypass_gate_in - xbypass_middle,       xbypass_inner_in / xbypass_middle
+        xbypass_inner_in - xbypass_middle,
+        xbypass_middle
+xs2     xbypass_gate_out - xbypass_inner_out,   xbypass_middle / xbypass_inner_out
+        xbypass_middle - xbypass_inner_out,
+        xbypass_inner_out
+======  ======================================  ==========================================
 
-The drain current of each group is swept over both controls at DC on a copy of the group's
-own devices, and a polynomial of total degree 5 gives its coefficients. The terminal charges
-come from the small-signal capacitances of the same copy over a 4 by 4 grid of bias. The
-linear part stays in the measured Y-parameters, and only the second and third order enter as
+The drain current of M1 to M4 is swept over both controls at DC on a copy of the group's own
+devices, and a polynomial of total degree 5 gives its coefficients. The terminal charges come
+from the small-signal capacitances of the same copy over a 4 by 4 grid of bias. The linear
+part stays in the measured Y-parameters, and only the second and third order enter as
 nonlinear currents.
+
+A bypass switch needs a third control, because its gate rides the channel while the channel
+swings against the body. It sits at zero Vds, where its second-order terms nearly cancel, so
+its third-order terms are hard to resolve. The bypass alone between two 50 ohm ports gave
++22.4 dBm at 2.45 GHz in a transient of its transistors with two -4 dBm tones. In the
+equations with only the bypass left, a degree 5 fit of its currents swept over 0.1 V gave
++29.8 dBm, and the small-signal conductances over a 3 by 3 by 3 grid of bias, 10 mV apart on
+each terminal, gave +24.1 dBm. The switches' current series therefore comes from that grid,
+and their charges from its capacitances. Their third-order terms still depend on the grid. In
+the whole circuit a 5 mV grid moved the bypass part from +30.7 to +26.5 dBm at 2.45 GHz, but
+the low-gain intercept by only 0.3 dB, because the follower sets it. These figures are at tt
+on the leaf cells' schematics.
+
+Each group is measured once, in the state in which it is nonlinear. In high gain the parts are
+the core (M1, M2) and the follower (M3, M4). In low gain they are the bypass (xs1, xs2, at
+the low-gain operating point) and the follower. M1 and M2 carry no signal current in low gain
+and are left linear, since their part alone, measured at the low-gain operating point, gave
++40.8 and +38.6 dBm at tt. The follower keeps its high-gain series, because its bias moves
+only by the supply wire's drop (2.5 mV at tt). Its series measured again at the low-gain
+operating point raised the low-gain intercept by 0.09 dB in both bands.
 
 Two tones 20 MHz apart are carried through the nodal equations to the third order. The
 second-order currents at the difference and at twice the lower tone return through the
@@ -134,16 +192,19 @@ files.
 ============================  ==============================================================
 Deck                          Gives
 ============================  ==============================================================
-circuit                       operating point in normal mode, and S-parameters from 2 to
-                              6 GHz in 50 MHz steps as ``circuit.s2p``
+circuit                       operating points in normal mode in high and low gain, and
+                              S-parameters from 2 to 6 GHz in 50 MHz steps in each, as
+                              ``circuit.s2p`` and ``circuit_lg.s2p``
 test_mode                     operating point in test mode
 noise                         the transistors' noise figure at 2.45 and 5.25 GHz (sparse
                               solver)
-devices                       every group's and resistor chain's Y-parameters from 10 MHz to
-                              11 GHz, currents and drain noise, on copies of the netlist's
-                              own fingers held at their operating voltages
+devices, devices_lg           every group's and resistor chain's Y-parameters from 10 MHz to
+                              11 GHz and its current, on copies of the netlist's own fingers
+                              held at their operating voltages in high and in low gain, and
+                              the drain noise in high gain
 sweep_m1 to sweep_m4          DC sweeps of each group's current over its two controls
-charge_m1 to charge_m4        small-signal capacitances over a grid of bias
+charge_m1 to charge_m4,       small-signal Y over a grid of bias, for the switches xs1 and
+charge_ms1, charge_ms2        xs2 at the low-gain operating point
 detector                      the detector follower and its sink in test mode
 ============================  ==============================================================
 
@@ -169,6 +230,10 @@ Figure                                  Meaning
                                         nonlinear
 ``nf_*_db``, ``circuit_nf_*_db``        noise figure of the model and of the transistors
 ``rise_*_mv``                           model detector rise with -25 dBm in
+``iip3_*_dbm_lg``                       model IIP3 in low gain, bypass and follower together
+``s21_error_*_db_lg``                   absolute model S21 less the transistors' S21 in low
+                                        gain
+``s21_*_lg``, ``circuit_s21_*_lg``      S21 of the model and of the transistors in low gain
 ======================================  ==================================================
 
 The bench exits with an error when a simulation fails, a file is missing or a figure has no
@@ -180,10 +245,13 @@ factor a die for every capacitor and inductor role. It returns S21 at both band 
 worst S11 over each band, the notch frequency and depth (searched from 2.9 to 4.4 GHz in
 10 MHz steps), and the detector rises at 2.45 and 5.25 GHz with -25 dBm and at 3.3 and
 3.9 GHz with -10 dBm. ``model.screen.random_dies(count, seed)`` draws uniform factors within
-10% and a 1% Gaussian spread for each element. 2000 dies take about 5 s of CPU.
+10% and a 1% Gaussian spread for each element. 2000 dies take about 11 s of CPU.
 
 Comparison with the transistors
 -------------------------------
+
+High gain
+~~~~~~~~~
 
 The figures below are from the drawn top cell, dualband_top extracted flat, on the circuit of
 commit 373cdb6. The model's come from ``signoff sim signoff/dualband_lna.toml model --corner
@@ -227,5 +295,45 @@ On the five extracted leaf cells with estimated wiring between them (commit 8fe2
 agreement was the same: S21 within 0.02 dB, IIP3 0.03 to 0.57 dB above the transistors' of
 the Linearity page, the noise figure 0.01 to 0.06 dB below, and the rise 0 to 8% high.
 
-The model bench takes 15 to 19 s of CPU in ngspice and 20 to 25 s for the whole command at
-each corner. A run with ``--schematic`` works the same way.
+Low gain
+~~~~~~~~
+
+The drawn top cell with the bypass is not extracted in these runs. They are on the schematics
+of the seven leaf cells, the model's from ``python3 -m model.bench`` with SIGNOFF_NETLIST
+naming a file of those cells and the environment set for each corner. The transistors' S21
+comes from the bench's own S-parameter run in low gain (``circuit_lg.s2p``). Their IIP3 comes
+from a two-tone transient of the whole circuit in the way of the linearity bench (40 ns to
+settle, one 20 MHz period transformed, 4 ps steps) with low_gain set to 1 and two -15 dBm
+tones 20 MHz apart.
+
+===========  =================  =================  ===================  ===================
+Corner       S21 2.45 GHz       S21 5.25 GHz       IIP3 2.45 GHz        IIP3 5.25 GHz
+             model / circuit    model / circuit    model / circuit      model / circuit
+===========  =================  =================  ===================  ===================
+tt           -6.30 / -6.29 dB   -5.43 / -5.42 dB   +15.5 / +14.4 dBm    +14.5 / +13.6 dBm
+slow_cold    -7.94 / -7.93 dB   -6.63 / -6.63 dB   +11.7 / +10.6 dBm    +10.6 / +9.5 dBm
+slow_hot     -7.56 / -7.55 dB   -6.25 / -6.24 dB   +15.1 / +13.7 dBm    +14.2 / +12.8 dBm
+fast_cold    -5.74 / -5.73 dB   -5.86 / -5.85 dB   +15.3 / +14.2 dBm    +15.1 / +14.2 dBm
+===========  =================  =================  ===================  ===================
+
+S21 agrees within 0.02 dB in low gain. The high-gain S21 of the same runs agrees within
+0.02 dB at 2.45 GHz and 0.03 dB at 5.25 GHz, where the model is 0.019 to 0.025 dB above.
+The model's low-gain IIP3 is 0.9 to 1.4 dB above the transistors'. Most of that is the
+follower's. With both series switches replaced by 15.82 ohm resistors (their on-resistance
+at tt) and the shunt left out, in the transistors and in the model alike, the model was 0.8
+and 0.6 dB above at tt (+15.8 against +15.0 dBm at 2.45 GHz and +14.4 against +13.9 dBm at
+5.25 GHz). In high gain at tt the model gave -6.5 and -2.1 dBm against -6.6 and -3.1 dBm
+from the linearity bench's deck on the same schematics. The transistors' low-gain figures
+hold with level and spacing. At tt they were +13.8 and +13.6 dBm with -20 dBm tones, and
++14.2 and +13.5 dBm with -15 dBm tones 70 MHz apart.
+
+Run time
+~~~~~~~~
+
+Before the low-gain state, the model bench took 15 to 19 s of CPU in ngspice and 20 to 25 s
+for the whole command at each corner on the extracted top cell. The low-gain state adds an
+operating point and an S-parameter sweep to the circuit deck, a second device deck without
+noise runs, and the switches' bias grids. With it, the model took 6.0 to 6.8 s of CPU in
+ngspice and 6.0 to 6.5 s of wall time for the whole command at each corner on the leaf
+cells' schematics, and 24.8 s of CPU in ngspice and 22.5 s of wall time at tt on a flat
+netlist of them with every finger an instance. A run with ``--schematic`` works the same way.

@@ -75,7 +75,7 @@ proc draw_top {name full} {
 
     # Join the core's RFIN to the bypass's trunk, which carries it to the bottom edge
     rect metal7 -6 -91 6 -86
-    edge_pin RFIN -6 -171 6 -167
+    edge_pin RFIN -6 -191 6 -187
 
     # Take the bypass's out stub up the left side to the out line on TopMetal2
     # Metal5 carries it past m1_off's Metal4 line to the core, and Metal4 runs under the
@@ -160,8 +160,8 @@ proc draw_top {name full} {
     via_stack -67.87 164.6 3 4
 
     # Take the core's VSS down to its pin and up under the VDD strap to the blocks
-    rect metal7 46 -171 54 -2.4
-    edge_pin VSS 46 -171 54 -167
+    rect metal7 46 -191 54 -2.4
+    edge_pin VSS 46 -191 54 -187
     rect metal7 37.5 -131 46 -113
     rect metal7 20 -2.4 52 1.6
     rect metal7 20 -2.4 28 53

@@ -40,11 +40,14 @@ def circuit_noise_figure(folder, index):
 
 
 def compare(folder, values):
-    """Figures of the model and of the transistors at the band centres."""
+    """Figures of the model and of the transistors at the band centres, in both gains."""
     model = Model(values)
+    low_gain = Model(values, low_gain=True)
     frequency, s = measure.read_touchstone(os.path.join(folder, "circuit.s2p"))
+    low_frequency, low_s = measure.read_touchstone(os.path.join(folder, "circuit_lg.s2p"))
     centres = list(CENTRES.values())
     response = model.response(centres)[0]
+    low_response = low_gain.response(centres)[0]
     noise, _ = model.noise_figure(centres)
     figures, notes = {}, {}
 
@@ -73,6 +76,22 @@ def compare(folder, values):
             "load_impedance_ohm": complex(model.load_impedance([hertz])[0]),
             "follower_gain": complex(model.follower_gain(response[index])),
         }
+
+        # compare the low gain, the bypass driving the follower
+        model_s21 = float(db(low_gain.s21(low_response[index])))
+        circuit_s21 = float(db(measure.at_frequency(low_frequency, low_s[:, 1, 0], hertz)))
+        intercept = low_gain.intercept(hertz)
+        figures[f"s21_{band}_db_lg"] = model_s21
+        figures[f"circuit_s21_{band}_db_lg"] = circuit_s21
+        figures[f"s21_error_{band}_db_lg"] = abs(model_s21 - circuit_s21)
+        figures[f"iip3_{band}_dbm_lg"] = intercept["cascade"]
+        notes[band + " lg"] = {
+            "input_impedance_ohm": complex(50 * (1 + low_gain.s11(low_response[index]))
+                                           / (1 - low_gain.s11(low_response[index]))),
+            "follower_gain": complex(low_gain.follower_gain(low_response[index])),
+        }
+        notes[band + " lg"].update({f"{part}_iip3_dbm": value for part, value in intercept.items()
+                                    if part != "cascade"})
     return figures, notes
 
 
@@ -94,7 +113,10 @@ def main():
         figures, notes = compare(folder, values)
         for band, entry in notes.items():
             for name, value in entry.items():
-                print(f"model {band}: {name} {value.real:.4g} {value.imag:+.4g}j")
+                if isinstance(value, complex):
+                    print(f"model {band}: {name} {value.real:.4g} {value.imag:+.4g}j")
+                else:
+                    print(f"model {band}: {name} {value:.4g}")
         missing = [name for name, value in figures.items() if not math.isfinite(value)]
         if missing:
             raise BenchError(f"no value for {', '.join(missing)}")

@@ -16,8 +16,10 @@ CIRCUIT_FILES = ["ind_q12.spice", "lna_inductors.spice", "dualband_top.spice",
 
 # nets the equations solve for, in the flat names of dualband_top
 NODES = ["rfin", "lg_in", "tank_in", "gate", "src", "xcore_mid", "xcore_cas", "out", "ld_in",
-         "l2_in", "vdd", "xcore_damp", "xbuffer_gate", "xbuffer_src", "rfout",
-         "xdetector_gate", "ibias_buf", "det"]
+         "l2_in", "vdd", "xcore_damp", "xcore_switch_gate", "xbuffer_gate", "xbuffer_src",
+         "rfout", "xdetector_gate", "ibias_buf", "det", "xbypass_inner_in", "xbypass_middle",
+         "xbypass_inner_out", "xbypass_gate_in", "xbypass_gate_out", "xbypass_gate_shunt",
+         "xbypass_channel_bias"]
 
 # elements by the nets they join
 INDUCTORS = {
@@ -32,7 +34,6 @@ CAPACITORS = {
     "c1": ("tank_in", "gate"),
     "cgs": ("gate", "src"),
     "ccas": ("xcore_cas", "0"),
-    "cq": ("out", "0"),
     "c2": ("out", "l2_in"),
     "cdec": ("vdd", "0"),
     "cdamp": ("vdd", "xcore_damp"),
@@ -41,6 +42,10 @@ CAPACITORS = {
     "cc_detector": ("xdetector_gate", "out"),
     "cm4": ("ibias_buf", "0"),
     "cf": ("det", "0"),
+    "cblock_in": ("rfin", "xbypass_inner_in"),
+    "cmiddle": ("xbypass_middle", "0"),
+    "cblock_out": ("xbypass_inner_out", "out"),
+    "chold": ("xbypass_channel_bias", "0"),
 }
 RESISTORS = {
     "rb": ("gate", "ibias_core"),
@@ -50,6 +55,13 @@ RESISTORS = {
     "rdamp": ("xcore_damp", "0"),
     "rg_buffer": ("vdd", "xbuffer_gate"),
     "rg_detector": ("xdetector_gate", "ibias_det"),
+    "rg_bypass_in": ("xbypass_gate_in", "bypass_on"),
+    "rg_bypass_out": ("xbypass_gate_out", "bypass_on"),
+    "rg_bypass_shunt": ("xbypass_gate_shunt", "bypass_off"),
+    "rchannel_in": ("xbypass_channel_bias", "xbypass_inner_in"),
+    "rchannel_middle": ("xbypass_channel_bias", "xbypass_middle"),
+    "rchannel_out": ("xbypass_channel_bias", "xbypass_inner_out"),
+    "rsw": ("xcore_switch_gate", "m1_off"),
 }
 # gate, then the two channel nets
 TRANSISTORS = {
@@ -60,17 +72,42 @@ TRANSISTORS = {
     "m4d": ("ibias_buf", "ibias_buf", "0"),
     "mf": ("xdetector_gate", "xdetector_drain", "det"),
     "mgsw": ("xcore_switch_gate", "gate", "0"),
+    "ms1": ("xbypass_gate_in", "xbypass_inner_in", "xbypass_middle"),
+    "ms2": ("xbypass_gate_out", "xbypass_middle", "xbypass_inner_out"),
+    "msh": ("xbypass_gate_shunt", "xbypass_middle", "xbypass_channel_bias"),
 }
-# nonlinear groups: the two terminals their sweeps move, and how far each way (V)
+# nonlinear groups: the gain state whose operating point they are measured at, the terminals
+# their sweeps move, how far each way (V), the controls, and whether the current series comes
+# from a DC sweep or from the small-signal conductances of the charge grid
 NONLINEAR = {
-    "m1": {"terminals": (0, 1), "spans": (0.1, 0.15),
+    "m1": {"state": "high_gain", "terminals": (0, 1), "spans": (0.1, 0.15), "current": "sweep",
            "controls": [("gate", "src"), ("xcore_mid", "src")]},
-    "m2": {"terminals": (2, 1), "spans": (0.15, 0.3),
+    "m2": {"state": "high_gain", "terminals": (2, 1), "spans": (0.15, 0.3), "current": "sweep",
            "controls": [("xcore_mid", "0"), ("out", "0")]},
-    "m3": {"terminals": (0, 2), "spans": (0.15, 0.15),
+    "m3": {"state": "high_gain", "terminals": (0, 2), "spans": (0.15, 0.15), "current": "sweep",
            "controls": [("xbuffer_gate", "xbuffer_src"), ("xbuffer_src", "0")]},
-    "m4": {"terminals": (0, 1), "spans": (0.05, 0.15),
+    "m4": {"state": "high_gain", "terminals": (0, 1), "spans": (0.05, 0.15), "current": "sweep",
            "controls": [("ibias_buf", "0"), ("xbuffer_src", "0")]},
+    # An on switch has its gate riding the channel and its channel swinging against the body,
+    # so it takes three controls. At zero Vds its second-order terms nearly cancel, and a
+    # polynomial fit of swept currents left its third-order terms in error, so they come from
+    # the conductances over a 10 mV grid.
+    "ms1": {"state": "low_gain", "terminals": (0, 1, 2), "spans": (0.01, 0.01, 0.01),
+            "current": "grid",
+            "controls": [("xbypass_gate_in", "xbypass_middle"),
+                         ("xbypass_inner_in", "xbypass_middle"), ("xbypass_middle", "0")]},
+    "ms2": {"state": "low_gain", "terminals": (0, 1, 2), "spans": (0.01, 0.01, 0.01),
+            "current": "grid",
+            "controls": [("xbypass_gate_out", "xbypass_inner_out"),
+                         ("xbypass_middle", "xbypass_inner_out"), ("xbypass_inner_out", "0")]},
+}
+
+# gain states: the suffix of their device copies, and the nonlinear groups of each part
+# In low gain M1 and M2 carry no signal current and are left linear. The follower keeps the
+# power series of high gain, because its bias moves only by the supply wire's drop.
+STATES = {
+    "high_gain": {"suffix": "", "parts": {"core": ("m1", "m2"), "follower": ("m3", "m4")}},
+    "low_gain": {"suffix": "_lg", "parts": {"bypass": ("ms1", "ms2"), "follower": ("m3", "m4")}},
 }
 
 # detector sink in test mode
@@ -83,6 +120,11 @@ CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 # cap_cmim: area density at typical and the side-wall term, which the kit does not scale
 CMIM_AREA = 1.5e-15
 CMIM_SIDE = 40e-18
+
+
+def copy_name(group, state):
+    """Name of a group's copy at the operating point of a gain state (m1, m1_lg)."""
+    return group + STATES[state]["suffix"]
 
 
 def read(path):

@@ -1,8 +1,10 @@
 """Simulations that give the model its parameters at one corner"""
 
+import itertools
+
 import numpy as np
 
-from .circuit import NONLINEAR, RESISTORS, SINK, TRANSISTORS, bench_lines
+from .circuit import NONLINEAR, RESISTORS, SINK, STATES, TRANSISTORS, bench_lines, copy_name
 from .spice import SimulationError
 
 # frequencies of the device Y-parameters: one low point, then the RF grid
@@ -18,9 +20,10 @@ DETECTOR_SPAN = 0.7
 DETECTOR_STEP = 0.0025
 DETECTOR_RISES = np.arange(0, 0.2001, 0.025)
 
-# steps each side of the bias in a current sweep, and the bias grid of a charge sweep
+# steps each side of the bias in a current sweep, and the bias grid of a charge sweep by the
+# number of swept terminals
 SWEEP_STEPS = 10
-CHARGE_GRID = np.array([-1, -1 / 3, 1 / 3, 1])
+CHARGE_GRID = {2: np.array([-1, -1 / 3, 1 / 3, 1]), 3: np.array([-1, 0, 1])}
 
 # noise outputs: group, terminal and what it gives
 NOISE_OUTPUTS = [("m1", 1, "drain"), ("m1", 0, "gate"), ("m2", 1, "drain"), ("m3", 2, "drain"),
@@ -40,12 +43,17 @@ def fixture(mode):
 def circuit_deck(circuit, header):
     lines = head("Model operating point and S-parameters", header, circuit)
     lines += fixture("normal_mode.inc")
-    lines += ["xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna",
+    lines += ["xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna",
+              ".csparam low_gain_level={vdd}",
               "vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50",
               "vport2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50",
               ".control", "set num_threads=1", "set filetype=ascii",
               "op", "write normal.raw",
               SWEEP, "let Rbase = 50", "wrs2p circuit.s2p",
+              # raise LG as low_gain=1 does, without the reset that rebuilds the circuit
+              "alter vlg dc = $&low_gain_level",
+              "op", "write low.raw",
+              SWEEP, "let Rbase = 50", "wrs2p circuit_lg.s2p",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -53,7 +61,7 @@ def circuit_deck(circuit, header):
 def noise_deck(circuit, header):
     lines = head("Model comparison noise figure", header, circuit)
     lines += fixture("normal_mode.inc")
-    lines += ["xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna",
+    lines += ["xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna",
               "vsource source 0 dc 0 ac 1",
               "rsource source RFIN 50 noisy=0",
               "rload RFOUT 0 50 noisy=0",
@@ -68,7 +76,7 @@ def noise_deck(circuit, header):
 def test_mode_deck(circuit, header):
     lines = head("Model operating point in test mode", header, circuit)
     lines += fixture("test_mode.inc")
-    lines += ["xdut RFIN RFOUT TEST TEST_EN EN VDD 0 dualband_lna",
+    lines += ["xdut RFIN RFOUT TEST TEST_EN EN LG VDD 0 dualband_lna",
               "rport1 RFIN 0 50", "rport2 RFOUT 0 50",
               ".control", "set num_threads=1", "set filetype=ascii",
               "op", "write test.raw", ".endc", ".end"]
@@ -125,48 +133,55 @@ class DeviceDeck:
         self.groups[group] = list(range(len(terminals)))
 
 
-def device_deck(circuit, header, normal, test):
-    """Y-parameters, currents and noise of every group and resistor chain at its bias."""
+def device_deck(circuit, header, state, volts, test=None):
+    """Y-parameters and currents of every group and resistor chain at the operating point of a
+    gain state (copies m1, m1_lg). High gain adds the detector follower in test mode and the
+    noise runs."""
+    suffix = STATES[state]["suffix"]
     deck = DeviceDeck()
     for role, nets in TRANSISTORS.items():
-        deck.add(role, circuit.transistor(role), nets, normal)
-    deck.add("mftest", circuit.transistor("mf"), TRANSISTORS["mf"], test)
+        deck.add(copy_name(role, state), circuit.transistor(role), nets, volts)
+    if state == "high_gain":
+        deck.add("mftest", circuit.transistor("mf"), TRANSISTORS["mf"], test)
     for role, nets in RESISTORS.items():
-        deck.add(role, circuit.resistor(role), nets, normal)
+        deck.add(copy_name(role, state), circuit.resistor(role), nets, volts)
     terminals = max(len(indices) for indices in deck.groups.values())
 
     lines = head("Model device parameters", header, circuit) + deck.lines
-    lines += [".control", "set num_threads=1", "set filetype=ascii", "op", "write devices_op.raw"]
+    lines += [".control", "set num_threads=1", "set filetype=ascii", "op",
+              f"write devices{suffix}_op.raw"]
     sources = [(group, index) for group, indices in deck.groups.items() for index in indices]
     for terminal in range(terminals):
         for group, index in sources:
             lines.append(f"alter @v{group}_{index}[acmag] = {1 if index == terminal else 0}")
-        lines += [f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}", f"write y{terminal}_low.raw",
-                  f"ac lin {len(GRID_HZ)} {GRID_HZ[0]:g} {GRID_HZ[-1]:g}", f"write y{terminal}.raw"]
-    lines.append("option sparse")
-    for group, index, _ in NOISE_OUTPUTS:
-        for count, frequency in enumerate(NOISE_HZ):
-            lines += [f"noise v({group}_{index}) v{group}_{index} lin 1 {frequency:g} {frequency:g} 1",
-                      f"write noise_{group}_{index}_{count}.raw"]
+        lines += [f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}", f"write y{terminal}{suffix}_low.raw",
+                  f"ac lin {len(GRID_HZ)} {GRID_HZ[0]:g} {GRID_HZ[-1]:g}",
+                  f"write y{terminal}{suffix}.raw"]
+    if state == "high_gain":
+        lines.append("option sparse")
+        for group, index, _ in NOISE_OUTPUTS:
+            for count, frequency in enumerate(NOISE_HZ):
+                lines += [f"noise v({group}_{index}) v{group}_{index} lin 1 {frequency:g} {frequency:g} 1",
+                          f"write noise_{group}_{index}_{count}.raw"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", deck.groups
 
 
-def held_group(circuit, group, normal):
+def held_group(circuit, group, volts):
     """A group's own copy held at its operating point, its nets and its swept terminals."""
     deck = DeviceDeck()
-    deck.add(group, circuit.transistor(group), TRANSISTORS[group], normal)
+    deck.add(group, circuit.transistor(group), TRANSISTORS[group], volts)
     nets = [net for net in dict.fromkeys(TRANSISTORS[group]) if net != "0"]
     return deck, nets, NONLINEAR[group]["terminals"], NONLINEAR[group]["spans"]
 
 
-def sweep_deck(circuit, header, group, normal):
+def sweep_deck(circuit, header, group, volts):
     """DC sweep of a group's current over two of its terminals, the rest held."""
-    deck, nets, (first, second), spans = held_group(circuit, group, normal)
+    deck, nets, (first, second), spans = held_group(circuit, group, volts)
     probes = " ".join(f"v({group}_{k})" for k in range(len(nets)))
     sweeps = []
     for terminal, span in zip((first, second), spans):
-        bias = normal[nets[terminal]]
+        bias = volts[nets[terminal]]
         sweeps.append(f"v{group}_{terminal} {bias - span:.6f} {bias + span:.6f} {span / SWEEP_STEPS:g}")
     lines = head(f"Model current sweep of {group}", header, circuit) + deck.lines
     lines += [".control", "set num_threads=1", "set filetype=ascii",
@@ -175,22 +190,27 @@ def sweep_deck(circuit, header, group, normal):
     return "\n".join(lines) + "\n"
 
 
-def charge_deck(circuit, header, group, normal):
-    """Small-signal Y of a group over a grid of bias on its two swept terminals."""
-    deck, nets, (first, second), spans = held_group(circuit, group, normal)
-    bias = [normal[net] for net in nets]
+def charge_points(group):
+    """Bias steps of a charge sweep, one a swept terminal, as fractions of its span."""
+    terminals = NONLINEAR[group]["terminals"]
+    return list(itertools.product(CHARGE_GRID[len(terminals)], repeat=len(terminals)))
+
+
+def charge_deck(circuit, header, group, volts):
+    """Small-signal Y of a group over a grid of bias on its swept terminals."""
+    deck, nets, terminals, spans = held_group(circuit, group, volts)
+    bias = [volts[net] for net in nets]
     probes = " ".join(f"v({group}_{k}) i(v{group}_{k})" for k in range(len(nets)))
     lines = head(f"Model charge sweep of {group}", header, circuit) + deck.lines
     lines += [".control", "set num_threads=1", "set filetype=ascii"]
-    for row, first_step in enumerate(CHARGE_GRID * spans[0]):
-        for column, second_step in enumerate(CHARGE_GRID * spans[1]):
-            lines += [f"alter @v{group}_{first}[dc] = {bias[first] + first_step:.6f}",
-                      f"alter @v{group}_{second}[dc] = {bias[second] + second_step:.6f}"]
-            for terminal in range(len(nets)):
-                lines += [f"alter @v{group}_{k}[acmag] = {1 if k == terminal else 0}"
-                          for k in range(len(nets))]
-                lines += [f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}",
-                          f"write charge_{group}_{row}_{column}_{terminal}.raw {probes}"]
+    for index, point in enumerate(charge_points(group)):
+        lines += [f"alter @v{group}_{terminal}[dc] = {bias[terminal] + step * span:.6f}"
+                  for terminal, span, step in zip(terminals, spans, point)]
+        for terminal in range(len(nets)):
+            lines += [f"alter @v{group}_{k}[acmag] = {1 if k == terminal else 0}"
+                      for k in range(len(nets))]
+            lines += [f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}",
+                      f"write charge_{group}_{index}_{terminal}.raw {probes}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

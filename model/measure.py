@@ -1,5 +1,6 @@
 """Measurements on sweeps, spectra and S-parameter files"""
 
+import itertools
 import os
 
 import numpy as np
@@ -48,26 +49,42 @@ def power_series_2d(x, y, z, at=(0.0, 0.0), degree=5):
             for k, (i, j) in enumerate(powers) if 1 <= i + j <= 3}
 
 
-def gradient_series(x, y, slope_x, slope_y, at=(0.0, 0.0), degree=3):
-    """Taylor coefficients of q(x, y) from its partial derivatives at scattered points.
+def gradient_series(controls, slopes, at=None, degree=3):
+    """Taylor coefficients of q from its partial derivatives at scattered points.
 
-    Gives the charge of a terminal from small-signal capacitances over a bias grid.
-    Keys as in power_series_2d; the constant is left out.
+    Gives the charge of a terminal from small-signal capacitances over a bias grid, or a
+    current from conductances, with one sweep and one slope a control. Keys give the power
+    of each control in turn, as in power_series_2d ("012" for the y z^2 term of three
+    controls); the constant is left out.
     """
-    x = np.asarray(x, dtype=float).ravel() - at[0]
-    y = np.asarray(y, dtype=float).ravel() - at[1]
-    slope_x = np.asarray(slope_x, dtype=float).ravel()
-    slope_y = np.asarray(slope_y, dtype=float).ravel()
-    powers = [(i, j) for i in range(degree + 1) for j in range(degree + 1 - i) if i + j >= 1]
-    if len(x) * 2 < 2 * len(powers):
+    at = [0.0] * len(controls) if at is None else at
+    points = np.stack([np.asarray(control, dtype=float).ravel() - point
+                       for control, point in zip(controls, at)], axis=1)
+    slopes = np.stack([np.asarray(slope, dtype=float).ravel() for slope in slopes], axis=1)
+    if slopes.shape != points.shape:
+        raise MeasureError("charge series needs one slope a control at every point")
+    powers = [power for power in itertools.product(range(degree + 1), repeat=len(controls))
+              if 1 <= sum(power) <= degree]
+    if len(points) < len(powers):
         raise MeasureError(f"charge series of degree {degree} needs {len(powers)} points")
-    scale = max(np.max(np.abs(x)), np.max(np.abs(y)))
-    u, v = x / scale, y / scale
-    by_x = np.stack([i * u ** max(i - 1, 0) * v ** j if i else 0 * u for i, j in powers], axis=1)
-    by_y = np.stack([j * u ** i * v ** max(j - 1, 0) if j else 0 * u for i, j in powers], axis=1)
-    basis = np.concatenate([by_x, by_y]) / scale
-    solution = np.linalg.lstsq(basis, np.concatenate([slope_x, slope_y]), rcond=None)[0]
-    return {f"{i}{j}": solution[k] / scale ** (i + j) for k, (i, j) in enumerate(powers)}
+    scale = np.max(np.abs(points))
+    if scale == 0:
+        raise MeasureError("charge series needs a bias grid that moves")
+    unit = points / scale
+
+    # d/du_k of each monomial, stacked control by control
+    rows = []
+    for k in range(len(controls)):
+        columns = []
+        for power in powers:
+            lower = np.array(power) - np.eye(len(power), dtype=int)[k]
+            term = power[k] * np.prod(unit ** np.maximum(lower, 0), axis=1)
+            columns.append(term if power[k] else np.zeros(len(unit)))
+        rows.append(np.stack(columns, axis=1))
+    basis = np.concatenate(rows) / scale
+    solution = np.linalg.lstsq(basis, slopes.T.ravel(), rcond=None)[0]
+    return {"".join(map(str, power)): solution[k] / scale ** sum(power)
+            for k, power in enumerate(powers)}
 
 
 def worst(values, largest=True, axis=None):
@@ -79,9 +96,16 @@ def worst(values, largest=True, axis=None):
 
 
 def homogeneous(series, order, controls):
-    """Terms of one order of a power series (keys "ij": powers of the two controls)."""
-    return sum(value * controls[0] ** int(key[0]) * controls[1] ** int(key[1])
-               for key, value in series.items() if int(key[0]) + int(key[1]) == order)
+    """Terms of one order of a power series (keys: the power of each control in turn)."""
+    total = 0
+    for powers, value in series.items():
+        exponents_of = [int(digit) for digit in powers]
+        if sum(exponents_of) == order:
+            term = value
+            for control, exponent in zip(controls, exponents_of):
+                term = term * control ** exponent
+            total = total + term
+    return total
 
 
 def bilinear(series, first, second):

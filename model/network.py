@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from .circuit import CAPACITORS, INDUCTORS, NODES, NONLINEAR, RESISTORS, TRANSISTORS
+from .circuit import CAPACITORS, INDUCTORS, NODES, NONLINEAR, RESISTORS, STATES, TRANSISTORS
 from .measure import Z0, bilinear, dbm_from_amplitude, trilinear
 from .parameters import from_complex_list
 
@@ -12,15 +12,26 @@ REFERENCE_K = 290.0
 
 
 class Model:
-    """Nodal equations of the circuit at its operating point, with named elements."""
+    """Nodal equations of the circuit at the operating point of one gain state, with named
+    elements.
 
-    def __init__(self, parameters):
+    In low gain the devices and resistors are those measured at the low-gain operating point.
+    Each nonlinear group has one power series, taken in the state in which it is nonlinear.
+    The noise and the test mode are measured in high gain only.
+    """
+
+    def __init__(self, parameters, low_gain=False):
         self.parameters = parameters
+        self.state = "low_gain" if low_gain else "high_gain"
+        if low_gain and "low_gain" not in parameters:
+            raise ValueError("no low-gain parameters")
+        # take the state's devices and resistors, which for high gain are at the top level
+        self.values = parameters["low_gain"] if low_gain else parameters
         grid = np.asarray(parameters["frequency_hz"])
         self.splines = {role: CubicSpline(grid, from_complex_list(device["y"]), axis=0)
-                        for role, device in parameters["devices"].items()}
+                        for role, device in self.values["devices"].items()}
         self.resistor_splines = {role: CubicSpline(grid, from_complex_list(values), axis=0)
-                                 for role, values in parameters["resistor_y"].items()}
+                                 for role, values in self.values["resistor_y"].items()}
         self.index = {net: k for k, net in enumerate(NODES)}
         self.kelvin = parameters["temperature_c"] + 273.15
 
@@ -39,6 +50,8 @@ class Model:
 
         factors maps an inductor or capacitor role to an array of one factor a die.
         """
+        if test_mode and self.state != "high_gain":
+            raise ValueError("the test mode is measured in high gain only")
         factors = factors or {}
         p = self.parameters
         omega = 2 * np.pi * np.asarray(frequency, dtype=float)[None, :]
@@ -135,6 +148,8 @@ class Model:
 
     def noise_figure(self, frequency):
         """Noise figure in dB against a 290 K source, and the share of each element."""
+        if self.state != "high_gain":
+            raise ValueError("the noise is measured in high gain only")
         p = self.parameters
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
         matrix = self.admittance(frequency)[0]
@@ -191,27 +206,30 @@ class Model:
         return figure, shares
 
     def nonlinear_elements(self):
-        """Nonlinear parts of the core (M1, M2) and of the follower (M3, M4).
+        """Nonlinear parts of the gain state: the core (M1, M2), the follower (M3, M4) and in
+        low gain the bypass switches.
 
         Each part is a list of (controls as pairs of nets, power series, charge or current,
-        nets whose current the part draws (+1) or returns (-1)). Drain currents come from DC
-        sweeps of each group's own copy, and terminal charges from small-signal
-        capacitances over a grid of bias, both in the group's two controls.
+        nets whose current the part draws (+1) or returns (-1)). Terminal charges come from
+        small-signal capacitances of each group's own copy over a grid of bias, and drain
+        currents from DC sweeps of the copy or, for the bypass switches, from the conductances
+        of the same grid, both in the group's controls.
         """
-        parts = {"core": [], "follower": []}
-        for group, part in (("m1", "core"), ("m2", "core"), ("m3", "follower"),
-                            ("m4", "follower")):
-            controls = NONLINEAR[group]["controls"]
-            nets = [net for net in dict.fromkeys(TRANSISTORS[group]) if net != "0"]
-            drain, source = TRANSISTORS[group][1], TRANSISTORS[group][2]
-            parts[part].append((controls, self.parameters["currents"][group], False,
-                                {drain: 1, source: -1}))
-            for net, series in zip(nets, self.parameters["charges"][group]):
-                parts[part].append((controls, series, True, {net: 1}))
+        parts = {}
+        for part, groups in STATES[self.state]["parts"].items():
+            parts[part] = []
+            for group in groups:
+                controls = NONLINEAR[group]["controls"]
+                nets = [net for net in dict.fromkeys(TRANSISTORS[group]) if net != "0"]
+                drain, source = TRANSISTORS[group][1], TRANSISTORS[group][2]
+                parts[part].append((controls, self.parameters["currents"][group], False,
+                                    {drain: 1, source: -1}))
+                for net, series in zip(nets, self.parameters["charges"][group]):
+                    parts[part].append((controls, series, True, {net: 1}))
         return parts
 
     def intercept(self, frequency, spacing=20e6):
-        """IIP3 in dBm at a band centre: the core alone, the follower alone and both."""
+        """IIP3 in dBm at a band centre: each part alone, the rest linear, and all together."""
         parts = self.nonlinear_elements()
         result = {name: self.third_order(frequency, elements, spacing)
                   for name, elements in parts.items()}

@@ -7,8 +7,8 @@ import re
 import numpy as np
 
 from . import extract, measure, spice
-from .circuit import (CAPACITORS, INDUCTORS, NODES, NONLINEAR, RESISTORS, SINK, TRANSISTORS,
-                      Circuit, bench_lines, inductor_coefficients)
+from .circuit import (CAPACITORS, INDUCTORS, NODES, NONLINEAR, RESISTORS, SINK, STATES,
+                      TRANSISTORS, Circuit, bench_lines, copy_name, inductor_coefficients)
 from .netlist import number
 from .spice import SimulationError
 
@@ -23,13 +23,13 @@ def fixture_value(include, name, position=3):
     raise SimulationError(f"{include}: no element {name}")
 
 
-def y_matrices(folder, groups):
+def y_matrices(folder, groups, suffix=""):
     """Y-parameters of every group over frequency, from one run per driven terminal."""
     runs = len(max(groups.values(), key=len))
     plots = []
     for terminal in range(runs):
-        low = spice.read_raw(os.path.join(folder, f"y{terminal}_low.raw"))[0]
-        grid = spice.read_raw(os.path.join(folder, f"y{terminal}.raw"))[0]
+        low = spice.read_raw(os.path.join(folder, f"y{terminal}{suffix}_low.raw"))[0]
+        grid = spice.read_raw(os.path.join(folder, f"y{terminal}{suffix}.raw"))[0]
         plots.append({key: np.concatenate([low[key], grid[key]]) for key in grid
                       if key != "plotname"})
     frequency = np.real(plots[0]["frequency"])
@@ -111,7 +111,7 @@ def small_signal(y, frequency, nets):
 
 
 def control_matrix(group):
-    """How each control of a group moves with its two swept terminals."""
+    """How each control of a group moves with its swept terminals."""
     nets = [net for net in dict.fromkeys(TRANSISTORS[group]) if net != "0"]
     swept = [nets[k] for k in NONLINEAR[group]["terminals"]]
     return np.array([[(net == first) - (net == second) for net in swept]
@@ -124,45 +124,44 @@ def controls_of(group, voltages):
     return [value(first) - value(second) for first, second in NONLINEAR[group]["controls"]]
 
 
-def current_series(folder, group, normal):
+def current_series(folder, group, volts):
     """Power series of a group's drain current in its two controls, from its DC sweep."""
     plot = spice.read_raw(os.path.join(folder, f"sweep_{group}.raw"))[0]
     nets = [net for net in dict.fromkeys(TRANSISTORS[group]) if net != "0"]
     voltages = {net: np.real(plot[f"v({group}_{k})"]) for k, net in enumerate(nets)}
     current = -np.real(plot[f"i(v{group}_1)"])
     x, y = controls_of(group, voltages)
-    at = controls_of(group, normal)
+    at = controls_of(group, volts)
     return measure.power_series_2d(x, y, current, at=at)
 
 
-def charge_series(folder, group):
-    """Charge of each terminal of a group over its two controls, from a bias grid of Y."""
-    from .extract import CHARGE_GRID, LOW_HZ
+def grid_series(folder, group):
+    """Charge of each terminal of a group over its controls, from a bias grid of Y, and the
+    drain current's series from the conductances of the same grid."""
     count = len([net for net in dict.fromkeys(TRANSISTORS[group]) if net != "0"])
-    first, second = NONLINEAR[group]["terminals"]
-    spans = NONLINEAR[group]["spans"]
+    swept = list(NONLINEAR[group]["terminals"])
+    spans = np.asarray(NONLINEAR[group]["spans"])
     # slopes by control from slopes by swept terminal
     by_terminal = np.linalg.inv(control_matrix(group))
-    omega = 2 * np.pi * LOW_HZ
-    points, slopes = [], {k: ([], []) for k in range(count)}
-    for row, first_step in enumerate(CHARGE_GRID * spans[0]):
-        for column, second_step in enumerate(CHARGE_GRID * spans[1]):
-            voltages = np.empty((count, count), complex)
-            currents = np.empty((count, count), complex)
-            for terminal in range(count):
-                plot = spice.read_raw(os.path.join(
-                    folder, f"charge_{group}_{row}_{column}_{terminal}.raw"))[0]
-                for k in range(count):
-                    voltages[k, terminal] = plot[f"v({group}_{k})"][0]
-                    currents[k, terminal] = -plot[f"i(v{group}_{k})"][0]
-            capacitance = np.imag(currents @ np.linalg.inv(voltages)) / omega
-            points.append(control_matrix(group) @ np.array([first_step, second_step]))
+    omega = 2 * np.pi * extract.LOW_HZ
+    points, capacitances, conductances = [], [], []
+    for index, steps in enumerate(extract.charge_points(group)):
+        voltages = np.empty((count, count), complex)
+        currents = np.empty((count, count), complex)
+        for terminal in range(count):
+            plot = spice.read_raw(os.path.join(
+                folder, f"charge_{group}_{index}_{terminal}.raw"))[0]
             for k in range(count):
-                by_control = np.array([capacitance[k, first], capacitance[k, second]]) @ by_terminal
-                slopes[k][0].append(by_control[0])
-                slopes[k][1].append(by_control[1])
-    x, y = np.array(points).T
-    return [measure.gradient_series(x, y, *slopes[k]) for k in range(count)]
+                voltages[k, terminal] = plot[f"v({group}_{k})"][0]
+                currents[k, terminal] = -plot[f"i(v{group}_{k})"][0]
+        y = currents @ np.linalg.inv(voltages)
+        points.append(control_matrix(group) @ (np.asarray(steps) * spans))
+        capacitances.append(np.imag(y[:, swept]) / omega @ by_terminal)
+        conductances.append(np.real(y[1, swept]) @ by_terminal)
+    controls = list(np.array(points).T)
+    charges = [measure.gradient_series(controls, list(np.array(capacitances)[:, k].T))
+               for k in range(count)]
+    return charges, measure.gradient_series(controls, list(np.array(conductances).T))
 
 
 def detector_tables(folder, test):
@@ -201,35 +200,44 @@ def simulate(folder, header, netlist_path, cap, temperature):
     print(f"model: netlist {'flat dualband_top' if circuit.flat else 'of leaf cells'},"
           f" circuit files {', '.join(os.path.basename(path) for path in circuit.includes)}")
 
-    print("model: operating points, S-parameters and noise of the whole circuit")
+    print("model: operating points, S-parameters and noise of the whole circuit in both gains")
     spice.run_all(folder, {
-        "circuit": (extract.circuit_deck(circuit, header), ["normal.raw", "circuit.s2p"]),
+        "circuit": (extract.circuit_deck(circuit, header),
+                    ["normal.raw", "circuit.s2p", "low.raw", "circuit_lg.s2p"]),
         "noise": (extract.noise_deck(circuit, header),
                   [f"circuit_noise_{k}.raw" for k in range(len(extract.NOISE_HZ))]),
         "test_mode": (extract.test_mode_deck(circuit, header), ["test.raw"]),
     })
     nets = set(NODES) | {net for table in (TRANSISTORS, RESISTORS, SINK)
                          for names in table.values() for net in names}
-    normal = extract.operating_voltages(circuit, spice.read_raw(
-        os.path.join(folder, "normal.raw"))[0], nets)
+    states = {}
+    for state, raw in (("high_gain", "normal.raw"), ("low_gain", "low.raw")):
+        states[state] = extract.operating_voltages(circuit, spice.read_raw(
+            os.path.join(folder, raw))[0], nets)
     test = extract.operating_voltages(circuit, spice.read_raw(
         os.path.join(folder, "test.raw"))[0], nets)
 
     print("model: device copies at their operating points, their sweeps and the detector")
-    deck, groups = extract.device_deck(circuit, header, normal, test)
-    decks = {"devices": (deck, ["devices_op.raw"]),
-             "detector": (extract.detector_deck(circuit, header, test),
-                          ["detector.raw", "sink.raw"])}
-    for group in NONLINEAR:
-        decks[f"sweep_{group}"] = (extract.sweep_deck(circuit, header, group, normal),
-                                   [f"sweep_{group}.raw"])
-        decks[f"charge_{group}"] = (extract.charge_deck(circuit, header, group, normal), [])
+    decks, groups = {}, {}
+    for state, volts in states.items():
+        suffix = STATES[state]["suffix"]
+        deck, groups[state] = extract.device_deck(circuit, header, state, volts, test)
+        decks[f"devices{suffix}"] = (deck, [f"devices{suffix}_op.raw"])
+    decks["detector"] = (extract.detector_deck(circuit, header, test), ["detector.raw", "sink.raw"])
+    for group, entry in NONLINEAR.items():
+        volts = states[entry["state"]]
+        if entry["current"] == "sweep":
+            decks[f"sweep_{group}"] = (extract.sweep_deck(circuit, header, group, volts),
+                                       [f"sweep_{group}.raw"])
+        decks[f"charge_{group}"] = (extract.charge_deck(circuit, header, group, volts), [])
     spice.run_all(folder, decks)
 
-    frequency, y = y_matrices(folder, groups)
-    op = spice.read_raw(os.path.join(folder, "devices_op.raw"))[0]
-    currents = {group: float(-np.real(op[f"i(v{group}_1)"][0])) for group in groups
-                if f"i(v{group}_1)" in op}
+    y, op = {}, {}
+    for state, members in groups.items():
+        suffix = STATES[state]["suffix"]
+        frequency, matrices = y_matrices(folder, members, suffix)
+        y.update(matrices)
+        op.update(spice.read_raw(os.path.join(folder, f"devices{suffix}_op.raw"))[0])
     resistors = {}
     for role in RESISTORS:
         # low-frequency resistance of the whole chain, substrate terms aside
@@ -238,15 +246,31 @@ def simulate(folder, header, netlist_path, cap, temperature):
     series_per_henry, shunt_per_henry = inductor_coefficients()
     coupling, to_ground = circuit.wiring()
 
-    devices = {}
-    for role, nets in list(TRANSISTORS.items()) + [("mftest", TRANSISTORS["mf"])]:
-        devices[role] = {
-            "nets": [net for net in dict.fromkeys(nets) if net != "0"],
-            "fingers": len(circuit.transistor("mf" if role == "mftest" else role)),
-            "drain_current_a": currents.get(role),
-            "small_signal": small_signal(y[role], frequency, nets),
-            "y": complex_list(y[role]),
-        }
+    def devices(state, roles):
+        result = {}
+        for role, nets in roles:
+            name = copy_name(role, state) if role in TRANSISTORS else role
+            current = op.get(f"i(v{name}_1)")
+            result[role] = {
+                "nets": [net for net in dict.fromkeys(nets) if net != "0"],
+                "fingers": len(circuit.transistor("mf" if role == "mftest" else role)),
+                "drain_current_a": None if current is None else float(-np.real(current[0])),
+                "small_signal": small_signal(y[name], frequency, nets),
+                "y": complex_list(y[name]),
+            }
+        return result
+
+    low_gain = {
+        "devices": devices("low_gain", TRANSISTORS.items()),
+        "resistor_y": {role: complex_list(y[copy_name(role, "low_gain")]) for role in RESISTORS},
+    }
+    currents, charges = {}, {}
+    for group, entry in NONLINEAR.items():
+        charges[group], grid_current = grid_series(folder, group)
+        if entry["current"] == "sweep":
+            currents[group] = current_series(folder, group, states[entry["state"]])
+        else:
+            currents[group] = grid_current
     return {
         "temperature_c": temperature,
         "cap_scale": circuit.cap_scale,
@@ -264,13 +288,16 @@ def simulate(folder, header, netlist_path, cap, temperature):
                     "pad_out_f": fixture_value("chip.inc", "cpad_out"),
                     "supply_ohm": fixture_value("supply.inc", "rsup"),
                     "supply_h": fixture_value("supply.inc", "lsup")},
-        "operating_v": {"normal": normal, "test": test},
-        "devices": devices,
+        "operating_v": {"normal": states["high_gain"], "test": test,
+                        "low_gain": states["low_gain"]},
+        "devices": devices("high_gain", list(TRANSISTORS.items())
+                           + [("mftest", TRANSISTORS["mf"])]),
         "noise_hz": list(extract.NOISE_HZ),
         "device_noise": device_noise(densities, y, frequency),
-        "currents": {group: current_series(folder, group, normal) for group in NONLINEAR},
-        "charges": {group: charge_series(folder, group) for group in NONLINEAR},
+        "currents": currents,
+        "charges": charges,
         "detector": detector_tables(folder, test),
+        "low_gain": low_gain,
     }
 
 

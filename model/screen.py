@@ -15,6 +15,8 @@ NOTCH_WINDOW = np.arange(2.9e9, 4.4e9 + 1, 10e6)
 TONES = {"rise_2g45_mv": (2.45e9, -25.0), "rise_5g25_mv": (5.25e9, -25.0),
          "rise_3g3_mv": (3.3e9, -10.0), "rise_3g9_mv": (3.9e9, -10.0)}
 CHUNK = 200
+# bypass capacitors, drawn after every other element
+BYPASS_CAPACITORS = ("cblock_in", "cmiddle", "cblock_out", "chold")
 
 
 def random_dies(count, seed, spread=0.10, local=0.01):
@@ -23,8 +25,9 @@ def random_dies(count, seed, spread=0.10, local=0.01):
     generator = np.random.default_rng(seed)
     capacitor = generator.uniform(1 - spread, 1 + spread, count)
     inductor = generator.uniform(1 - spread, 1 + spread, count)
+    roles = [role for role in list(CAPACITORS) + list(INDUCTORS) if role not in BYPASS_CAPACITORS]
     elements = {role: generator.normal(1.0, local, count)
-                for role in list(CAPACITORS) + list(INDUCTORS)}
+                for role in roles + list(BYPASS_CAPACITORS)}
     return capacitor, inductor, elements
 
 

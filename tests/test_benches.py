@@ -350,6 +350,26 @@ def test_detector_rises_in_each_band(tmp_path):
         assert result[name] == pytest.approx(detector_rise_mv(-25, frequency, DETECTOR), rel=0.01)
 
 
+@pytest.mark.parametrize("step_db", [18.0, 12.0])
+def test_gain_step_through_the_detector(tmp_path, step_db):
+    # the ideal detector's power drops by step_db in low gain, read 16 dB apart in level
+    result = run_bench(tmp_path, "gain_step", "ideal_detector.spice",
+                       low_gain_power=10 ** (-step_db / 10))
+    for band, frequency in (("2g45", 2.45e9), ("5g25", 5.25e9)):
+        high = detector_rise_mv(-27, frequency, DETECTOR)
+        low = detector_rise_mv(-11, frequency, DETECTOR) * 10 ** (-step_db / 10)
+        assert result[f"rise_{band}_hg_mv"] == pytest.approx(high, rel=0.01)
+        assert result[f"rise_{band}_lg_mv"] == pytest.approx(low, rel=0.01)
+        assert result[f"step_{band}_db"] == pytest.approx(step_db, abs=0.1)
+
+
+def test_gain_step_without_a_low_gain_rise_gives_no_step(tmp_path):
+    # a dead bypass leaves no rise in low gain, so the bench prints no step
+    result = run_bench(tmp_path, "gain_step", "ideal_detector.spice", low_gain_power=0)
+    assert result.missing("step_2g45_db")
+    assert "no rise in low gain" in result.log
+
+
 @pytest.mark.parametrize("input_c", [1e-12, 3e-12])
 def test_sort_tones_and_their_ratio(tmp_path, input_c):
     params = {**DETECTOR, "input_c": input_c}
@@ -439,6 +459,63 @@ def test_linearity_without_distortion_gives_no_intercept(tmp_path):
     result = run_bench(tmp_path, "linearity", "ideal_cubic.spice", cubic=0)
     for band in ("2g45", "5g25"):
         assert result.missing(f"iip3_{band}_dbm") or result[f"iip3_{band}_dbm"] > 30
+
+
+# available power of the compression bench's levels, and of its two tones, in dBm
+COMPRESSION_LEVELS = (-20, 3, 7, 11)
+COMPRESSION_TWO_TONE = -15
+
+
+def tone_amplitude(dbm):
+    """Amplitude at a matched 50 ohm input for an available power in dBm."""
+    return source_amplitude(dbm) / 2
+
+
+def cubic_compression(gain, cubic):
+    """Input 1 dB compression that the bench must read for y = gain*x - cubic*x^3.
+
+    One tone of amplitude a gives a fundamental of gain*a - (3/4)*cubic*a^3. The bench takes
+    the drop against its first level and interpolates in dB between the two levels around
+    1 dB, so the expected figure repeats that interpolation on the exact drops.
+    """
+    def drop(dbm):
+        return -20 * math.log10(1 - 0.75 * cubic / gain * tone_amplitude(dbm) ** 2)
+
+    drops = [drop(level) - drop(COMPRESSION_LEVELS[0]) for level in COMPRESSION_LEVELS]
+    for index in range(1, len(drops)):
+        if drops[index] >= 1:
+            low, high = COMPRESSION_LEVELS[index - 1], COMPRESSION_LEVELS[index]
+            before = drops[index - 1] if index > 1 else 0.0
+            return low + (high - low) * (1 - before) / (drops[index] - before)
+    return COMPRESSION_LEVELS[-1]
+
+
+@pytest.mark.parametrize("cubic", [2.0, 1.0])
+def test_compression_of_a_cubic(tmp_path, cubic):
+    result = run_bench(tmp_path, "compression", "ideal_cubic.spice", cubic=cubic)
+    a = tone_amplitude(COMPRESSION_TWO_TONE)
+    fundamental = 4.0 * a - 9 / 4 * cubic * a ** 3
+    product = 3 / 4 * cubic * a ** 3
+    iip3 = COMPRESSION_TWO_TONE + 10 * math.log10(fundamental / product)
+    for band in ("2g45", "5g25"):
+        assert result[f"p1db_{band}_dbm_lg"] == pytest.approx(cubic_compression(4.0, cubic),
+                                                              abs=0.05)
+        assert result[f"iip3_{band}_dbm_lg"] == pytest.approx(iip3, abs=0.1)
+
+
+def test_compression_past_the_last_level_prints_it(tmp_path):
+    # a cubic that never loses 1 dB up to the last level reads that level, a lower bound
+    result = run_bench(tmp_path, "compression", "ideal_cubic.spice", cubic=0.3)
+    for band in ("2g45", "5g25"):
+        assert result[f"p1db_{band}_dbm_lg"] == COMPRESSION_LEVELS[-1]
+    assert "under 1 dB at every level up to 11 dBm" in result.log
+
+
+def test_compression_without_a_device_fails(tmp_path):
+    (tmp_path / "no_device.spice").write_text("* no device under test\n")
+    result = run_bench(tmp_path, "compression", str(tmp_path / "no_device.spice"))
+    assert result.missing("p1db_2g45_dbm_lg")
+    assert result.missing("iip3_2g45_dbm_lg")
 
 
 @pytest.mark.parametrize("mid_v, out_v", [(0.5, 1.0), (0.3, 0.9)])

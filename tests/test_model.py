@@ -7,8 +7,11 @@ import numpy as np
 import pytest
 
 from model import bench, measure, netlist, screen, spice
+from model.circuit import CAPACITORS, CIRCUITS, INDUCTORS, NODES, RESISTORS, TRANSISTORS, Circuit
 from model.detector import Detector
 from model.measure import MeasureError
+from model.network import Model
+from model.parameters import complex_list
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -135,10 +138,32 @@ def test_charge_from_its_slopes():
     # q = 2x + 3y + 5x^2 + 7xy - 4y^2 + 11x^3 - 2x^2y
     slope_x = 2 + 10 * x + 7 * y + 33 * x ** 2 - 4 * x * y
     slope_y = 3 + 7 * x - 8 * y - 2 * x ** 2
-    series = measure.gradient_series(x, y, slope_x, slope_y)
+    series = measure.gradient_series([x, y], [slope_x, slope_y])
     expected = {"10": 2, "01": 3, "20": 5, "11": 7, "02": -4, "30": 11, "21": -2, "12": 0, "03": 0}
     for key, value in expected.items():
         assert series[key] == pytest.approx(value, abs=1e-9)
+
+
+def test_current_of_three_controls_from_its_conductances():
+    x, y, z = np.meshgrid(*[np.array([-0.01, 0.0, 0.01])] * 3, indexing="ij")
+    x, y, z = x + 0.9, y, z + 0.24
+    u, v, w = x - 0.9, y, z - 0.24
+    # i = 0.06v + 0.14uv - 0.02vw + 0.03vw^2 - 0.05u^2v - 0.2v^3 + 0.001uvw
+    slopes = [0.14 * v - 0.1 * u * v + 0.001 * v * w,
+              0.06 + 0.14 * u - 0.02 * w + 0.03 * w ** 2 - 0.05 * u ** 2 - 0.6 * v ** 2
+              + 0.001 * u * w,
+              -0.02 * v + 0.06 * v * w + 0.001 * u * v]
+    series = measure.gradient_series([x, y, z], slopes, at=(0.9, 0.0, 0.24))
+    expected = {"010": 0.06, "110": 0.14, "011": -0.02, "012": 0.03, "210": -0.05,
+                "030": -0.2, "111": 0.001, "100": 0.0, "001": 0.0, "003": 0.0, "021": 0.0}
+    for key, value in expected.items():
+        assert series[key] == pytest.approx(value, abs=1e-9)
+
+
+def test_charge_series_without_a_slope_for_each_control_fails():
+    x, y, z = np.meshgrid(*[np.array([-0.01, 0.0, 0.01])] * 3, indexing="ij")
+    with pytest.raises(MeasureError, match="one slope a control"):
+        measure.gradient_series([x, y, z], [x, y])
 
 
 def test_two_tone_through_a_polynomial_has_its_known_intercept():
@@ -173,6 +198,20 @@ def test_products_of_two_controls_keep_their_phase():
     assert phasor(y, 80) == pytest.approx(third_order, rel=1e-9)
     assert np.conj(phasor(y, 10)) == pytest.approx(difference, rel=1e-9)
     assert phasor(y, 180) == pytest.approx(double, rel=1e-9)
+
+
+def test_products_of_three_controls_keep_their_phase():
+    # y = 0.03 v w^2 + 0.14 u v - 0.2 v^3 with u, w shifted and scaled copies of v
+    series = {"012": 0.03, "110": 0.14, "030": -0.2}
+    lower, upper = 0.05 * np.exp(0.4j), 0.04 * np.exp(-0.9j)
+    shifts = np.array([0.3 * np.exp(1.2j), 1.0, 3.7 * np.exp(-0.3j)])
+    u, v, w = [two_tones(shift * lower, shift * upper) for shift in shifts]
+    y = 0.03 * v * w ** 2 + 0.14 * u * v - 0.2 * v ** 3
+    first, second = shifts * lower, shifts * upper
+    third_order = 0.75 * measure.trilinear(series, first, first, np.conj(second))
+    difference = measure.bilinear(series, first, np.conj(second))
+    assert phasor(y, 80) == pytest.approx(third_order, rel=1e-9)
+    assert np.conj(phasor(y, 10)) == pytest.approx(difference, rel=1e-9)
 
 
 def test_intercept_in_dbm():
@@ -257,6 +296,151 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
     assert "model bench failed: not set: SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# the model's elements in the schematics
+
+LEAF_CELLS = ["lna_core", "sf_buffer", "bias_gen", "power_detector", "test_switch",
+              "mode_control", "bypass"]
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    path = tmp_path_factory.mktemp("schematic") / "leaves.spice"
+    text = ""
+    for cell in LEAF_CELLS:
+        with open(os.path.join(CIRCUITS, cell + ".spice")) as handle:
+            text += handle.read() + "\n"
+    path.write_text(text)
+    return Circuit(str(path))
+
+
+def test_every_element_of_the_equations_is_in_the_schematics(schematic):
+    for role in CAPACITORS:
+        assert schematic.capacitance(role)[0] > 0, role
+    for role in INDUCTORS:
+        assert schematic.inductance(role) > 0, role
+    for role in RESISTORS:
+        assert schematic.resistor(role), role
+    for role in TRANSISTORS:
+        assert schematic.transistor(role), role
+
+
+def test_shunt_returns_to_the_held_channel_bias(schematic):
+    value, plates = schematic.capacitance("chold")
+    assert plates == 2
+    assert value == pytest.approx(1.8e-12, rel=0.01)
+    assert [element.name for element in schematic.transistor("msh")] == ["xbypass_xsh"]
+
+
+# gain states of the equations
+
+# grid of the made-up parameters: the values hold at every frequency
+GRID_HZ = [10e6, 1e9, 5e9, 11e9]
+SHORT_F = 1e-6
+
+
+def terminals(nets):
+    return len([net for net in dict.fromkeys(nets) if net != "0"])
+
+
+def constant_y(matrix):
+    return complex_list(np.broadcast_to(np.asarray(matrix, complex),
+                                        (len(GRID_HZ),) + np.shape(matrix)))
+
+
+def link(count, first, second, conductance):
+    """Y of a conductance between two terminals of a group."""
+    matrix = np.zeros((count, count))
+    matrix[first, first] = matrix[second, second] = conductance
+    matrix[first, second] = matrix[second, first] = -conductance
+    return matrix
+
+
+def bypass_parameters(conductance, cubic=0.0):
+    """Parameters in which only the bypass joins RFIN to RFOUT.
+
+    Every element is open but the bypass's and the follower's coupling capacitors, which are
+    shorts, and the follower, a short from its gate to its source. In low gain each series
+    switch is a conductance, the first with a cubic term in its Vds.
+    """
+    devices = {role: {"y": constant_y(np.zeros((terminals(nets),) * 2))}
+               for role, nets in TRANSISTORS.items()}
+    devices["m3"] = {"y": constant_y(link(3, 0, 2, 1e3))}
+    low_devices = dict(devices)
+    for role in ("ms1", "ms2"):
+        low_devices[role] = {"y": constant_y(link(3, 1, 2, conductance))}
+    devices["mftest"] = devices["mf"]
+    capacitors = {role: 0.0 for role in CAPACITORS}
+    capacitors.update({role: SHORT_F for role in ("cblock_in", "cblock_out", "cc_buffer", "cout")})
+    resistor_y = {role: constant_y(np.zeros((terminals(nets),) * 2))
+                  for role, nets in RESISTORS.items()}
+    currents = {"m3": {}, "m4": {}, "ms1": {"010": conductance, "030": cubic},
+                "ms2": {"010": conductance}}
+    charges = {group: [{}] * terminals(TRANSISTORS[group]) for group in currents}
+    return {
+        "frequency_hz": GRID_HZ,
+        "temperature_c": 27.0,
+        "inductors_h": {role: 1.0 for role in INDUCTORS},
+        "inductor_series_ohm_per_h": 8.7465e8,
+        "inductor_shunt_ohm_per_h": 5.8057e11,
+        "capacitors_f": capacitors,
+        "resistor_y": resistor_y,
+        "wiring_f": {"coupling": [], "ground": {net: 1e-15 for net in NODES}},
+        "fixture": {"pad_in_f": 0.0, "pad_out_f": 0.0, "supply_ohm": 0.5, "supply_h": 0.5e-9},
+        "devices": devices,
+        "currents": currents,
+        "charges": charges,
+        "low_gain": {"devices": low_devices, "resistor_y": resistor_y},
+    }
+
+
+def test_low_gain_passes_the_bypass_and_high_gain_blocks_it():
+    # two 10 ohm switches between the 50 ohm ports
+    parameters = bypass_parameters(conductance=0.1)
+    low = Model(parameters, low_gain=True)
+    high = Model(parameters)
+    assert abs(low.s21(low.response([2.45e9])[0, 0])) == pytest.approx(100 / 120, rel=1e-3)
+    assert abs(high.s21(high.response([2.45e9])[0, 0])) < 1e-3
+
+
+def test_low_gain_intercept_of_a_cubic_switch():
+    # i = G v + k v^3 in a loop of D = 50 + 2/G + 50 ohm. The product reaches the loop
+    # divided by G D, so the tone meets it at E^2 = (4/3) G^4 D^3 / |k|.
+    conductance, cubic = 0.1, -0.2
+    model = Model(bypass_parameters(conductance, cubic), low_gain=True)
+    loop = 100 + 2 / conductance
+    emf = math.sqrt(4 / 3 * conductance ** 4 * loop ** 3 / abs(cubic))
+    intercept = model.intercept(2.45e9)
+    assert intercept["bypass"] == pytest.approx(measure.dbm_from_amplitude(emf), abs=0.02)
+    assert intercept["cascade"] == pytest.approx(intercept["bypass"], abs=1e-9)
+
+
+def test_shunt_holds_the_middle_through_the_hold_capacitors():
+    # series switches left on in high gain, so that only the shunt stops the signal
+    parameters = bypass_parameters(conductance=0.1)
+    for role in ("ms1", "ms2"):
+        parameters["devices"][role] = {"y": constant_y(link(3, 1, 2, 0.1))}
+    parameters["devices"]["msh"] = {"y": constant_y(link(3, 1, 2, 1.0))}
+    model = Model(parameters)
+    floating = abs(model.s21(model.response([2.45e9])[0, 0]))
+    parameters["capacitors_f"]["chold"] = 1e-6
+    held = abs(model.s21(model.response([2.45e9])[0, 0]))
+    assert floating == pytest.approx(100 / 120, rel=0.01)
+    assert held < 0.05
+
+
+def test_low_gain_without_its_parameters_fails():
+    parameters = bypass_parameters(conductance=0.1)
+    del parameters["low_gain"]
+    with pytest.raises(ValueError, match="no low-gain parameters"):
+        Model(parameters, low_gain=True)
+
+
+def test_noise_in_low_gain_fails():
+    model = Model(bypass_parameters(conductance=0.1), low_gain=True)
+    with pytest.raises(ValueError, match="noise is measured in high gain only"):
+        model.noise_figure([2.45e9])
 
 
 # ngspice logs

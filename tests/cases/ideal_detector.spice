@@ -1,14 +1,15 @@
 * Ideal square-law detector on a capacitive input
 
-.param input_c=1p detector_gain=10 idle_level=0.25 smooth_c=1p
+.param input_c=1p detector_gain=10 idle_level=0.25 smooth_c=1p low_gain_power=1
 
 .subckt dualband_lna RFIN RFOUT TEST TEST_EN EN LG VDD VSS
 rin RFIN VSS 100
 cin RFIN VSS {input_c}
 rout RFOUT VSS 50
 
-* square the input and smooth it over 10 ns, or smooth_c times 10 kohm
-bsquare square VSS v = {detector_gain}*v(RFIN)^2
+* square the input and smooth it over 10 ns, or smooth_c times 10 kohm, with the power
+* scaled by low_gain_power while LG is high
+bsquare square VSS v = {detector_gain}*(v(LG) > 0.6 ? {low_gain_power} : 1)*v(RFIN)^2
 rsmooth square smooth 10k
 csmooth smooth VSS {smooth_c}
 
