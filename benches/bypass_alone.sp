@@ -1,6 +1,6 @@
 Impedance and isolation of the bypass alone
-* bypass on, bypass_off at VSS
-xon rfin_on out_on bypass_on 0 0 bypass
+* bypass on
+xon rfin_on out_on bypass_on 0 bypass
 von bypass_on 0 {vdd}
 
 * drive RFIN, out to ground through a 0 V source
@@ -8,8 +8,7 @@ vrf_on rfin_on 0 dc 0 ac 1
 vout_on out_on 0 0
 
 * bypass off, bypass_on at VSS
-xoff rfin_off out_off 0 bypass_off 0 bypass
-voff bypass_off 0 {vdd}
+xoff rfin_off out_off 0 0 bypass
 
 * drive RFIN from 50 ohm into a 50 ohm load at out
 vrf_off source_off 0 dc 0 ac 1

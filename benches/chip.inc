@@ -10,7 +10,4 @@
 cpad_in RFIN 0 80f
 cpad_out RFOUT 0 80f
 
-* 1 Tohm from every node to ground, because a node of the gate switch's rppd chain reads as
-* singular in the extraction's first Newton attempt, and the transient from that operating
-* point stopped at its first step in low gain at slow_hot
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4

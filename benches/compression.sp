@@ -16,12 +16,17 @@ rsource source RFIN 50
 .param high_gain_runs=0
 .csparam high_gain_runs={high_gain_runs}
 
+
+* Start from gmin stepping. A node of the gate switch's rppd chain reads as singular in the
+* extraction's first Newton attempt, and the transient from that operating point stopped at
+* its first step in low gain at slow_hot.
+.options noopiter
 .control
 set num_threads=1
 
 * available power of each tone in dBm: the small-signal reference, the compression levels,
 * then the two tones, 10 dB under the limit of the low-gain compression
-set low_levels = ( -20 3 7 11 -15 )
+set low_levels = ( -20 -3 3 7 11 -15 )
 set high_levels = ( -40 -20 -15 -10 -5 )
 set centres = ( 2.45e9 5.25e9 )
 set bands = ( _2g45 _5g25 )

@@ -13,14 +13,19 @@ rsource source RFIN 50
 * the detector bench's integration and step
 .options method=trap
 
+* Start from gmin stepping. A node of the gate switch's rppd chain reads as singular in the
+* extraction's first Newton attempt, and the transient from that operating point stopped at
+* its first step in low gain.
+.options noopiter
+
 .control
 set num_threads=1
 
 * Each gain is read at its own level, 16 dB apart, so both rises stay in the detector's
-* square-law range of a few mV: high gain at -27 dBm and low gain at -11 dBm.
+* square-law range of a few mV: high gain at -31 dBm and low gain at -15 dBm.
 set gains = ( 0 1 )
 set names = ( hg lg )
-set powers = ( -27 -11 )
+set powers = ( -31 -15 )
 set centres = ( 2.45e9 5.25e9 )
 set bands = ( _2g45 _5g25 )
 set cycles = ( 10 21 )
@@ -40,6 +45,11 @@ repeat 2
 
     * idle level, then the rise over the last whole periods
     tran 10p $stop 0 10p
+    let reached = time[length(time) - 1]
+    if reached lt 0.999*$stop
+      echo "gain_step: the transient stopped at $&reached s"
+      quit 1
+    end
     meas tran idle_v avg v(TEST) from=2n to=10n
     let from = $stop - $cycles[$band]/$centres[$band]
     meas tran level_v avg v(TEST) from=$&from to=$stop

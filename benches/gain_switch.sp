@@ -104,6 +104,11 @@ echo "gain_switch: M1 $currents[2] and $currents[4] A, the rest $currents[3] and
 
 * into low gain and back
 tran 2n 2.1u 0 2n
+let reached = time[length(time) - 1]
+if reached lt 2.099u
+  echo "gain_switch: the transient stopped at $&reached s"
+  quit 1
+end
 let isup = -i(vsup)
 let im1 = abs(l.xdut.xind.xls.lcoil#branch)
 let last = length(time) - 1

@@ -32,6 +32,11 @@ rsource source RFIN 50
 * a ground node that the control section can read
 vground ground 0 0
 
+
+* Start from gmin stepping. A node of the gate switch's rppd chain reads as singular in the
+* extraction's first Newton attempt, and the transient from that operating point stopped at
+* its first step in low gain at slow_hot.
+.options noopiter
 .control
 set num_threads=1
 
@@ -39,15 +44,15 @@ set num_threads=1
 * gate, source, bulk) and the pairs that count (gate-source, gate-drain, drain-source,
 * gate-bulk). A pair between two supply-driven nets is left to the supply's own range, and
 * gate to bulk counts where the gate is on a signal net.
-set names = ( bypass_in bypass_out bypass_shunt m1 m2 gate_switch replica replica_hold follower drain_switch_test drain_switch_en det_hold_test det_hold_en bias_hold_test bias_hold_en det_pass_n det_pass_p irep_pass_n irep_pass_p pin_pass_n pin_pass_p )
-set drains = ( xdut.xtop.xbypass_inner_in xdut.xtop.xbypass_middle xdut.xtop.xbypass_middle xdut.xtop.xcore_mid xdut.out xdut.gate xdut.xtop.ibias_core xdut.xtop.ibias_core xdut.xtop.xdetector_drain xdut.xtop.xdetector_drain_a xdut.xtop.xdetector_drain xdut.xtop.det xdut.xtop.det xdut.xtop.ibias_det xdut.xtop.ibias_det xdut.xtop.det xdut.xtop.det xdut.xtop.irep xdut.xtop.irep xdut.xtop.xswitch_pass xdut.xtop.xswitch_pass )
-set gates = ( xdut.xtop.xbypass_gate_in xdut.xtop.xbypass_gate_out xdut.xtop.xbypass_gate_shunt xdut.gate xdut.xtop.xcore_cas xdut.xtop.xcore_switch_gate xdut.xtop.ibias_core xdut.xtop.xcore_switch_gate xdut.xtop.xdetector_gate xdut.xtop.test_n xdut.xtop.en_n xdut.xtop.test_n xdut.xtop.en_n xdut.xtop.test_n xdut.xtop.en_n TEST_EN xdut.xtop.test_n xdut.xtop.test_n TEST_EN EN xdut.xtop.en_n )
-set sources = ( xdut.xtop.xbypass_middle xdut.xtop.xbypass_inner_out ground xdut.src xdut.xtop.xcore_mid ground ground ground xdut.xtop.det VDD xdut.xtop.xdetector_drain_a ground ground ground ground xdut.xtop.xswitch_pass xdut.xtop.xswitch_pass xdut.xtop.xswitch_pass xdut.xtop.xswitch_pass TEST TEST )
-set bulks = ( ground ground ground ground ground ground ground ground ground VDD VDD ground ground ground ground ground VDD ground VDD ground VDD )
-set count_gs = ( 1 1 1 1 1 1 1 1 1 0 1 0 0 0 0 1 1 1 1 1 1 )
-set count_gd = ( 1 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
-set count_ds = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
-set count_gb = ( 0 0 0 1 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 )
+set names = ( bypass_in bypass_out m1 m2 gate_switch replica replica_hold follower drain_switch_test drain_switch_en det_hold_test det_hold_en bias_hold_test bias_hold_en det_pass_n det_pass_p irep_pass_n irep_pass_p pin_pass_n pin_pass_p )
+set drains = ( xdut.xtop.xbypass_inner_in xdut.xtop.xbypass_middle xdut.xtop.xcore_mid xdut.out xdut.gate xdut.xtop.ibias_core xdut.xtop.ibias_core xdut.xtop.xdetector_drain xdut.xtop.xdetector_drain_a xdut.xtop.xdetector_drain xdut.xtop.det xdut.xtop.det xdut.xtop.ibias_det xdut.xtop.ibias_det xdut.xtop.det xdut.xtop.det xdut.xtop.irep xdut.xtop.irep xdut.xtop.xswitch_pass xdut.xtop.xswitch_pass )
+set gates = ( xdut.xtop.xbypass_gate_in xdut.xtop.xbypass_gate_out xdut.gate xdut.xtop.xcore_cas xdut.xtop.xcore_switch_gate xdut.xtop.ibias_core xdut.xtop.xcore_switch_gate xdut.xtop.xdetector_gate xdut.xtop.test_n xdut.xtop.en_n xdut.xtop.test_n xdut.xtop.en_n xdut.xtop.test_n xdut.xtop.en_n TEST_EN xdut.xtop.test_n xdut.xtop.test_n TEST_EN EN xdut.xtop.en_n )
+set sources = ( xdut.xtop.xbypass_middle xdut.xtop.xbypass_inner_out xdut.src xdut.xtop.xcore_mid ground ground ground xdut.xtop.det VDD xdut.xtop.xdetector_drain_a ground ground ground ground xdut.xtop.xswitch_pass xdut.xtop.xswitch_pass xdut.xtop.xswitch_pass xdut.xtop.xswitch_pass TEST TEST )
+set bulks = ( ground ground ground ground ground ground ground ground VDD VDD ground ground ground ground ground VDD ground VDD ground VDD )
+set count_gs = ( 1 1 1 1 1 1 1 1 0 1 0 0 0 0 1 1 1 1 1 1 )
+set count_gd = ( 1 1 1 1 1 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
+set count_ds = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
+set count_gb = ( 0 0 1 0 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 )
 
 * Junctions on pins: n+ nets to VSS, then p+ nets to VDD
 set n_junctions = ( xdut.gate xdut.src xdut.out TEST EN TEST_EN LG )

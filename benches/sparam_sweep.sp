@@ -24,5 +24,26 @@ let Rbase = 50
 wrs2p sparam_zoom.s2p
 let points = length(frequency)
 echo "zoom_points = $&points"
+
+* sweep the same window in low gain
+alterparam low_gain = 1
+reset
+sp lin 801 2e9 6e9
+let Rbase = 50
+wrs2p sparam_zoom_lg.s2p
+let s21 = db(S_2_1)
+meas sp s21_2g45_db_lg find s21 at=2.45e9
+meas sp s21_5g25_db_lg find s21 at=5.25e9
+
+* sweep it again in power-down, where EN low overrides LG
+alterparam low_gain = 0
+reset
+alter ven dc=0
+sp lin 801 2e9 6e9
+let Rbase = 50
+wrs2p sparam_zoom_pd.s2p
+let s21 = db(S_2_1)
+meas sp pd_s21_2g45_db find s21 at=2.45e9
+meas sp pd_s21_5g25_db find s21 at=5.25e9
 .endc
 .end

@@ -310,10 +310,14 @@ bench read 1.404 V on the shunt in high gain and 1.34 V in power-down at fast_co
 top cell). The middle carries a few tens of millivolts of the RFIN and out swings through the
 switches' extracted coupling (26 and 24 fF), and the shunt's gate, fed through 50 kohm, rides
 it, so the gate-source voltage exceeded the supply. Any level below VDD on that gate had to
-hold in power-down, where the supply current is held under 1 uA. The channel is now held at a
-quarter of VDD by a stack of four long NMOS diodes (1 to 130 nA) with 1.8 pF to VSS, and the
-shunt returns to that node instead of VSS. Its gate then sits about 1 V above its source, and
-the off channel sits above VSS as the design review asked (finding 39).
+hold in power-down, where the supply current is held under 1 uA. A second cut held the
+channel at a quarter of VDD with a stack of four long NMOS diodes (1 to 130 nA) and 1.8 pF,
+and returned the shunt there; the overstress figure fell, but with that high-impedance node
+the gain_switch and power_down transients of the extracted top cell crawled at picosecond
+steps or stopped (one-off runs with the stack, the hold capacitors or the RFIN coupling taken
+out of the extraction each let it run). The shunt was then removed. The middle's 0.3 pF to
+VSS holds it at RF, and its 40 kohm channel feed with the divider at VSS holds it at DC; in the
+schematic, high-gain S12 stayed at -65 / -53 dB and mu at 1.067 without the shunt at tt.
 
 A window one sample too long
 ----------------------------
@@ -336,9 +340,11 @@ run at 2.45 GHz stopped at 0.1 ps with ``Timestep too small ... trouble with nod
 (extracted top cell). The operating point had gone through the singular-matrix warning on the
 gate switch's rppd chain and gmin stepping (The model bench and a singular first attempt). In
 a one-off copy of the run, other methods, tolerances and step limits left it stopping, while
-``option noopiter`` or ``rshunt=1e12`` let it run through. chip.inc now sets ``rshunt=1e12``,
-1 pA per volt from every node, which also removes the warning. Both benches also repeat a run
-that stops short and print no figure if it stops again.
+``option noopiter`` or ``rshunt=1e12`` let it run through. ``rshunt=1e12`` in chip.inc, tried
+first, made the gain_switch and power_down benches stop at their first 20 ps step instead, at
+every corner, and was taken out again. The compression and overstress benches now start from
+gmin stepping (``option noopiter``), repeat a run that stops short once with another step,
+and print no figure if it stops again.
 
 A fault patch that no longer applied
 ------------------------------------

@@ -8,13 +8,13 @@ level of each PHY). Pin LG selects a low-gain path for these signals. In low gai
 is grounded by the power-down gate switch, and a switched bypass from RFIN joins the
 amplifier at out, so the follower drives RFOUT in both gains and the detector sees both.
 
-=====  =====  ===========  =================================  =====================
+=====  =====  ===========  =================================  =======================
 EN     LG     Mode         M1 path                            Bypass
-=====  =====  ===========  =================================  =====================
-0      any    power-down   gate grounded, no bias             off, middle shunted
-1      0      high gain    on                                 off, middle shunted
+=====  =====  ===========  =================================  =======================
+0      any    power-down   gate grounded, no bias             off, middle held at VSS
+1      0      high gain    on                                 off, middle held at VSS
 1      1      low gain     gate grounded, replica held off    on
-=====  =====  ===========  =================================  =====================
+=====  =====  ===========  =================================  =======================
 
 An open LG pin is high gain, because a long NMOS pair in mode_control pulls it low as on EN.
 EN low wins over LG, so in power-down the bypass is off and 0 dBm of transmitter leakage
@@ -71,7 +71,7 @@ a 50 ohm RFOUT at tt. A path of about 20 ohm from RFIN to out therefore gives
 
 Two changes recover the match. Larger series capacitors bring the path's reactance nearer
 the -j18 ohm that cancels the input network, and a capacitor to VSS at the middle of the
-bypass, where the off state shunts it anyway, cancels some of out's capacitive reactance in
+bypass, which the off state holds at VSS anyway, cancels some of out's capacitive reactance in
 the upper band. In the one-off runs:
 
 ==================================  ===================  ============================
@@ -93,22 +93,19 @@ The bypass is a T of NMOS switches between two DC blocks. Every switch is NMOS (
   an rppd divider on bypass_on, so that an on switch holds about 0.84 V of Vgs at slow_cold
   and 1.06 V at fast_cold, and with 0 dBm at RFIN (0.32 to 0.46 V peak) no terminal pair sees
   VDD plus the signal (finding 38).
-- A 10 um shunt at the middle node, on whenever the bypass is off (power-down and high
-  gain). In high gain the two off series switches then isolate RFIN from out, so S12 and mu
-  do not move. In power-down 0 dBm swings RFIN 0.5 to 0.6 V peak, and the off switch on the
-  RFIN side can conduct on the negative half, but only into the shunted middle and never on
-  toward out (finding 39). Its gate rides the channel through 50 kohm, so it sees about half
-  of the swing.
+- The middle node held at VSS while the bypass is off: 0.3 pF to VSS at RF and its 40 kohm
+  channel feed, with the divider at VSS whenever bypass_on is low, at DC. In high gain the
+  two off series switches then isolate RFIN from out, so S12 and mu do not move. In
+  power-down 0 dBm swings RFIN 0.5 to 0.6 V peak, and the off switch on the RFIN side can
+  conduct a little on the negative half, since its gate rides through 50 kohm and sees about
+  half of the swing, but only into the held middle and never on toward out (finding 39).
 - DC blocks of 5.4 pF on each side (3600 um2 of cap_cmim each) and 0.3 pF from the middle
   to VSS.
 
-As drawn, the shunt returned to VSS with its gate at VDD, and the middle's few tens of
-millivolts of swing took it past 1.32 V (Design failures page, The bypass shunt past
-1.32 V). The channel is now held at a quarter of VDD in every mode by a stack of four long
-NMOS diodes, which hangs from whichever of bypass_on and bypass_off is high and draws 1 to
-130 nA, with 1.8 pF to VSS. The shunt returns to that node. The divider is gone, so the
-channel no longer moves when LG switches, and in power-down the off channel sits about
-0.25 V above VSS, as finding 39 asked.
+The first drawn cut also had a 10 um NMOS shunt from the middle to VSS, on whenever the
+bypass was off. With its gate at VDD it saw more than 1.32 V at fast_cold, and a second cut
+that held the channel with a diode stack made the extracted transients stop (Design failures
+page). Neither is in the circuit.
 
 In high gain the off bypass adds the RFIN side's junction and overlap capacitance to RFIN
 and the out side's to out. The match is recentred on the extracted top cell with it; the

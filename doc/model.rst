@@ -16,8 +16,8 @@ The equations are Kirchhoff's current law at the nets below, solved at each freq
 ``rfin``, ``lg_in``, ``tank_in``, ``gate``, ``src``, ``xcore_mid``, ``xcore_cas``, ``out``,
 ``ld_in``, ``l2_in``, ``vdd``, ``xcore_damp``, ``xbuffer_gate``, ``xbuffer_src``, ``rfout``,
 ``xdetector_gate``, ``ibias_buf``, ``det``, ``xbypass_inner_in``, ``xbypass_middle``,
-``xbypass_inner_out``, ``xbypass_gate_in``, ``xbypass_gate_out``, ``xbypass_gate_shunt``,
-``xbypass_channel_bias`` and ``xcore_switch_gate``
+``xbypass_inner_out``, ``xbypass_gate_in``, ``xbypass_gate_out``, ``xbypass_channel_bias``
+and ``xcore_switch_gate``
 
 Nets inside an instance carry its name (``xcore_mid`` is ``mid`` in ``xcore``), the names
 that signoff gives a flat extraction of dualband_top. Every other net is AC ground, which
@@ -39,42 +39,41 @@ pads, supply wire      80 fF at RFIN and RFOUT, 0.5 ohm and 0.5 nH from VDD, fro
 
 The inductors are Lg, L1, Ls, Ld and L2. The capacitors are Cin, C1, Cgs, Ccas, C2, Cdec,
 Cdamp, the two coupling capacitors Cc, Cout, Cm4, Cf, and in the bypass the two 5.4 pF DC
-blocks, the 0.3 pF capacitor at the middle node and the two hold capacitors from channel_bias
-to ground (1.8 pF together). The resistors are Rb, Rcas, Rd, Rq, Rdamp, the gate resistors of
-the buffer and the detector, the 100 kohm feed of M1's gate switch, and in the bypass the
-three 50 kohm gate feeds and the three 40 kohm resistors from channel_bias to the channel
-nodes. The transistor groups are M1, M2, M3, M4, M4's diode, the detector follower XMf, M1's
-gate switch (the 40 um NMOS from M1's gate to ground, on in power-down and in low gain) and
-the bypass's three switches, the 60 um series switches xs1 and xs2 and the 10 um shunt xsh
-from the middle node to channel_bias. Measured Y-parameters run from 10 MHz to 11 GHz and are
-interpolated over frequency.
+blocks and the 0.3 pF capacitor from the middle node to ground. The resistors are Rb, Rcas,
+Rd, Rq, Rdamp, the gate resistors of the buffer and the detector, the 100 kohm feed of M1's
+gate switch, and in the bypass the two 50 kohm gate feeds, the divider that sets
+channel_bias (78 kohm from bypass_on and 20 kohm to ground) and the three 40 kohm resistors
+from channel_bias to the channel nodes. The transistor groups are M1, M2, M3, M4, M4's
+diode, the detector follower XMf, M1's gate switch (the 40 um NMOS from M1's gate to ground,
+on in power-down and in low gain) and the bypass's two 60 um series switches xs1 and xs2.
+Measured Y-parameters run from 10 MHz to 11 GHz and are interpolated over frequency.
 
-The diode stack that sets channel_bias is left out, because its devices carry 1 to 130 nA
-and add only 22 fF at tt and 27 fF at fast_cold to the 1.8 pF of the hold capacitors (with
-its two lower diodes in the equations, S21 moved by less than 0.0001 dB at both corners on
-the leaf cells' schematics).
+channel_bias is held at RF only by the divider and the channel resistors, and the middle node
+only by its 0.3 pF, so both are nets of the equations.
 
 In high gain the gate switch is off, and its group adds its off-state capacitance and leakage
 at M1's gate. The switch's own gate (``xcore_switch_gate``) is a net of the equations. It
 reaches m1_off through the 100 kohm feed and is held at RF only by the switch's gate
-capacitance and the feed's own, so part of M1's gate swing appears on it. Taken as AC ground,
-it made the model's high-gain S21 0.06 dB low at 2.45 GHz with the bypass in the equations
-(model bench at tt on a flat netlist of the leaf cells' schematics with every finger an
-instance). As a net it leaves 0.02 dB.
+capacitance and the feed's own, so part of M1's gate swing appears on it. With the net taken
+as AC ground instead, the model's high-gain S21 at 2.45 GHz was 0.022 dB below the
+transistors', against 0.014 dB with the net (model bench at tt, schematic run on the leaf
+cells).
 
 The bypass's gates are nets of the equations for the same reason, since their 50 kohm feeds
-let each gate ride its channel at RF. The feeds' other ends, bypass_on, bypass_off and m1_off,
-are driven by logic gates and are AC ground.
+let each gate ride its channel at RF. The other ends of the feeds and of the divider,
+bypass_on and m1_off, are driven by logic gates and are AC ground.
 
 Gain states
 ~~~~~~~~~~~
 
 The equations have two states with the same nets and elements. In high gain every transistor
 group and resistor takes the Y-parameters of its operating point with LG low. The bypass is
-then off. Its series switches add their off-state capacitance at RFIN and out, and the shunt
-holds the middle node to channel_bias, which the hold capacitors keep near AC ground, so the
-bypass stays in the equations. Without it the model's S21 at 5.25 GHz was 0.42 dB below the
-transistors' (model bench at tt on the leaf cells' schematics).
+then off, with bypass_on, channel_bias and the channel nodes at VSS. Its series switches add
+their off-state capacitance at RFIN and out, and the 0.3 pF holds the middle node between
+them, so the bypass stays in the equations. With both DC blocks taken out of the high-gain
+equations, the model's S21 at 5.25 GHz was 0.40 to 0.52 dB below the transistors' over the
+four corners (0.45 dB at tt), evaluated on the parameters of the schematic runs below.
+
 In low gain every group and resistor takes the Y-parameters of its operating point with LG
 high. M1's gate is grounded through the gate switch, M1 and M2 are off, and the two
 series switches join RFIN to out. You select the state with ``Model(parameters,
@@ -137,14 +136,17 @@ nonlinear currents.
 A bypass switch needs a third control, because its gate rides the channel while the channel
 swings against the body. It sits at zero Vds, where its second-order terms nearly cancel, so
 its third-order terms are hard to resolve. The bypass alone between two 50 ohm ports gave
-+22.4 dBm at 2.45 GHz in a transient of its transistors with two -4 dBm tones. In the
-equations with only the bypass left, a degree 5 fit of its currents swept over 0.1 V gave
-+29.8 dBm, and the small-signal conductances over a 3 by 3 by 3 grid of bias, 10 mV apart on
-each terminal, gave +24.1 dBm. The switches' current series therefore comes from that grid,
-and their charges from its capacitances. Their third-order terms still depend on the grid. In
-the whole circuit a 5 mV grid moved the bypass part from +30.7 to +26.5 dBm at 2.45 GHz, but
-the low-gain intercept by only 0.3 dB, because the follower sets it. These figures are at tt
-on the leaf cells' schematics.
++22.7 dBm at 2.45 GHz in a transient of its transistors with two -4 dBm tones 20 MHz apart.
+In the equations with only the bypass left, a degree 5 fit of its currents swept over 0.1 V
+on each terminal gave +29.8 dBm, and the small-signal conductances over a 3 by 3 by 3 grid of
+bias, 10 mV apart on each terminal, gave +24.1 dBm. The switches' current series therefore
+comes from that grid, and their charges from its capacitances. Their third-order terms still
+depend on the grid. In the whole circuit a 5 mV grid moved the bypass part from +30.8 to
++26.6 dBm at 2.45 GHz, but the low-gain intercept by only 0.3 dB, because the follower sets
+it. These figures are from schematic runs at tt on the leaf cells, the model's parameters
+coming from ``python3 -m model.bench`` as under Schematic runs below. At the other corners
+the grid gave the bypass alone +17.5, +17.5 and +30.5 dBm at slow_cold, slow_hot and
+fast_cold, against +17.2, +17.5 and +27.4 dBm from the transient.
 
 Each group is measured once, in the state in which it is nonlinear. In high gain the parts are
 the core (M1, M2) and the follower (M3, M4). In low gain they are the bypass (xs1, xs2, at
@@ -152,7 +154,8 @@ the low-gain operating point) and the follower. M1 and M2 carry no signal curren
 and are left linear, since their part alone, measured at the low-gain operating point, gave
 +40.8 and +38.6 dBm at tt. The follower keeps its high-gain series, because its bias moves
 only by the supply wire's drop (2.5 mV at tt). Its series measured again at the low-gain
-operating point raised the low-gain intercept by 0.09 dB in both bands.
+operating point raised the low-gain intercept by 0.04 dB in both bands. These figures are
+from schematic runs at tt as well.
 
 Two tones 20 MHz apart are carried through the nodal equations to the third order. The
 second-order currents at the difference and at twice the lower tone return through the
@@ -295,37 +298,52 @@ On the five extracted leaf cells with estimated wiring between them (commit 8fe2
 agreement was the same: S21 within 0.02 dB, IIP3 0.03 to 0.57 dB above the transistors' of
 the Linearity page, the noise figure 0.01 to 0.06 dB below, and the rise 0 to 8% high.
 
-Low gain
-~~~~~~~~
+Schematic runs
+~~~~~~~~~~~~~~
 
-The drawn top cell with the bypass is not extracted in these runs. They are on the schematics
-of the seven leaf cells, the model's from ``python3 -m model.bench`` with SIGNOFF_NETLIST
-naming a file of those cells and the environment set for each corner. The transistors' S21
-comes from the bench's own S-parameter run in low gain (``circuit_lg.s2p``). Their IIP3 comes
-from a two-tone transient of the whole circuit in the way of the linearity bench (40 ns to
-settle, one 20 MHz period transformed, 4 ps steps) with low_gain set to 1 and two -15 dBm
-tones 20 MHz apart.
+The drawn top cell with the bypass is not extracted yet, so the figures below are schematic
+runs on the seven leaf cells (lna_core, sf_buffer, bias_gen, power_detector, test_switch,
+mode_control and bypass). The model's come from ``python3 -m model.bench`` with
+SIGNOFF_NETLIST naming one file of those cells, SIGNOFF_HEADER naming the header that signoff
+writes for the corner, and the other SIGNOFF variables set to match. The transistors' S21
+comes from the bench's own S-parameter runs (``circuit.s2p`` and ``circuit_lg.s2p``). Their
+low-gain IIP3 comes from a two-tone transient of the whole circuit in the way of the
+linearity bench (40 ns to settle, one 20 MHz period transformed, 4 ps steps) with low_gain
+set to 1 and two -15 dBm tones 20 MHz apart.
 
 ===========  =================  =================  ===================  ===================
-Corner       S21 2.45 GHz       S21 5.25 GHz       IIP3 2.45 GHz        IIP3 5.25 GHz
+Low gain     S21 2.45 GHz       S21 5.25 GHz       IIP3 2.45 GHz        IIP3 5.25 GHz
              model / circuit    model / circuit    model / circuit      model / circuit
 ===========  =================  =================  ===================  ===================
-tt           -6.30 / -6.29 dB   -5.43 / -5.42 dB   +15.5 / +14.4 dBm    +14.5 / +13.6 dBm
-slow_cold    -7.94 / -7.93 dB   -6.63 / -6.63 dB   +11.7 / +10.6 dBm    +10.6 / +9.5 dBm
-slow_hot     -7.56 / -7.55 dB   -6.25 / -6.24 dB   +15.1 / +13.7 dBm    +14.2 / +12.8 dBm
-fast_cold    -5.74 / -5.73 dB   -5.86 / -5.85 dB   +15.3 / +14.2 dBm    +15.1 / +14.2 dBm
+tt           -6.29 / -6.28 dB   -5.41 / -5.41 dB   +15.5 / +14.4 dBm    +14.5 / +13.6 dBm
+slow_cold    -7.92 / -7.91 dB   -6.61 / -6.60 dB   +11.7 / +10.6 dBm    +10.6 / +9.5 dBm
+slow_hot     -7.59 / -7.58 dB   -6.27 / -6.27 dB   +15.1 / +13.7 dBm    +14.2 / +12.8 dBm
+fast_cold    -5.72 / -5.70 dB   -5.83 / -5.83 dB   +15.2 / +14.2 dBm    +15.1 / +14.1 dBm
 ===========  =================  =================  ===================  ===================
 
-S21 agrees within 0.02 dB in low gain. The high-gain S21 of the same runs agrees within
-0.02 dB at 2.45 GHz and 0.03 dB at 5.25 GHz, where the model is 0.019 to 0.025 dB above.
+===========  =================  =================
+High gain    S21 2.45 GHz       S21 5.25 GHz
+             model / circuit    model / circuit
+===========  =================  =================
+tt           13.26 / 13.28 dB   10.24 / 10.22 dB
+slow_cold    10.62 / 10.63 dB   8.24 / 8.22 dB
+slow_hot     12.34 / 12.34 dB   10.01 / 9.99 dB
+fast_cold    13.56 / 13.58 dB   9.61 / 9.59 dB
+===========  =================  =================
+
+S21 agrees within 0.02 dB in low gain, where the model is 0.004 to 0.018 dB below. In high
+gain it agrees within 0.02 dB at 2.45 GHz, where the model is 0.008 to 0.017 dB below, and
+within 0.03 dB at 5.25 GHz, where it is 0.018 to 0.026 dB above.
+
 The model's low-gain IIP3 is 0.9 to 1.4 dB above the transistors'. Most of that is the
-follower's. With both series switches replaced by 15.82 ohm resistors (their on-resistance
-at tt) and the shunt left out, in the transistors and in the model alike, the model was 0.8
-and 0.6 dB above at tt (+15.8 against +15.0 dBm at 2.45 GHz and +14.4 against +13.9 dBm at
-5.25 GHz). In high gain at tt the model gave -6.5 and -2.1 dBm against -6.6 and -3.1 dBm
-from the linearity bench's deck on the same schematics. The transistors' low-gain figures
-hold with level and spacing. At tt they were +13.8 and +13.6 dBm with -20 dBm tones, and
-+14.2 and +13.5 dBm with -15 dBm tones 70 MHz apart.
+follower's. With both series switches replaced by 15.77 ohm resistors (their on-resistance
+at tt) in the transistors, the whole circuit gave +15.0 and +13.9 dBm at tt, against +15.8
+and +14.5 dBm for the model's follower part alone with the bypass linear, 0.8 and 0.6 dB
+above. In high gain at tt the model gave -6.5 and -2.1 dBm against -6.7 and -3.2 dBm from
+the linearity bench's deck on the same schematics. The transistors' low-gain figures hold
+with level and spacing. At tt they were +13.8 and +13.5 dBm with -20 dBm tones, and +14.2 and
++13.4 dBm with -15 dBm tones 70 MHz apart (two 70 MHz periods transformed, so that every
+tone and product holds whole cycles).
 
 Run time
 ~~~~~~~~
@@ -333,7 +351,6 @@ Run time
 Before the low-gain state, the model bench took 15 to 19 s of CPU in ngspice and 20 to 25 s
 for the whole command at each corner on the extracted top cell. The low-gain state adds an
 operating point and an S-parameter sweep to the circuit deck, a second device deck without
-noise runs, and the switches' bias grids. With it, the model took 6.0 to 6.8 s of CPU in
-ngspice and 6.0 to 6.5 s of wall time for the whole command at each corner on the leaf
-cells' schematics, and 24.8 s of CPU in ngspice and 22.5 s of wall time at tt on a flat
-netlist of them with every finger an instance. A run with ``--schematic`` works the same way.
+noise runs, and the switches' bias grids. With it, the model took 7.6 to 9.6 s of CPU in
+ngspice and 6.5 to 8.5 s of wall time for the whole command at each corner in the schematic
+runs above. A run with ``--schematic`` works the same way.

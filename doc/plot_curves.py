@@ -18,6 +18,9 @@ BANDS_GHZ = ((2.40, 2.4835), (5.15, 5.35))
 CENTRES_GHZ = (2.45, 5.25)
 LIMIT_ROWS = ("s21_2g45", "s21_5g25", "s11_low_band", "s11_high_band", "notch_frequency",
               "nf_2g45", "nf_5g25", "detector_2g45", "detector_5g25")
+LOW_GAIN_ROWS = {"lg_s21_2g45": ("min", "max"), "lg_s21_5g25": ("min", "max"),
+                 "lg_s11_low_band": ("max",), "lg_s11_high_band": ("max",)}
+PARAMETERS = {"S11": (0, 0), "S21": (1, 0), "S12": (0, 1), "S22": (1, 1)}
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red",
            "fast_cold": "tab:green"}
 
@@ -115,22 +118,40 @@ def netlist_source(run_folder):
     return "partly extracted"
 
 
-def read_limits(path):
-    """Return {row: (min, max)} and {corner: description} from the locked limits."""
+def spec_rows(path, names):
+    """Return {row: (min, max)} of the named [[spec]] rows and the whole table of a TOML file."""
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except FileNotFoundError:
+        raise CurveFileError(f"{path}: missing") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CurveFileError(f"{path}: unreadable: {error}") from None
     rows = {row.get("name"): (row.get("min"), row.get("max")) for row in table.get("spec", [])}
-    missing = [name for name in LIMIT_ROWS if name not in rows]
+    missing = [name for name in names if name not in rows]
     if missing:
         raise CurveFileError(f"{path}: no rows {', '.join(missing)}")
+    return {name: rows[name] for name in names}, table
+
+
+def read_limits(path):
+    """Return {row: (min, max)} and {corner: description} from the locked limits."""
+    rows, table = spec_rows(path, LIMIT_ROWS)
     corners = {}
     for corner in table.get("corner", []):
         corners[corner["name"]] = (f"{corner['name']} ({corner['process']}, {corner['vdd']:g} V, "
                                    f"{corner['temp']:g} \u00b0C)")
     return rows, corners
+
+
+def read_low_gain_limits(path):
+    """Return {row: (min, max)} of the project's low-gain rows, each holding the bounds drawn."""
+    rows, _ = spec_rows(path, LOW_GAIN_ROWS)
+    for name, sides in LOW_GAIN_ROWS.items():
+        for side in sides:
+            if rows[name][("min", "max").index(side)] is None:
+                raise CurveFileError(f"{path}: row {name} has no {side}")
+    return rows
 
 
 class Runs:
@@ -176,6 +197,23 @@ def band_limits(axes, levels, label):
                     label=label if index == 0 else None)
 
 
+def bound_label(kind, levels):
+    """Word a limit at each band centre, naming both levels only when they differ."""
+    text = f"{levels[0]:g}" if levels[0] == levels[1] else f"{levels[0]:g} and {levels[1]:g}"
+    return f"limit: {kind} {text} dB at 2.45 and 5.25 GHz"
+
+
+def draw_corners(axes, curves, corners, parameter, low, high, style="-", labelled=True):
+    """Draw one S-parameter in dB from low to high GHz, one line a corner."""
+    row, column = PARAMETERS[parameter]
+    for corner, (frequency, s) in curves.items():
+        ghz = frequency/1e9
+        keep = (ghz >= low) & (ghz <= high)
+        db = 20*np.log10(np.abs(s[keep, row, column]))
+        axes.plot(ghz[keep], db, style, color=COLOURS.get(corner), lw=1.2,
+                  label=corners[corner] if labelled else None)
+
+
 def corner_list(corners):
     names = list(corners)
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
@@ -200,17 +238,13 @@ def plot_sparameters(curves, limits, corners, source, low, high, name, out):
     s11_max = [limits["s11_low_band"][1], limits["s11_high_band"][1]]
     notch_low, notch_high = limits["notch_frequency"]
     paths = []
-    for parameter, index in (("S21", (1, 0)), ("S11", (0, 0))):
+    for parameter in ("S21", "S11"):
         figure, axes = plt.subplots(figsize=(6.4, 4.2))
         shade_bands(axes)
         if parameter == "S21":
             axes.axvspan(notch_low, notch_high, color="grey", alpha=0.15, lw=0,
                          label=f"notch window, {notch_low:g} to {notch_high:g} GHz")
-        for corner, (frequency, s) in curves.items():
-            ghz = frequency/1e9
-            keep = (ghz >= low) & (ghz <= high)
-            db = 20*np.log10(np.abs(s[keep, index[0], index[1]]))
-            axes.plot(ghz[keep], db, color=COLOURS.get(corner), lw=1.2, label=corners[corner])
+        draw_corners(axes, curves, corners, parameter, low, high)
         if parameter == "S21":
             centre_limits(axes, s21_min, "^", f"limit: at least {min(s21_min):g} dB at "
                           "2.45 and 5.25 GHz")
@@ -221,6 +255,71 @@ def plot_sparameters(curves, limits, corners, source, low, high, name, out):
         axes.set_ylabel(f"{parameter} (dB)")
         path = Path(out) / f"{parameter.lower()}_{name}.png"
         title = (f"{parameter} from {low:g} to {high:g} GHz\n{source.capitalize()}, "
+                 f"at {corner_list(curves)}")
+        finish(axes, figure, title, path)
+        paths.append(path)
+    return paths
+
+
+def plot_low_gain(curves, rows, corners, source, out):
+    """Plot S21 and S11 in low gain from 2 to 6 GHz against the project's low-gain rows."""
+    s21_min = [rows["lg_s21_2g45"][0], rows["lg_s21_5g25"][0]]
+    s21_max = [rows["lg_s21_2g45"][1], rows["lg_s21_5g25"][1]]
+    s11_max = [rows["lg_s11_low_band"][1], rows["lg_s11_high_band"][1]]
+    paths = []
+    for parameter in ("S21", "S11"):
+        figure, axes = plt.subplots(figsize=(6.4, 4.2))
+        shade_bands(axes)
+        draw_corners(axes, curves, corners, parameter, 2, 6)
+        if parameter == "S21":
+            centre_limits(axes, s21_min, "^", bound_label("at least", s21_min))
+            centre_limits(axes, s21_max, "v", bound_label("at most", s21_max))
+            # leave room under the curves, where the legend goes
+            bottom, top = axes.get_ylim()
+            axes.set_ylim(bottom - 0.4*(top - bottom), top)
+        else:
+            band_limits(axes, s11_max, f"limit: at most {max(s11_max):g} dB over each band")
+        axes.set_xlim(2, 6)
+        axes.set_xlabel("Frequency (GHz)")
+        axes.set_ylabel(f"{parameter} (dB)")
+        path = Path(out) / f"{parameter.lower()}_zoom_lg.png"
+        title = (f"{parameter} in low gain (LG high) from 2 to 6 GHz\n{source.capitalize()}, "
+                 f"at {corner_list(curves)}")
+        finish(axes, figure, title, path)
+        paths.append(path)
+    return paths
+
+
+def plot_both_gains(high_gain, low_gain, corners, source, parameter, out):
+    """Plot one S-parameter from 2 to 6 GHz in high gain (solid) and low gain (dashed)."""
+    figure, axes = plt.subplots(figsize=(8.4, 4.2))
+    shade_bands(axes)
+    draw_corners(axes, high_gain, corners, parameter, 2, 6)
+    draw_corners(axes, low_gain, corners, parameter, 2, 6, style="--", labelled=False)
+    axes.plot([], [], "-", color="grey", lw=1.2, label="high gain")
+    axes.plot([], [], "--", color="grey", lw=1.2, label="low gain")
+    axes.set_xlim(2, 6)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel(f"{parameter} (dB)")
+    path = Path(out) / f"{parameter.lower()}_zoom_gains.png"
+    title = (f"{parameter} in high and low gain from 2 to 6 GHz\n{source.capitalize()}, "
+             f"at {corner_list(high_gain)}")
+    finish(axes, figure, title, path, outside=True)
+    return path
+
+
+def plot_power_down(curves, corners, source, out):
+    """Plot S21 and S11 in power-down from 2 to 6 GHz."""
+    paths = []
+    for parameter in ("S21", "S11"):
+        figure, axes = plt.subplots(figsize=(6.4, 4.2))
+        shade_bands(axes)
+        draw_corners(axes, curves, corners, parameter, 2, 6)
+        axes.set_xlim(2, 6)
+        axes.set_xlabel("Frequency (GHz)")
+        axes.set_ylabel(f"{parameter} (dB)")
+        path = Path(out) / f"{parameter.lower()}_zoom_pd.png"
+        title = (f"{parameter} in power-down (EN low) from 2 to 6 GHz\n{source.capitalize()}, "
                  f"at {corner_list(curves)}")
         finish(axes, figure, title, path)
         paths.append(path)
@@ -280,11 +379,14 @@ def main(argv=None):
     parser.add_argument("--out", default=ROOT / "build" / "curves" / "plots",
                         help="folder for the PNG files")
     parser.add_argument("--limits", default=ROOT / "signoff" / "dualband_lna.limits.toml")
+    parser.add_argument("--rows", default=ROOT / "signoff" / "dualband_lna.toml",
+                        help="configuration holding the project's low-gain rows")
     options = parser.parse_args(argv)
 
     try:
-        print(f"== limits from {options.limits}")
+        print(f"== limits from {options.limits} and {options.rows}")
         limits, corners = read_limits(options.limits)
+        low_gain_limits = read_low_gain_limits(options.rows)
         runs = Runs(options.runs)
         Path(options.out).mkdir(parents=True, exist_ok=True)
 
@@ -294,6 +396,12 @@ def main(argv=None):
                 for corner in CORNERS}
         zoom = {corner: read_touchstone(runs.file("sparam_sweep", corner, "sparam_zoom.s2p"))
                 for corner in CORNERS}
+        zoom_low_gain = {corner: read_touchstone(runs.file("sparam_sweep", corner,
+                                                           "sparam_zoom_lg.s2p"))
+                         for corner in CORNERS}
+        zoom_power_down = {corner: read_touchstone(runs.file("sparam_sweep", corner,
+                                                             "sparam_zoom_pd.s2p"))
+                           for corner in CORNERS}
         noise = {corner: read_noise_figure(runs.file("noise_sweep", corner, "noise_figure.txt"))
                  for corner in CORNERS}
         detector = {corner: read_detector_rise(runs.file("detector_sweep", corner,
@@ -304,6 +412,10 @@ def main(argv=None):
         print(f"== plots of the {source} into {options.out}")
         plot_sparameters(wide, limits, corners, source, 0.1, 15, "wide", options.out)
         plot_sparameters(zoom, limits, corners, source, 2, 6, "zoom", options.out)
+        plot_low_gain(zoom_low_gain, low_gain_limits, corners, source, options.out)
+        for parameter in ("S22", "S12"):
+            plot_both_gains(zoom, zoom_low_gain, corners, source, parameter, options.out)
+        plot_power_down(zoom_power_down, corners, source, options.out)
         plot_noise(noise, limits, corners, source, options.out)
         plot_detector(detector, limits, corners, source, options.out)
     except CurveFileError as error:

@@ -75,7 +75,7 @@ proc draw_top {name full} {
 
     # Join the core's RFIN to the bypass's trunk, which carries it to the bottom edge
     rect metal7 -6 -91 6 -86
-    edge_pin RFIN -6 -191 6 -187
+    edge_pin RFIN -6 -171 6 -167
 
     # Take the bypass's out stub up the left side to the out line on TopMetal2
     # Metal5 carries it past m1_off's Metal4 line to the core, and Metal4 runs under the
@@ -160,8 +160,8 @@ proc draw_top {name full} {
     via_stack -67.87 164.6 3 4
 
     # Take the core's VSS down to its pin and up under the VDD strap to the blocks
-    rect metal7 46 -191 54 -2.4
-    edge_pin VSS 46 -191 54 -187
+    rect metal7 46 -171 54 -2.4
+    edge_pin VSS 46 -171 54 -167
     rect metal7 37.5 -131 46 -113
     rect metal7 20 -2.4 52 1.6
     rect metal7 20 -2.4 28 53
@@ -244,10 +244,10 @@ proc draw_mode_lines {} {
     rect metal2 51.4 161.2 51.6 165.75
     join23 51.5 165.75
 
-    # Drop m1_off, bypass_on and bypass_off over mode_control's input tracks on Metal4, then
-    # run each left on Metal3 to a line of its own down the left edge
-    # The line furthest left turns highest, so no line crosses another.
-    foreach {x y left} {-49.455 170.75 -79.7 -59.055 169.95 -79.05 -55.855 169.15 -78.64} {
+    # Drop m1_off and bypass_on over mode_control's input tracks on Metal4, then run each left
+    # on Metal3 to a line of its own down the left edge
+    # The line further left turns higher, so the two never cross.
+    foreach {x y left} {-49.455 170.75 -79.7 -59.055 169.95 -79.05} {
         via_stack $x 180.3 3 4
         rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 180.5
         via_stack $x $y 3 4
@@ -259,11 +259,9 @@ proc draw_mode_lines {} {
     rect metal4 -79.7 -11.37 -47.6 -11.07
     via_stack -79.525 -11.22 3 4
 
-    # Take bypass_on and bypass_off down the left edge and in to the bypass's stubs
+    # Take bypass_on down the left edge and in to the bypass's stub
     rect metal3 -79.05 -93.9 -78.85 170.1
     rect metal3 -79.05 -93.9 -77.9 -93.5
-    rect metal3 -78.64 -92.3 -78.44 169.3
-    rect metal3 -78.64 -92.3 -77.9 -91.9
 
     # Bring LG in on the left edge and over to mode_control's right edge on Metal5
     edge_pin LG -80 150 -76 154

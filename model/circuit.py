@@ -18,8 +18,7 @@ CIRCUIT_FILES = ["ind_q12.spice", "lna_inductors.spice", "dualband_top.spice",
 NODES = ["rfin", "lg_in", "tank_in", "gate", "src", "xcore_mid", "xcore_cas", "out", "ld_in",
          "l2_in", "vdd", "xcore_damp", "xcore_switch_gate", "xbuffer_gate", "xbuffer_src",
          "rfout", "xdetector_gate", "ibias_buf", "det", "xbypass_inner_in", "xbypass_middle",
-         "xbypass_inner_out", "xbypass_gate_in", "xbypass_gate_out", "xbypass_gate_shunt",
-         "xbypass_channel_bias"]
+         "xbypass_inner_out", "xbypass_gate_in", "xbypass_gate_out", "xbypass_channel_bias"]
 
 # elements by the nets they join
 INDUCTORS = {
@@ -45,7 +44,6 @@ CAPACITORS = {
     "cblock_in": ("rfin", "xbypass_inner_in"),
     "cmiddle": ("xbypass_middle", "0"),
     "cblock_out": ("xbypass_inner_out", "out"),
-    "chold": ("xbypass_channel_bias", "0"),
 }
 RESISTORS = {
     "rb": ("gate", "ibias_core"),
@@ -57,7 +55,8 @@ RESISTORS = {
     "rg_detector": ("xdetector_gate", "ibias_det"),
     "rg_bypass_in": ("xbypass_gate_in", "bypass_on"),
     "rg_bypass_out": ("xbypass_gate_out", "bypass_on"),
-    "rg_bypass_shunt": ("xbypass_gate_shunt", "bypass_off"),
+    "rdivider_top": ("xbypass_channel_bias", "bypass_on"),
+    "rdivider_bottom": ("xbypass_channel_bias", "0"),
     "rchannel_in": ("xbypass_channel_bias", "xbypass_inner_in"),
     "rchannel_middle": ("xbypass_channel_bias", "xbypass_middle"),
     "rchannel_out": ("xbypass_channel_bias", "xbypass_inner_out"),
@@ -74,7 +73,6 @@ TRANSISTORS = {
     "mgsw": ("xcore_switch_gate", "gate", "0"),
     "ms1": ("xbypass_gate_in", "xbypass_inner_in", "xbypass_middle"),
     "ms2": ("xbypass_gate_out", "xbypass_middle", "xbypass_inner_out"),
-    "msh": ("xbypass_gate_shunt", "xbypass_middle", "xbypass_channel_bias"),
 }
 # nonlinear groups: the gain state whose operating point they are measured at, the terminals
 # their sweeps move, how far each way (V), the controls, and whether the current series comes

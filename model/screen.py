@@ -16,7 +16,7 @@ TONES = {"rise_2g45_mv": (2.45e9, -25.0), "rise_5g25_mv": (5.25e9, -25.0),
          "rise_3g3_mv": (3.3e9, -10.0), "rise_3g9_mv": (3.9e9, -10.0)}
 CHUNK = 200
 # bypass capacitors, drawn after every other element
-BYPASS_CAPACITORS = ("cblock_in", "cmiddle", "cblock_out", "chold")
+BYPASS_CAPACITORS = ("cblock_in", "cmiddle", "cblock_out")
 
 
 def random_dies(count, seed, spread=0.10, local=0.01):

@@ -356,8 +356,8 @@ def test_gain_step_through_the_detector(tmp_path, step_db):
     result = run_bench(tmp_path, "gain_step", "ideal_detector.spice",
                        low_gain_power=10 ** (-step_db / 10))
     for band, frequency in (("2g45", 2.45e9), ("5g25", 5.25e9)):
-        high = detector_rise_mv(-27, frequency, DETECTOR)
-        low = detector_rise_mv(-11, frequency, DETECTOR) * 10 ** (-step_db / 10)
+        high = detector_rise_mv(-31, frequency, DETECTOR)
+        low = detector_rise_mv(-15, frequency, DETECTOR) * 10 ** (-step_db / 10)
         assert result[f"rise_{band}_hg_mv"] == pytest.approx(high, rel=0.01)
         assert result[f"rise_{band}_lg_mv"] == pytest.approx(low, rel=0.01)
         assert result[f"step_{band}_db"] == pytest.approx(step_db, abs=0.1)
@@ -462,7 +462,7 @@ def test_linearity_without_distortion_gives_no_intercept(tmp_path):
 
 
 # available power of the compression bench's levels, and of its two tones, in dBm
-COMPRESSION_LEVELS = (-20, 3, 7, 11)
+COMPRESSION_LEVELS = (-20, -3, 3, 7, 11)
 COMPRESSION_TWO_TONE = -15
 
 

@@ -326,11 +326,21 @@ def test_every_element_of_the_equations_is_in_the_schematics(schematic):
         assert schematic.transistor(role), role
 
 
-def test_shunt_returns_to_the_held_channel_bias(schematic):
-    value, plates = schematic.capacitance("chold")
-    assert plates == 2
-    assert value == pytest.approx(1.8e-12, rel=0.01)
-    assert [element.name for element in schematic.transistor("msh")] == ["xbypass_xsh"]
+def test_divider_alone_sets_the_channel_bias(schematic):
+    assert [element.name for element in schematic.resistor("rdivider_top")] == ["xbypass_xrtop"]
+    assert [element.name for element in schematic.resistor("rdivider_bottom")] == ["xbypass_xrbot"]
+    devices = [element.name for element in schematic.elements
+               if element.kind.startswith("sg13_lv") and "xbypass_channel_bias" in element.nets]
+    assert devices == []
+
+
+def test_middle_is_held_by_its_capacitor_alone(schematic):
+    value, plates = schematic.capacitance("cmiddle")
+    assert plates == 1
+    assert value == pytest.approx(0.3e-12, rel=0.02)
+    devices = [element.name for element in schematic.elements
+               if element.kind.startswith("sg13_lv") and "xbypass_middle" in element.nets]
+    assert sorted(devices) == ["xbypass_xs1", "xbypass_xs2"]
 
 
 # gain states of the equations
@@ -416,15 +426,14 @@ def test_low_gain_intercept_of_a_cubic_switch():
     assert intercept["cascade"] == pytest.approx(intercept["bypass"], abs=1e-9)
 
 
-def test_shunt_holds_the_middle_through_the_hold_capacitors():
-    # series switches left on in high gain, so that only the shunt stops the signal
+def test_middle_capacitor_holds_the_middle():
+    # series switches left on in high gain, so that only the middle's capacitor stops the signal
     parameters = bypass_parameters(conductance=0.1)
     for role in ("ms1", "ms2"):
         parameters["devices"][role] = {"y": constant_y(link(3, 1, 2, 0.1))}
-    parameters["devices"]["msh"] = {"y": constant_y(link(3, 1, 2, 1.0))}
     model = Model(parameters)
     floating = abs(model.s21(model.response([2.45e9])[0, 0]))
-    parameters["capacitors_f"]["chold"] = 1e-6
+    parameters["capacitors_f"]["cmiddle"] = 1e-6
     held = abs(model.s21(model.response([2.45e9])[0, 0]))
     assert floating == pytest.approx(100 / 120, rel=0.01)
     assert held < 0.05

@@ -23,7 +23,6 @@ rbypass_middle xbypass_middle VSS 1meg
 rbypass_out xbypass_inner_out VSS 1meg
 rbypass_gate_in xbypass_gate_in VSS 1meg
 rbypass_gate_out xbypass_gate_out VSS 1meg
-rbypass_gate_shunt xbypass_gate_shunt VSS 1meg
 .ends
 
 .subckt dualband_lna RFIN RFOUT TEST TEST_EN EN LG VDD VSS
