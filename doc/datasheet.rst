@@ -4,28 +4,31 @@ Dual-band LNA datasheet
 The IP is a concurrent dual-band low-noise amplifier for an 802.11a/b/g access-point chip
 on IHP SG13G2. It amplifies 2.40 to 2.4835 GHz and 5.15 to 5.35 GHz at the same time from
 one 50 ohm input into one 50 ohm output, with a notch between the bands. It runs from
-1.2 V (1.08 to 1.32 V) over -40 to 85 C and takes 12.7 mW at typical. A test mode switches
+1.2 V (1.08 to 1.32 V) over -40 to 85 C and takes 12.6 mW at typical. A test mode switches
 a square-law detector on the LNA output to the TEST pin, so a wafer-sort tester can check
 the gain and the position of the bands with RF tones and a DC voltmeter. A low level on
-EN powers the amplifier down for the access point's own transmit bursts.
+EN powers the amplifier down for the access point's own transmit bursts. A high level on LG
+selects a low-gain mode for the strongest signals, about 18 to 20 dB below high gain.
 
 The core is an inductively degenerated cascode on sg13_lv MOS. A parallel L1-C1 tank in
 series with the gate of M1 matches both bands with one real part, and a series L2-C2
 branch at the cascode drain puts a zero of the load between the two gain peaks. A source
-follower drives RFOUT. A constant-gm bias with a start-up circuit feeds every block.
+follower drives RFOUT. A constant-gm bias with a start-up circuit feeds every block. In
+low gain M1's gate is grounded and a bypass of two NMOS switches between cap_cmim DC blocks
+carries RFIN to out, so the same follower drives RFOUT and the detector sees both gains.
 
 ::
 
-                Lg      L1 || C1               VDD: Ld + Rd, L2 - C2
-    RFIN --Cin--@---------@------- M1 gate           |
-                             lna_core ------ out ----+----> sf_buffer --Cout--> RFOUT
-                              |  Ls                  |
-                              @                      +--Cc--> power_detector --> det
-    bias_gen --ibias_core--> lna_core                                           |
-             --ibias_buf---> sf_buffer                     test_switch <--------+
-             --ibias_det---> power_detector                  |    ^---- irep (bias_gen)
-                                                           TEST <---- TEST_EN
-    EN --> mode_control --en_n--> every block (EN itself to bias_gen, test_switch)
+                 Lg      L1 || C1                  VDD: Ld + Rd, L2 - C2
+    RFIN -+-Cin--@---------@------- M1 gate            |
+          |                    lna_core ------- out ---+----> sf_buffer --Cout--> RFOUT
+          |                     |  Ls            |     |
+          |                     @                |     +--Cc--> power_detector --> det
+          +-- bypass: Ca - S1 - S2 - Cb ---------+                                 |
+    bias_gen --ibias_core--> lna_core                         test_switch <--------+
+             --ibias_buf---> sf_buffer                          |    ^---- irep (bias_gen)
+             --ibias_det---> power_detector                   TEST <---- TEST_EN
+    EN, LG --> mode_control --en_n, m1_off--> the blocks, --bypass_on--> bypass
     @ = inductor terminal, a pin of the drawn cell; the inductors are off-cell
 
 Pins
@@ -45,6 +48,8 @@ TEST_EN    in           high selects test mode; pulled low inside, so an open pi
                         normal mode
 EN         in           high turns the amplifier on, low is power-down; pulled low
                         inside, so an open pin is power-down
+LG         in           high selects low gain while EN is high; pulled low inside, so
+                        an open pin is high gain; EN low wins
 VDD        supply       1.2 V, 1.08 to 1.32 V
 VSS        ground       RF and DC ground
 lg_in      inductor     Lg from lg_in to tank_in
@@ -76,14 +81,21 @@ L2        9 nH     l2_in, VDD         series branch with C2, the load's zero (no
 Modes
 -----
 
-====  =======  ===========  ================  ==================================================
-EN    TEST_EN  Mode         Detector          TEST
-====  =======  ===========  ================  ==================================================
-1     0        normal       off, no current   irep, sourced into a tester holding 0.2 V
-1     1        test         on                det, read as DC with RF off and with each tone
-0     either   power-down   off, det held at  open: cut from det and irep, no current
-                            VSS
-====  =======  ===========  ================  ==================================================
+====  ====  =======  ============  ================  ==================================================
+EN    LG    TEST_EN  Mode          Detector          TEST
+====  ====  =======  ============  ================  ==================================================
+1     0     0        high gain     off, no current   irep, sourced into a tester holding 0.2 V
+1     1     0        low gain      off, no current   irep, sourced into a tester holding 0.2 V
+1     0/1   1        test          on                det, read as DC with RF off and with each tone, in
+                                                     either gain
+0     any   either   power-down    off, det held at  open: cut from det and irep, no current
+                                   VSS
+====  ====  =======  ============  ================  ==================================================
+
+In low gain M1's gate is grounded by the power-down gate switch, the replica is held off
+and the bypass is on; the follower and the bias loop run as in high gain, so the supply power
+falls by the core's share (Low-gain mode below). EN low wins over LG: in power-down the bypass
+is off too, and 0 dBm of transmitter leakage meets the same grounded gate as without LG.
 
 In power-down no block carries current: the bias loop is held at zero current, M1's gate
 is grounded by a switch of its own against the transmitter's leakage at RFIN, and the
@@ -397,6 +409,59 @@ Rise, -10 dBm at 3.9 GHz (mV)                 10.3     38.7       31.7      1.6
 M1's current follows the corner (2.76 mA at slow_cold against 5.09 mA at tt), because the
 constant-gm loop holds the gm of its own devices. The rows are met with that spread.
 
+Low gain
+--------
+
+LG high, with EN high, selects low gain; an open LG pin is high gain. Drive LG from a CMOS
+output at VDD; the benches drive it through 1 kohm with 1 ns edges. Switch to low gain when
+the input nears the high-gain compression below, -19 to -16 dBm at 2.45 GHz and -18 to
+-15 dBm at 5.25 GHz over the corners, less the signal's peak-to-average ratio: an OFDM
+client at the 802.11g maximum input level of -20 dBm, with its peaks about 10 dB above the
+mean, needs low gain.
+
+The low-gain rows are in the table above. Their worst figures over the four corners are S21
+-8.51 and -7.63 dB, a step from high gain of 18.82 and 17.09 dB, S11 -8.94 dB, mu 1.054, an
+input 1 dB compression of -0.72 and -1.70 dBm and an IIP3 of +10.0 and +8.4 dBm, all at
+2.45 and 5.25 GHz (slow_cold for all but mu, at fast_cold). The compression and IIP3 rows
+come from transients of the extracted transistors (the compression bench: one tone at five
+levels from -20 to +11 dBm and two tones at -15 dBm 35 MHz either side of the band centre).
+
+Input 1 dB compression in both gains, and IIP3 in low gain, with the model's IIP3 beside the
+transistors' (``make compression`` at commit 90556e9, transistors on the extracted top cell;
+the model's from the model bench of the sign-off run):
+
+=======================================  ======  =========  ========  =========
+Figure, 2.45 / 5.25 GHz                  tt      slow_cold  slow_hot  fast_cold
+=======================================  ======  =========  ========  =========
+P1dB in, high gain (dBm)                 -17.2   -19.0      -16.2     -17.9
+                                         -15.3   -18.0      -15.0     -15.1
+P1dB in, low gain (dBm)                  +3.6    -0.7       +3.4      +3.3
+                                         +2.2    -1.7       +2.1      +1.8
+IIP3, low gain, transistors (dBm)        +13.9   +10.0      +13.2     +13.4
+                                         +12.2   +8.4       +12.0     +12.0
+IIP3, low gain, model (dBm)              +14.9   +11.0      +14.2     +14.7
+                                         +13.1   +9.2       +12.7     +13.5
+=======================================  ======  =========  ========  =========
+
+The follower sets the low-gain compression: at slow_cold it carries 2.7 mA into 50 ohm, the
+least of the corners, and compresses first there. The model's low-gain IIP3 sits 0.7 to
+1.4 dB above the transistors', mostly in the follower's part (Model page).
+
+Other low-gain figures of the sign-off run, printed by the benches and held to no limit:
+
+=============================================  ======  =========  ========  =========
+Figure                                         tt      slow_cold  slow_hot  fast_cold
+=============================================  ======  =========  ========  =========
+Noise figure at 2.45 GHz (dB)                  10.16   10.85      12.19     8.72
+Noise figure at 5.25 GHz (dB)                  9.37    9.93       11.32     8.37
+Supply power (mW)                              6.50    3.29       5.65      7.05
+=============================================  ======  =========  ========  =========
+
+The noise figure misses the 10 dB aimed at by up to 2.2 dB at slow_hot (signoff/pending). In
+low gain no stage with gain sits ahead of the follower, so the load's Rd and the follower's
+own noise reach RFOUT behind the bypass's loss. At the input level where the receiver
+switches, near -20 dBm, the signal then sits about 70 dB above the noise in 20 MHz.
+
 Power-down
 ----------
 
@@ -424,7 +489,8 @@ margin. With 0 dBm of the transmitter's own signal at RFIN in power-down, M1's g
 by its own switch and no device sees more than VDD.
 
 A -30 dBm tone through each edge of EN (``make edges``: the edge_tones bench on the
-extracted top cell at the four corners, commit ea384ba, one 1.6 us transient a band with
+extracted top cell at the four corners, commit ea384ba, before the low-gain mode was built and
+not run again since, one 1.6 us transient a band with
 EN falling at 0.1 us and rising at 0.6 us, the gain taken in 8 ns windows every 4 ns). The
 fall is the time until the gain is 20 dB under its level before the edge, and the rise the
 time until it is within 1 dB of its final level, both counted from the edge and rounded up
@@ -446,16 +512,52 @@ The gain with a tone agrees with the power_down bench's wake-up on bias currents
 levels (0.19 to 0.31 us). The on gain is the transient's, within 0.5 dB of S21 from the
 sparam bench.
 
+Output match and isolation
+--------------------------
+
+The sparam bench prints S22 and S12 in each gain and S11 and S21 in power-down at every
+corner, with no limit (same run as the table above, extracted top cell):
+
+=====================================  =============  =============  =============  =============
+Figure, 2.45 / 5.25 GHz (dB)           tt             slow_cold      slow_hot       fast_cold
+=====================================  =============  =============  =============  =============
+S22, high gain                         -6.39 / -7.03  -8.68 / -9.98  -6.99 / -7.84  -6.02 / -6.49
+S22, low gain                          -6.32 / -6.23  -8.53 / -7.90  -6.90 / -6.74  -5.95 / -5.92
+S12, high gain                         -66.5 / -48.1  -73.2 / -46.4  -69.0 / -47.8  -64.3 / -48.2
+S12, low gain                          -36.4 / -28.4  -39.5 / -26.9  -38.5 / -28.8  -34.5 / -28.7
+S11, power-down                        -2.00 / -4.59  -2.05 / -3.82  -2.16 / -4.05  -1.96 / -6.63
+S21, power-down                        -60.2 / -46.0  -60.7 / -45.9  -60.8 / -46.1  -59.7 / -46.4
+=====================================  =============  =============  =============  =============
+
+The output is the follower's source, about 1/gm = 17 ohm at tt, behind Cout. Against 50 ohm
+that is a reflection of (50 - 17) / (50 + 17) = 0.49, S22 near -6.2 dB, as printed; at the
+slow corners the follower's smaller gm brings 1/gm nearer 50 ohm, and S22 falls to -8.7 dB. Into an exact 50 ohm load S22 costs
+nothing: S21 already counts the power delivered. Into a load that is itself off 50 ohm, for
+instance a filter with -10 dB of return loss (0.32), the two reflections make the gain ripple
+by 20 log10(1 +- 0.49 x 0.32), +1.3 / -1.5 dB over frequency, by hand. Raising S22 to -10 dB
+needs a source of 26 ohm: 9 ohm of series resistance at the follower's output would do it at
+the same power, and would lower S21 by 20 log10((50/76) / (50/67)), 1.1 dB, while the
+follower's swing for a given input falls with the gain, so the input-referred IIP3 would rise
+by about as much. Lowering the follower's gm to 1/26 S instead would cut its current to about
+0.4 of today's (gm goes as the square root of the current in strong inversion), saving about
+3 mW at tt, but would cost the same 1.1 dB of S21 and would lower the follower's compression
+with its current. Neither was built; the figures are by hand.
+
+In power-down RFIN is nearly reflective (S11 -2 dB at 2.45 GHz), since the grounded gate
+leaves the input network a reactance, and RFOUT sees the off follower. In low gain S12 rises
+to about -36 / -28 dB at tt, because the bypass is a passive path from RFIN to out.
+
 Curves
 ------
 
-The curves come from ``make curves`` at commit 5e0467f, with the power-down mode built, on
-the extracted top cell with its inductor models: the sparam_sweep and noise_sweep decks at the four corners, and the
-detector_sweep deck at tt and slow_hot, each power a transient from the operating point.
-``doc/plot_curves.py`` draws them into ``build/curves/plots``, and the four PNG files below
-are copies of s21_wide, s11_zoom, noise_figure and detector_rise from that run. The sweeps
-repeat the sign-off benches at the band centres (S21 13.56 and 12.42 dB, NF 2.16 and
-3.19 dB, rises 33.3 and 27.9 mV at tt).
+The curves come from ``make curves`` at commit 90556e9, with the low-gain mode built, on the
+extracted top cell with its inductor models: the sparam_sweep and noise_sweep decks at the
+four corners, and the detector_sweep deck at tt and slow_hot, each power a transient from the
+operating point. ``doc/plot_curves.py`` draws them into ``build/curves/plots``, and the PNG
+files below are copies of s21_wide, s11_zoom, noise_figure, detector_rise, s21_zoom_lg,
+s11_zoom_lg, s22_zoom_gains, s12_zoom_gains, s21_zoom_pd and s11_zoom_pd from that run. The
+sweeps repeat the sign-off benches at the band centres (S21 13.10 and 11.70 dB, NF 2.22 and
+3.28 dB, rises 30.2 and 23.5 mV at tt in high gain).
 
 .. image:: datasheet_s21.png
 
@@ -465,25 +567,47 @@ repeat the sign-off benches at the band centres (S21 13.56 and 12.42 dB, NF 2.16
 
 .. image:: datasheet_detector_rise.png
 
+Low gain (LG high):
+
+.. image:: datasheet_s21_zoom_lg.png
+
+.. image:: datasheet_s11_zoom_lg.png
+
+Output match and reverse isolation in both gains:
+
+.. image:: datasheet_s22_zoom_gains.png
+
+.. image:: datasheet_s12_zoom_gains.png
+
+Power-down (EN low):
+
+.. image:: datasheet_s21_zoom_pd.png
+
+.. image:: datasheet_s11_zoom_pd.png
+
 Layout
 ------
 
 .. image:: dualband_top_layout.png
 
-The drawn cell is 386 by 300 um (115,800 um2) without the inductors. layout/dualband_top.tcl
-places the six leaf cells, each drawn by its own script, and wires them; mode_control
-(24 by 13 um) sits near the left edge, above the pin EN. The RF path runs up the cell from RFIN at the bottom edge through the core,
-out and the follower to RFOUT at the top edge. The inductor terminals sit on TopMetal2 at
-the left edge. The same script draws lna_rf_top, the cell without the detector and test
-switch, with the same placement and the same wiring of out, which the loading rows compare
-against. The picture is made by ``layout/plot_layout.py`` from ``build/gds/dualband_top.gds``
-at commit a9764ad, with the power-down mode drawn.
+The drawn cell is 386 by 381 um (147,200 um2) without the inductors. layout/dualband_top.tcl
+places the seven leaf cells, each drawn by its own script, and wires them; mode_control
+(40 by 13 um) sits near the left edge, above the pins EN and LG, and the bypass (120 by
+80 um) sits below the core, between RFIN at the bottom edge and a Metal4 riser up to out.
+The RF path runs up the cell from RFIN through the core, out and the follower to RFOUT at
+the top edge. The inductor terminals sit on TopMetal2 at the left edge. The same script
+draws lna_rf_top, the cell without the detector and test switch, with the same placement and
+the same wiring of out, which the loading rows compare against. The picture is made by
+``layout/plot_layout.py`` from ``build/gds/dualband_top.gds`` at commit 90556e9, with the
+low-gain mode drawn.
 
 Linearity
 ---------
 
 IIP3 is from the model, which carries the power series of M1, M2, M3 and M4 from DC sweeps
 at their operating points through the circuit's equations (Model page). Its worst figure
-is -9.37 and -8.69 dBm at 2.45 and 5.25 GHz at slow_cold, against -12 dBm. Two-tone
-transients of the transistors (the linearity bench, -35 dBm a tone) agree within 0.5 dB at
-every corner in both bands (Model page, on the extracted top cell at commit 373cdb6).
+in the sign-off run above is -9.27 and -8.42 dBm at 2.45 and 5.25 GHz at slow_cold, against
+-12 dBm. Two-tone transients of the transistors (the linearity bench, -35 dBm a tone) agreed
+within 0.5 dB at every corner in both bands on the extracted top cell at commit 373cdb6,
+before the power-down and low-gain modes (Model page); the linearity bench was not run again
+since. The low-gain compression and intercept are in Low gain above.

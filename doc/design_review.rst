@@ -352,14 +352,18 @@ the current figures.
        VDD plus the signal.
      - high
      - Every bypass gate is fed through 50 kohm, so it rides its channel,
-       and the channel is held near a quarter of VDD.
+       and in low gain an rppd divider on bypass_on (78 and 20 kohm) holds
+       the channel near a fifth of VDD through 40 kohm feeds.
      - row overstress_lg; row lg_switch, which watches the gate nodes.
    * - 39
      - The off bypass conducts in power-down on the negative half of 0 dBm
        at RFIN and rectifies toward out.
      - medium
-     - The channel is held near a quarter of VDD in every mode, and the
-       middle is shunted to that node while the bypass is off.
+     - While the bypass is off the divider is at VSS, and the middle is
+       held at VSS through 0.3 pF at RF and its 40 kohm feed at DC, so the
+       RFIN side's switch can conduct a little only into the held middle,
+       never on toward out. A shunt MOS and a diode-held channel were both
+       tried and dropped (failure notes).
      - row overstress_pd with LG open and high, the LG-high run at
        2.45 GHz lasting 40 ns; the bench prints RFOUT's peak in
        power-down.
@@ -367,8 +371,8 @@ the current figures.
      - The gain step read at one tone level is lost in the detector's
        error.
      - medium
-     - The tester reads each gain at its own level, 16 dB apart (-27 and
-       -11 dBm), both rises in the square-law range, and limits the step
+     - The tester reads each gain at its own level, 16 dB apart (-31 and
+       -15 dBm), both rises in the square-law range, and limits the step
        corrected for the level difference.
      - gain_step bench from make screening and over mismatch; Wafer-sort
        procedure page.

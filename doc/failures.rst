@@ -351,3 +351,16 @@ A fault patch that no longer applied
 fault_pd_cut patched layout/bias_gen.tcl, and after the detector's bias cut was drawn its
 context no longer matched (``git apply --check`` failed on the layout hunk). It was regenerated
 so that it makes the same change to the schematic and the layout script as before.
+
+The tone through the LG edges read every entry at 0.5 us
+--------------------------------------------------------
+The first ``make edges`` run with the LG edges printed the entry into low gain at 0.504 us in
+the first band at tt (extracted top cell, killed before its other results). The edge_tones
+bench took the entry as the last 8 ns window outside 1 dB of the low gain among the windows
+centred up to the second edge, and the window centred on that edge holds the start of the
+return to high gain: the bypass's gates fall within a few nanoseconds while M1's gate takes
+about 0.2 us, so the gain drops there by far more than 1 dB. The EN edges never met it,
+because their entry criterion is 20 dB under the gain before the edge. The windows of the
+first edge now end by the second edge, and a bench test on the ideal device with a 10 ns
+low-gain time constant reads 0.504 us with the old windows and the expected entry with the
+new ones.

@@ -118,3 +118,53 @@ The follower limits the low-gain compression. At slow_cold it carries about 2.7 
 50 ohm, and low-gain S21 near -8 dB there keeps the output swing at -5 dBm in to about
 -13 dBm out, well inside the follower's class-A range. The bypass switches see under 0.2 V
 across their channels at -5 dBm.
+
+As built
+--------
+
+The drawn bypass (circuits/bypass.spice, layout/bypass.tcl) keeps the topology and sizes of
+the hand calculation: 60 um series switches at 0.13 um, 5.4 pF DC blocks (six 24 by 25 um
+cap_cmim plates each), 0.3 pF from the middle to VSS, 50 kohm gate feeds and 40 kohm channel
+feeds. The divider on bypass_on is 78 and 20 kohm, so the channel sits at about 0.24 V in low
+gain and at VSS otherwise. The cell is 120 by 80 um and sits below the core, between RFIN at
+the bottom edge and a Metal4 riser to out. lna_core's 73 fF centring capacitor at out was
+taken out, because the bypass's off-state capacitance and wiring now centre out's tuning in
+its place.
+
+Against the hand calculation, in the sign-off run named in the README's Results (extracted
+top cell):
+
+==================================  =========================  ================================
+Figure                              Hand calculation           As built
+==================================  =========================  ================================
+S21 at 2.45 GHz, tt / slow_cold     about -5 / -8 dB           -6.73 / -8.51 dB
+Worst S11 in a band                 -8.7 dB (one-off run)      -8.94 dB (slow_cold, high band)
+Input 1 dB compression, slow_cold   above -5 dBm               -0.72 / -1.70 dBm
+Supply power at tt                  about 6.5 mW               6.50 mW
+==================================  =========================  ================================
+
+S21 at tt sits 1.7 dB below the hand estimate, which took the follower's tt gain and a
+20 ohm path, and at slow_cold 0.3 dB below the one-off run with the same bypass sizes; the
+part of the difference at tt that the drawn wiring makes was not separated. Every low-gain
+row is met at every corner; the noise figure's aim of 10 dB is not (Datasheet, Low gain).
+
+What the low-gain mode costs high gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The off bypass adds its junction, overlap and wiring capacitance at RFIN and at out. High
+gain against the power-down mode's clean-clone CI run at commit ea384ba, both on the
+extracted top cell, the figures after from the sparam and noise benches at commit 90556e9
+(``signoff sim signoff/dualband_lna.toml sparam noise --corner C``):
+
+=========================  =============  =============  =============  =============
+Figure, 2.45 / 5.25 GHz    tt             slow_cold      slow_hot       fast_cold
+=========================  =============  =============  =============  =============
+S21 before (dB)            13.56 / 12.42  10.68 / 10.10  12.41 / 11.80  13.98 / 12.17
+S21 after (dB)             13.10 / 11.70  10.31 / 9.46   11.99 / 11.13  13.54 / 11.44
+NF before (dB)             2.16 / 3.19    2.15 / 3.19    2.69 / 3.73    1.68 / 2.80
+NF after (dB)              2.22 / 3.28    2.19 / 3.23    2.75 / 3.78    1.73 / 2.92
+=========================  =============  =============  =============  =============
+
+S21 falls by 0.37 to 0.46 dB at 2.45 GHz and 0.64 to 0.73 dB at 5.25 GHz, and the noise
+figure rises by 0.04 to 0.13 dB, inside the 0.2 dB allowed; every row of the specification
+stays met at every corner.

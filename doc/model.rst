@@ -298,10 +298,35 @@ On the five extracted leaf cells with estimated wiring between them (commit 8fe2
 agreement was the same: S21 within 0.02 dB, IIP3 0.03 to 0.57 dB above the transistors' of
 the Linearity page, the noise figure 0.01 to 0.06 dB below, and the rise 0 to 8% high.
 
+Low gain on the extracted top cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from the drawn top cell with the bypass, extracted flat, at commit
+90556e9: the model's S21 and IIP3 and the transistors' S21 from the model bench
+(``make screening``, which runs ``signoff sim benches/screening.toml model`` at each corner),
+and the transistors' IIP3 from the compression bench's two-tone transient (two -15 dBm tones
+35 MHz either side of the band centre, ``make compression``).
+
+===========  ===================  ===================  ===================  ===================
+Low gain     S21 2.45 GHz         S21 5.25 GHz         IIP3 2.45 GHz        IIP3 5.25 GHz
+             model / circuit      model / circuit      model / circuit      model / circuit
+===========  ===================  ===================  ===================  ===================
+tt           -6.733 / -6.727 dB   -6.022 / -6.033 dB   +14.9 / +13.9 dBm    +13.1 / +12.2 dBm
+slow_cold    -8.512 / -8.511 dB   -7.616 / -7.632 dB   +11.0 / +10.0 dBm    +9.2 / +8.4 dBm
+slow_hot     -8.155 / -8.155 dB   -7.179 / -7.195 dB   +14.2 / +13.2 dBm    +12.7 / +12.0 dBm
+fast_cold    -6.082 / -6.069 dB   -6.084 / -6.091 dB   +14.7 / +13.4 dBm    +13.5 / +12.0 dBm
+===========  ===================  ===================  ===================  ===================
+
+The low-gain S21 agrees within 0.017 dB against the 1 dB that rows lg_model_s21_2g45 and
+lg_model_s21_5g25 hold it to. The model's low-gain IIP3 is 0.7 to 1.4 dB above the
+transistors', as in the schematic runs below, where most of it was traced to the follower.
+In high gain the same runs give the model's S21 within 0.06 dB of the transistors' and its
+IIP3 at -9.27 and -8.42 dBm at slow_cold, the worst corner.
+
 Schematic runs
 ~~~~~~~~~~~~~~
 
-The drawn top cell with the bypass is not extracted yet, so the figures below are schematic
+Before the top cell with the bypass was drawn, the figures below were taken from schematic
 runs on the seven leaf cells (lna_core, sf_buffer, bias_gen, power_detector, test_switch,
 mode_control and bypass). The model's come from ``python3 -m model.bench`` with
 SIGNOFF_NETLIST naming one file of those cells, SIGNOFF_HEADER naming the header that signoff

@@ -261,6 +261,26 @@ def plot_sparameters(curves, limits, corners, source, low, high, name, out):
     return paths
 
 
+def zoom_axes(curves, corners, parameter, figsize=(6.4, 4.2)):
+    """A figure of one S-parameter from 2 to 6 GHz with the bands shaded and the corners drawn."""
+    figure, axes = plt.subplots(figsize=figsize)
+    shade_bands(axes)
+    draw_corners(axes, curves, corners, parameter, 2, 6)
+    return figure, axes
+
+
+def finish_zoom(axes, figure, parameter, suffix, mode, curves, source, out, outside=False):
+    """Label a 2 to 6 GHz figure of one mode and write it as <parameter>_zoom_<suffix>.png."""
+    axes.set_xlim(2, 6)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel(f"{parameter} (dB)")
+    path = Path(out) / f"{parameter.lower()}_zoom_{suffix}.png"
+    title = (f"{parameter} {mode} from 2 to 6 GHz\n{source.capitalize()}, "
+             f"at {corner_list(curves)}")
+    finish(axes, figure, title, path, outside=outside)
+    return path
+
+
 def plot_low_gain(curves, rows, corners, source, out):
     """Plot S21 and S11 in low gain from 2 to 6 GHz against the project's low-gain rows."""
     s21_min = [rows["lg_s21_2g45"][0], rows["lg_s21_5g25"][0]]
@@ -268,9 +288,7 @@ def plot_low_gain(curves, rows, corners, source, out):
     s11_max = [rows["lg_s11_low_band"][1], rows["lg_s11_high_band"][1]]
     paths = []
     for parameter in ("S21", "S11"):
-        figure, axes = plt.subplots(figsize=(6.4, 4.2))
-        shade_bands(axes)
-        draw_corners(axes, curves, corners, parameter, 2, 6)
+        figure, axes = zoom_axes(curves, corners, parameter)
         if parameter == "S21":
             centre_limits(axes, s21_min, "^", bound_label("at least", s21_min))
             centre_limits(axes, s21_max, "v", bound_label("at most", s21_max))
@@ -279,50 +297,28 @@ def plot_low_gain(curves, rows, corners, source, out):
             axes.set_ylim(bottom - 0.4*(top - bottom), top)
         else:
             band_limits(axes, s11_max, f"limit: at most {max(s11_max):g} dB over each band")
-        axes.set_xlim(2, 6)
-        axes.set_xlabel("Frequency (GHz)")
-        axes.set_ylabel(f"{parameter} (dB)")
-        path = Path(out) / f"{parameter.lower()}_zoom_lg.png"
-        title = (f"{parameter} in low gain (LG high) from 2 to 6 GHz\n{source.capitalize()}, "
-                 f"at {corner_list(curves)}")
-        finish(axes, figure, title, path)
-        paths.append(path)
+        paths.append(finish_zoom(axes, figure, parameter, "lg", "in low gain (LG high)",
+                                 curves, source, out))
     return paths
 
 
 def plot_both_gains(high_gain, low_gain, corners, source, parameter, out):
     """Plot one S-parameter from 2 to 6 GHz in high gain (solid) and low gain (dashed)."""
-    figure, axes = plt.subplots(figsize=(8.4, 4.2))
-    shade_bands(axes)
-    draw_corners(axes, high_gain, corners, parameter, 2, 6)
+    figure, axes = zoom_axes(high_gain, corners, parameter, figsize=(8.4, 4.2))
     draw_corners(axes, low_gain, corners, parameter, 2, 6, style="--", labelled=False)
     axes.plot([], [], "-", color="grey", lw=1.2, label="high gain")
     axes.plot([], [], "--", color="grey", lw=1.2, label="low gain")
-    axes.set_xlim(2, 6)
-    axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel(f"{parameter} (dB)")
-    path = Path(out) / f"{parameter.lower()}_zoom_gains.png"
-    title = (f"{parameter} in high and low gain from 2 to 6 GHz\n{source.capitalize()}, "
-             f"at {corner_list(high_gain)}")
-    finish(axes, figure, title, path, outside=True)
-    return path
+    return finish_zoom(axes, figure, parameter, "gains", "in high and low gain", high_gain,
+                       source, out, outside=True)
 
 
 def plot_power_down(curves, corners, source, out):
     """Plot S21 and S11 in power-down from 2 to 6 GHz."""
     paths = []
     for parameter in ("S21", "S11"):
-        figure, axes = plt.subplots(figsize=(6.4, 4.2))
-        shade_bands(axes)
-        draw_corners(axes, curves, corners, parameter, 2, 6)
-        axes.set_xlim(2, 6)
-        axes.set_xlabel("Frequency (GHz)")
-        axes.set_ylabel(f"{parameter} (dB)")
-        path = Path(out) / f"{parameter.lower()}_zoom_pd.png"
-        title = (f"{parameter} in power-down (EN low) from 2 to 6 GHz\n{source.capitalize()}, "
-                 f"at {corner_list(curves)}")
-        finish(axes, figure, title, path)
-        paths.append(path)
+        figure, axes = zoom_axes(curves, corners, parameter)
+        paths.append(finish_zoom(axes, figure, parameter, "pd", "in power-down (EN low)",
+                                 curves, source, out))
     return paths
 
 

@@ -18,6 +18,7 @@ lna_core           M1's gate grounded by a 40 um NMOS of its own at the gate nod
 sf_buffer          M4's mirror gate held at VSS
 power_detector     det and ibias_det held at VSS and the follower's drain cut from VDD,
                    whenever the detector is not in use (power-down or TEST_EN low)
+                   (bias_gen also cuts the detector's 100 uA at its source then, below)
 test_switch        TEST cut from both of its sources by a third transmission gate on EN
 =================  ============================================================================
 
@@ -108,3 +109,15 @@ With TEST_EN high and EN low, test_switch's third transmission gate, switched by
 from both det and irep, and the detector's holds keep det and ibias_det at VSS, since the
 detector is in use only with EN and TEST_EN both high; TEST then carries no current (row
 pd_test_current, with the tester forcing 0.2 V).
+
+The detector's bias outside test mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the power-down mode first built, bias_gen still sourced the detector's 100 uA into
+ibias_det whenever the detector was not in use, and the hold sank it to VSS, so the supply
+power at tt rose from 12.58 to 12.70 mW (finding 36 of the design review). An 8 um PMOS in
+series with that output of bias_gen, its gate on test_n, now cuts the current at its source
+outside test mode; det and ibias_det stay held at VSS, and bias_gen's own configuration holds
+the cut current (row det_bias_cut). The supply power at tt is 12.58 mW again, 0.12 mW saved
+(startup bench on the extracted top cell; the run is named in the README's Results), and the
+detector and loading rows are met at every corner in the same run.

@@ -5,9 +5,10 @@ Every capacitor and inductor of the LNA can sit up to 10% off its drawn value, a
 die can move its bands and its notch out of the specification while its gain stays high.
 ``make screening`` draws dies through the model, judges each one against the specification,
 reads the detector as the wafer-sort tester does, and sets and scores the tester's limits.
-The figures on this page are from the run of ``make -j6 screening`` at commit e8f493a, on the
-extracted top cell (the model's parameters and the transistor benches both simulate the
-flat extraction of dualband_top).
+The figures on this page are from the run of ``make -j6 screening`` at commit 90556e9, with
+the low-gain mode built, on the extracted top cell (the model's parameters and the transistor
+benches both simulate the flat extraction of dualband_top). The dies are judged and read in
+high gain.
 
 How the dies are drawn
 ----------------------
@@ -49,19 +50,23 @@ The transistor rises come from the detector and sort_tones benches of the same r
 =========  ===============  ===============  ===============  ===============
 Corner     2.45 GHz         5.25 GHz         3.3 GHz          3.9 GHz
 =========  ===============  ===============  ===============  ===============
-tt         0.943            0.967            0.955            1.000
-slow_cold  0.931            0.939            1.025            1.102
-slow_hot   0.954            0.962            0.926            1.040
-fast_cold  0.942            0.984            0.942            0.952
-sort_slow  0.941            0.963            0.979            0.996
-sort_fast  0.943            0.965            0.932            1.004
+tt         0.875            0.897            0.856            0.918
+slow_cold  0.884            0.889            0.930            1.041
+slow_hot   0.829            0.851            0.795            0.923
+fast_cold  0.905            0.940            0.897            0.902
+sort_slow  0.877            0.897            0.875            0.922
+sort_fast  0.876            0.896            0.845            0.924
 =========  ===============  ===============  ===============  ===============
 
-The model reads the in-band rises 2 to 7% high. Most of it comes from the quasi-static
-average of the follower's DC characteristic over one RF period, which a one-off transient of
-the detector alone put at about 3% at slow_cold (Model page). The sort tones sit on the
-notch's flanks, where a few megahertz of notch position move the rise by several percent,
-and they agree within 10%.
+The model reads the in-band rises 6 to 21% high (the ratios 0.83 to 0.94 above). Before
+the low-gain mode, at commit e8f493a, it read them 2 to 7% high, and about 3% of that is the
+quasi-static average of the follower's DC characteristic over one RF period, which a one-off
+transient of the detector alone gave at slow_cold (Model page). What added the rest with the
+low-gain mode, while the model's S21 stays within 0.06 dB of the transistors', was not traced;
+the detector's bias now passes the 8 um cut PMOS of bias_gen in test mode, which the model does
+not carry. The correction by the ratio at each corner's nominal die takes it out of the
+readings. The sort tones sit on the notch's flanks, where a few megahertz of notch position
+move the rise by several percent, and they agree within 21%.
 
 Limits and result
 -----------------
@@ -73,27 +78,30 @@ of each limit, and scored on the fresh dies of seed 2.
 ==================  ===========  ===========
 Reading             Low limit    High limit
 ==================  ===========  ===========
-Rise at 2.45 GHz    29.5 mV      none
-Rise at 5.25 GHz    20.2 mV      none
-Rise at 3.3 GHz     0.38 mV      112.1 mV
-Rise at 3.9 GHz     0.38 mV      92.5 mV
-Sort ratio          -23.1 dB     24.0 dB
+Rise at 2.45 GHz    25.9 mV      none
+Rise at 5.25 GHz    17.1 mV      none
+Rise at 3.3 GHz     0.30 mV      97.7 mV
+Rise at 3.9 GHz     0.33 mV      84.0 mV
+Sort ratio          -24.0 dB     23.9 dB
 ==================  ===========  ===========
 
 =========  ======================  ==================  ========================  =====================
 Group      Out of specification    Caught (95% CI)     Good                      Rejected (95% CI)
 =========  ======================  ==================  ========================  =====================
-typical    107 of 4,000            87.9% (80.3-92.8)   3,893                     0.8% (0.5-1.1)
-slow       98 of 4,000             62.2% (52.4-71.2)   3,902                     0.7% (0.5-1.0)
-fast       91 of 4,000             100% (95.9-100)     3,909                     0.7% (0.5-1.0)
-all        296 of 12,000           83.1% (78.4-86.9)   11,704                    0.7% (0.6-0.9)
+typical    112 of 4,000            89.3% (82.2-93.8)   3,888                     0.7% (0.5-1.1)
+slow       124 of 4,000            48.4% (39.8-57.1)   3,876                     0.3% (0.2-0.5)
+fast       83 of 4,000             98.8% (93.5-99.8)   3,917                     1.1% (0.8-1.4)
+all        319 of 12,000           75.9% (70.9-80.2)   11,681                    0.7% (0.6-0.9)
 =========  ======================  ==================  ========================  =====================
 
-The intervals are 95% Wilson score intervals. About 2.5% of the dies leave the
-specification, nearly all through the notch position. The slow group is caught least,
-because 28 of its failing dies miss the low-band S11 at slow_hot and 13 miss S21 at
-5.25 GHz at slow_cold with the notch in place, and a detector at the output reads gain,
-not the input match.
+The intervals are 95% Wilson score intervals. About 2.7% of the dies leave the
+specification, nearly all through the notch position. The slow group is caught least: of its
+124 failing dies, 75 miss S21 at 5.25 GHz at slow_cold (9.46 dB at the nominal die, against
+8 dB) and 63 the low-band S11, and a detector at the output reads gain, not the input match.
+The screen caught 83.1% (78.4-86.9) before the low-gain mode (commit e8f493a); the slow group's
+S21 at 5.25 GHz at slow_cold fell by 0.6 dB with the low-gain mode (the bypass's off-state
+capacitance at RFIN and out, and the centring capacitor at out taken out), and more of its
+dies now miss that row with the notch in place.
 
 The limits are a trade between escapes and good dies thrown away. Set and scored the same
 way, a wider or narrower guard band gives the following.
@@ -102,11 +110,11 @@ way, a wider or narrower guard band gives the following.
 Good dies outside      Caught (95% CI)     Rejected (95% CI)
 each side (seed 1)
 =====================  ==================  ==================
-0                      52.0% (46.3-57.7)   0.0% (0.0-0.1)
-0.05%                  75.3% (70.1-79.9)   0.3% (0.2-0.4)
-0.1% (chosen)          83.1% (78.4-86.9)   0.7% (0.6-0.9)
-0.25%                  94.6% (91.4-96.6)   1.3% (1.1-1.6)
-0.5%                   96.6% (93.9-98.2)   2.7% (2.4-3.0)
+0                      47.6% (42.2-53.1)   0.1% (0.0-0.1)
+0.05%                  69.0% (63.7-73.8)   0.4% (0.3-0.6)
+0.1% (chosen)          75.9% (70.9-80.2)   0.7% (0.6-0.9)
+0.25%                  85.0% (80.6-88.5)   1.4% (1.2-1.6)
+0.5%                   90.6% (86.9-93.3)   2.7% (2.4-3.0)
 =====================  ==================  ==================
 
 Each sort tone sits on a specification edge of the notch, so a die whose notch is just

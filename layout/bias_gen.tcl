@@ -10,16 +10,6 @@ proc cut {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# stack vias from metal level low up to level high, metals grown 0.06 um around the cuts
-proc stack {x1 y1 x2 y2 low high} {
-    for {set level $low} {$level < $high} {incr level} {
-        set above [expr {$level + 1}]
-        rect metal$level [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-        rect metal$above [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
-
 # draw a tap ring of the given diffusion and contact
 proc ring {diffusion contact x1 y1 x2 y2 width} {
     set inset [expr {($width - 0.16) / 2.0}]
@@ -45,7 +35,7 @@ proc name {net layer x y {port 0}} {
 # The generator's own Metal2 gate bar sits 0.15 um from the drain columns, so
 # the gates are contacted on Metal1 only and brought up here.
 proc gate_stack {x y} {
-    stack [expr {$x - 0.3}] [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}] 1 3
+    box_stack [expr {$x - 0.3}] [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}] 1 3
 }
 
 # set the PMOS array: finger pitch, row axes and drain buses between the rows
@@ -147,7 +137,7 @@ rect metal3 83.2 [expr {$bus(ibias_det) - 0.15}] 84.0 [expr {$bus(ibias_det) + 0
 rect nwell -4.5 -2.8 79.9 9.0
 ring nsd nsc -4.1 -2.4 79.5 8.6 0.5
 foreach y [list $row1 $row2] {
-    stack 79.15 [expr {$y - 0.4}] 79.35 [expr {$y + 0.4}] 1 4
+    box_stack 79.15 [expr {$y - 0.4}] 79.35 [expr {$y + 0.4}] 1 4
 }
 
 # set the NMOS row: the pair common-centroid as B B A B B, a dummy at each end
@@ -185,7 +175,7 @@ foreach x {8.38 66.94} {
     rect metal1 [expr {$x - 0.3}] [expr {$yn + 2.02}] [expr {$x + 0.3}] -5.2
 }
 foreach x {6.19 10.57 16.45 25.21 35.47 39.85 50.11 58.87 64.75 69.13} {
-    stack [expr {$x - 0.3}] -10.85 [expr {$x + 0.3}] -10.65 1 3
+    box_stack [expr {$x - 0.3}] -10.85 [expr {$x + 0.3}] -10.65 1 3
 }
 
 # run the buses under the row
@@ -206,7 +196,7 @@ foreach y [list $bus(gate_n) [expr {$yn + 2.125}] $nbus(gate_n)] {
 
 # rise from a terminal to a bus on Metal4
 proc riser {x y bus_y} {
-    stack [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] 2 4
+    box_stack [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] 2 4
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$bus_y + 0.15}]
     cut via3 $x $bus_y
@@ -233,21 +223,21 @@ rect nwell [expr {$xu - 6.6}] [expr {$yr - 1.4}] [expr {$xu + 6.6}] [expr {$yr +
 ring nsd nsc [expr {$xu - 6.2}] [expr {$yr - 1.0}] [expr {$xu + 6.2}] [expr {$yr + 1.7}] 0.4
 rect poly [expr {$xu - 0.3}] [expr {$yr + 0.2}] [expr {$xu + 0.3}] [expr {$yr + 0.9}]
 rect pc [expr {$xu - 0.2}] [expr {$yr + 0.6}] [expr {$xu + 0.2}] [expr {$yr + 0.8}]
-stack [expr {$xu - 0.2}] [expr {$yr + 0.6}] [expr {$xu + 0.2}] [expr {$yr + 0.8}] 1 4
+box_stack [expr {$xu - 0.2}] [expr {$yr + 0.6}] [expr {$xu + 0.2}] [expr {$yr + 0.8}] 1 4
 rect metal4 [expr {$xu - 0.15}] [expr {$yr + 0.7}] [expr {$xu + 0.15}] [expr {$nbus(VSS) + 0.15}]
 cut via3 $xu $nbus(VSS)
 rect metal1 [expr {$xu - 5.6}] [expr {$yr - 0.105}] [expr {$xu - 5.07}] [expr {$yr + 0.105}]
 
 # tie the pull-up source and its tap ring to VDD down the right side
 rect metal1 [expr {$xu + 5.07}] [expr {$yr - 0.105}] [expr {$xu + 5.9}] [expr {$yr + 0.105}]
-stack [expr {$xu + 5.12}] [expr {$yr - 0.25}] [expr {$xu + 5.32}] [expr {$yr + 0.25}] 2 4
+box_stack [expr {$xu + 5.12}] [expr {$yr - 0.25}] [expr {$xu + 5.32}] [expr {$yr + 0.25}] 2 4
 rect metal4 [expr {$xu + 5.2}] [expr {$yr - 0.15}] 79.8 [expr {$yr + 0.15}]
 rect metal4 79.0 [expr {$yr - 0.15}] 79.8 8.6
 
 # join sense on Metal3 under the devices
 set ys -17.3
 foreach x {43.31 56.78} {
-    stack [expr {$x - 0.1}] [expr {$yr - 0.25}] [expr {$x + 0.1}] [expr {$yr + 0.25}] 2 3
+    box_stack [expr {$x - 0.1}] [expr {$yr - 0.25}] [expr {$x + 0.1}] [expr {$yr + 0.25}] 2 3
     rect metal3 [expr {$x - 0.15}] [expr {$ys - 0.15}] [expr {$x + 0.15}] $yr
 }
 rect metal3 43.16 [expr {$ys - 0.15}] 56.93 [expr {$ys + 0.15}]
@@ -256,7 +246,7 @@ rect metal3 43.16 [expr {$ys - 0.15}] 56.93 [expr {$ys + 0.15}]
 place_turned xstart sg13_lv_nmos 49.0 $yr none w 0.5 l 1 nf 1 guard 1
 riser 48.31 $yr $nbus(gate_p)
 rect metal2 47.95 [expr {$yr - 0.16}] 48.41 [expr {$yr + 0.16}]
-stack 48.9 [expr {$yr - 0.57}] 49.1 [expr {$yr - 0.37}] 2 3
+box_stack 48.9 [expr {$yr - 0.57}] 49.1 [expr {$yr - 0.37}] 2 3
 rect metal3 48.85 [expr {$ys - 0.15}] 49.15 [expr {$yr - 0.47}]
 
 # place a power-down switch of minimum length, its gate taken down to the bottom edge
@@ -287,10 +277,10 @@ riser [expr {$xh + 0.255}] $yr $nbus(VSS)
 set xp 72.5
 power_switch xholdp sg13_lv_pmos $xp $yr guard 1
 rect metal2 [expr {$xp - 1.66}] [expr {$yr - 0.16}] [expr {$xp - 0.155}] [expr {$yr + 0.16}]
-stack [expr {$xp - 1.6}] [expr {$yr - 0.1}] [expr {$xp - 1.4}] [expr {$yr + 0.1}] 2 3
+box_stack [expr {$xp - 1.6}] [expr {$yr - 0.1}] [expr {$xp - 1.4}] [expr {$yr + 0.1}] 2 3
 rect metal3 [expr {$xp - 1.65}] [expr {$yr - 0.16}] [expr {$xp - 1.35}] [expr {$nbus(gate_p) + 0.15}]
 rect metal3 62.5 [expr {$nbus(gate_p) - 0.15}] [expr {$xp - 1.35}] [expr {$nbus(gate_p) + 0.15}]
-stack [expr {$xp + 0.155}] [expr {$yr - 0.1}] [expr {$xp + 0.355}] [expr {$yr + 0.1}] 2 4
+box_stack [expr {$xp + 0.155}] [expr {$yr - 0.1}] [expr {$xp + 0.355}] [expr {$yr + 0.1}] 2 4
 rect metal3 [expr {$xp + 0.055}] [expr {$yr - 0.2}] [expr {$xp + 0.455}] [expr {$yr + 0.2}]
 rect metal1 [expr {$xp + 0.3}] [expr {$yr - 0.105}] [expr {$xp + 0.8}] [expr {$yr + 0.105}]
 
@@ -305,7 +295,7 @@ set yd -8.0
 place_turned xdetcut sg13_lv_pmos $xd $yd none w 8 l 0.13 nf 1 guard 1
 rect nwell 79.0 -3.4 [expr {$xd + 1.225}] -2.0
 rect metal1 79.24 [expr {$yd - 0.15}] [expr {$xd - 0.8}] [expr {$yd + 0.15}]
-stack 79.3 [expr {$yd - 0.25}] 79.5 [expr {$yd + 0.25}] 1 4
+box_stack 79.3 [expr {$yd - 0.25}] 79.5 [expr {$yd + 0.25}] 1 4
 rect metal2 [expr {$xd - 0.1}] [expr {$yd + 4.075}] [expr {$xd + 0.1}] -3.0
 rect metal2 [expr {$xd - 0.1}] [expr {$yen - 0.1}] [expr {$xd + 0.1}] [expr {$yd - 4.2}]
 

@@ -5,16 +5,6 @@ snap internal
 
 source [file join [file dirname [info script]] place.tcl]
 
-# stack vias from metal level low up to level high in one box, metals 0.06 um wider
-proc stack {x1 y1 x2 y2 low high} {
-    for {set level $low} {$level < $high} {incr level} {
-        set above [expr {$level + 1}]
-        rect metal$level [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-        rect metal$above [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
-
 # set the plate grid, three rows of two 24 by 25 um plates in each group
 # Plates of a group stand 1.24 um apart, so their TopMetal1 keeps its 1.64 um spacing.
 set cap_w 24.0
@@ -132,7 +122,7 @@ place xcm cap_cmim $middle_x $middle_y w 14.1 l 14.1
 
 # bring middle up through an island below the capacitor to its top plate
 # TopVia1 cuts sit 0.1 um inside their box and want 0.42 um of TopMetal1 around them.
-stack 29.75 -19.3 30.25 -17.5 3 5
+box_stack 29.75 -19.3 30.25 -17.5 3 5
 rect via5 29.69 -19.4 30.31 -17.4
 rect metal6 29.18 -19.72 30.82 -15.3
 
@@ -148,7 +138,7 @@ foreach {x top} [list $s2_x [expr {$switch_y - 5.57}] $s1_x [expr {$switch_y - 5
 
 # widen the middle capacitor's bottom plate into the VSS landing and bring VSS up to it
 rect metal5 32.0 -40.0 41.85 -16.15
-stack 33.6 -33.9 34.9 -33.1 2 5
+box_stack 33.6 -33.9 34.9 -33.1 2 5
 
 # bring VSS up to the TopMetal2 stub at the right edge
 rect metal6 32.0 -40.0 41.85 -22.0

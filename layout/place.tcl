@@ -49,3 +49,14 @@ proc via_stack {x y low high} {
     }
     rect metal$high [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
+
+# stack vias from metal level low up to level high in one box, metals grown 0.06 um around
+# the cuts
+proc box_stack {x1 y1 x2 y2 low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        set above [expr {$level + 1}]
+        rect metal$level [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+        rect metal$above [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}

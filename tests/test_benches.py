@@ -721,6 +721,27 @@ def test_edge_tones_follow_the_gate(tmp_path):
     assert result["rise_high_us"] - result["fall_high_us"] > 0.1
 
 
+@pytest.mark.parametrize("tau", [10e-9, 50e-9])
+def test_edge_tones_through_the_gain_edges(tmp_path, tau):
+    # with gain_edges=1 LG rises at 0.1 us and falls at 0.6 us, and the ideal's gain follows
+    # to a tenth with tau_lg: into low gain within 1 dB of a tenth, back within 1 dB of the
+    # whole; no window that holds the second edge may count toward the first, which would
+    # read about 0.5 us for the fall. An AC run of the ideal gives the step as 20.0 dB; its
+    # transient at 20 points a period, under the case's gear integration, reads 20.4 and
+    # 21.6 dB in the two bands, so the step is held loosely and the times to 25 ns, three
+    # window steps. With tau_lg at 10 ns the gain leaves the low level within the window
+    # centred on the second edge.
+    result = run_bench(tmp_path, "edge_tones", "ideal_power_down.spice", gain_edges=1,
+                       tau_lg=tau)
+    fall = tau * np.log(0.9 / (0.1 * (10 ** (1 / 20) - 1)))
+    rise = tau * np.log(0.9 / (1 - 10 ** (-1 / 20)))
+    for band in ("low", "high"):
+        assert result[f"hg_gain_{band}_db"] - result[f"lg_gain_{band}_db"] == pytest.approx(
+            20, abs=2), band
+        assert result[f"fall_{band}_us"] == pytest.approx(fall * 1e6, abs=0.025), band
+        assert result[f"rise_{band}_us"] == pytest.approx(rise * 1e6, abs=0.025), band
+
+
 def test_edge_tones_without_gain_change_give_no_times(tmp_path):
     # an amplifier that never settles back reads a start gain far from its end gain
     result = run_bench(tmp_path, "edge_tones", "ideal_power_down.spice", tau=2e-6)

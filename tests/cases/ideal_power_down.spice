@@ -1,7 +1,7 @@
 * Ideal amplifier with an enable, two bias time constants and a leak
 
 .param tau=100n gate_r=2k low_power=2 high_power=2 bias_v=0.5 leak=0.5u test_r=1meg
-+ normal_extra=0 test_extra=0 test_pin=0 hold_p=0 hold_n=0
++ normal_extra=0 test_extra=0 test_pin=0 hold_p=0 hold_n=0 tau_lg=50n
 
 .subckt coil a b
 lcoil a b 1n
@@ -35,6 +35,11 @@ brest VDD VSS i = 1m*v(state)
 ileak VDD VSS dc {leak}
 rtest TEST VSS {test_r}
 
+* the low-gain state follows LG with tau_lg and scales both bands to a tenth, 20 dB down
+bdrive_lg lg_drive VSS v = v(LG)/{vdd}
+rlg lg_drive lg_state 1k
+clg lg_state VSS {tau_lg/1k}
+
 * extra supply current in normal or in test mode, and a current out of TEST in test mode
 bextra VDD VSS i = v(TEST_EN) > 0.6 ? {test_extra} : {normal_extra}
 btest VSS TEST i = v(TEST_EN) > 0.6 ? {test_pin} : 0
@@ -43,11 +48,11 @@ btest VSS TEST i = v(TEST_EN) > 0.6 ? {test_pin} : 0
 rout VDD out 100
 
 * each band's output current goes as a power of the gate into a Q = 20 tank at its centre
-blow low VSS i = -10m*pow(v(gate), {low_power})*v(out)
+blow low VSS i = -10m*pow(v(gate), {low_power})*v(out)*(1 - 0.9*v(lg_state))
 rlow low VSS 50
 llow low VSS 0.1624n
 clow low VSS 25.98p
-bhigh high VSS i = -10m*pow(v(gate), {high_power})*v(out)
+bhigh high VSS i = -10m*pow(v(gate), {high_power})*v(out)*(1 - 0.9*v(lg_state))
 rhigh high VSS 50
 lhigh high VSS 0.0758n
 chigh high VSS 12.12p

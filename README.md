@@ -12,21 +12,25 @@ wafer-sort tester can check gain and band position with RF tones and a DC
 voltmeter. A low level on EN (or an open EN pin) powers the amplifier down
 for the access point's own transmit bursts: every block's bias is then off
 (0.72 uA in all at tt), M1's gate is grounded against the transmitter's
-leakage, and the amplifier is back within 0.31 us of EN rising at every
-corner, well inside the SIFS (extracted top cell, in the CI run named under
-Results).
+leakage, and the amplifier is back within 0.32 us of EN rising at every
+corner, well inside the SIFS. A high level on LG selects low gain for a
+client next to the access point: M1's gate is grounded by the same switch, a
+bypass of NMOS switches and cap_cmim carries RFIN to the follower's input,
+and the gain falls by 17 to 20 dB to about -6 dB at tt, with its input
+compression near +3 dBm (figures from the extracted top cell, in the runs
+named under Results).
 
 ```
-             Lg      L1 || C1                 VDD: Ld + Rd, L2 - C2
- RFIN --Cin--@---------@------- M1 gate           |
-                          lna_core ------ out ----+----> sf_buffer --Cout--> RFOUT
-                           |  Ls                  |
-                           @                      +--Cc--> power_detector --> det
- bias_gen --ibias_core--> lna_core                                           |
-          --ibias_buf---> sf_buffer                     test_switch <--------+
-          --ibias_det---> power_detector                  |    ^---- irep (bias_gen)
-                                                        TEST <---- TEST_EN
- EN --> mode_control --en_n--> every block (EN itself to bias_gen, test_switch)
+              Lg      L1 || C1                  VDD: Ld + Rd, L2 - C2
+ RFIN -+-Cin--@---------@------- M1 gate            |
+       |                    lna_core ------- out ---+----> sf_buffer --Cout--> RFOUT
+       |                     |  Ls            |     |
+       |                     @                |     +--Cc--> power_detector --> det
+       +-- bypass: Ca - S1 - S2 - Cb ---------+                                 |
+ bias_gen --ibias_core--> lna_core                         test_switch <--------+
+          --ibias_buf---> sf_buffer                          |    ^---- irep (bias_gen)
+          --ibias_det---> power_detector                   TEST <---- TEST_EN
+ EN, LG --> mode_control --en_n, m1_off--> the blocks, --bypass_on--> bypass
  @ = inductor terminal, outside the drawn cells; every inductor has Q = 12
 ```
 
@@ -82,13 +86,41 @@ the configurations of the top cell and of the six leaves. What the run does
 not judge, the aims that are not met and the items outside CI, are listed in
 `signoff/pending`, which `make test` prints.
 
-The band-shift screening (`make screening`, `doc/screening.rst`) draws 4,000
-dies a process group through the model with every capacitor and inductor
-within 10%. About 2.5% of them leave the specification, almost all through the
-notch position. The tester's limits on the four detector rises and the
-sort-tone ratio catch 83.1% of those (78.4 to 86.9%, 95% interval) and reject
-0.7% of the good dies. The wafer-sort sequence and its limits are in
-`doc/tester_procedure.rst`.
+## Modes
+
+| EN | LG | TEST_EN | Mode | Supply power at tt | What changes |
+|---|---|---|---|---|---|
+| 1 | 0 or open | 0 | high gain | 12.58 mW | the amplifier as specified |
+| 1 | 1 | 0 | low gain | 6.50 mW | M1's gate grounded, the bypass on: S21 17 to 20 dB lower, input 1 dB compression 16 to 21 dB higher |
+| 1 | either | 1 | test | | the detector drives TEST, in either gain |
+| 0 or open | any | either | power-down | 0.72 uA of supply current | every bias off, M1's gate grounded, the bypass off; EN low wins over LG |
+
+Input 1 dB compression, one tone, transistors of the extracted top cell
+(`make compression` at commit 90556e9); the receiver switches to low gain
+below the high-gain figure, less its signal's peak-to-average ratio:
+
+| Input 1 dB compression, 2.45 / 5.25 GHz | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| High gain | -17.2 / -15.3 dBm | -19.0 / -18.0 dBm | -16.2 / -15.0 dBm | -17.9 / -15.1 dBm |
+| Low gain | +3.6 / +2.2 dBm | -0.7 / -1.7 dBm | +3.4 / +2.1 dBm | +3.3 / +1.8 dBm |
+
+S21 and S11 at the four corners in high gain (from 0.1 to 15 GHz and from 2 to
+6 GHz) and in low gain (from 2 to 6 GHz), from `make curves` at commit 90556e9
+on the extracted top cell; the datasheet has these and the S22, S12, power-down,
+noise figure and detector curves:
+
+![S21 in high gain](doc/datasheet_s21.png)
+![S11 in high gain](doc/datasheet_s11.png)
+![S21 in low gain](doc/datasheet_s21_zoom_lg.png)
+![S11 in low gain](doc/datasheet_s11_zoom_lg.png)
+
+The band-shift screening (`make screening`, `doc/screening.rst`, run at commit
+90556e9) draws 4,000 dies a process group through the model with every capacitor
+and inductor within 10%. About 2.7% of them leave the specification, almost all
+through the notch position. The tester's limits on the four detector rises and
+the sort-tone ratio catch 75.9% of those (70.9 to 80.2%, 95% interval; 48.4% of
+the slow group) and reject 0.7% of the good dies. The wafer-sort sequence and
+its limits, the gain step among them, are in `doc/tester_procedure.rst`.
 
 ![dualband_top layout](doc/dualband_top_layout.png)
 
@@ -139,11 +171,12 @@ test_entry and edge_tones have no row and run only from `signoff sim` or make;
 |---|---|
 | `make sim` | draws the cells, then runs the sparam, noise and function benches at tt and prints their figures |
 | `make test` | draws the cells, runs the measurement tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
-| `make screening` | the model at the specification's and the sort corners, the detector benches there, then the band-shift screening of dies through the model |
+| `make screening` | the model at the specification's and the sort corners, the detector and gain-step benches there, then the band-shift screening of dies through the model |
 | `make curves` | the datasheet's sweeps at the four corners and their plots |
 | `make linearity` | two-tone intercept of the transistors in both bands at the four corners, outside CI |
 | `make crossings` | each block's shortest bench and the two-tone at the crossings of the specification's ranges, outside CI |
-| `make edges` | a -30 dBm tone through each EN edge at the four corners, outside CI |
+| `make edges` | a -30 dBm tone through each EN edge and each LG edge at the four corners, outside CI |
+| `make compression` | one-tone compression and two-tone intercept of the transistors in low gain, with the high-gain compression added, at the four corners, outside CI |
 | `make strong` | the overstress bench with 0 dBm in high gain added, at the four corners, outside CI |
 
 The project needs ngspice (45), Magic (8.3) and the IHP SG13G2 PDK under
@@ -164,6 +197,7 @@ packages and runs `make test`.
 | TEST | analog out | test mode: detector voltage, idle near 0.16 V at tt; normal mode: copy of the bias reference current (about 50 uA at tt) sourced into a tester that forces 0.2 V |
 | TEST_EN | in | high selects test mode; pulled low inside, so an open pin is normal mode |
 | EN | in | high turns the amplifier on; low is power-down; pulled low inside, so an open pin is power-down |
+| LG | in | high selects low gain while EN is high; pulled low inside, so an open pin is high gain; EN low wins |
 | VDD | supply | 1.2 V, 1.08 to 1.32 V |
 | VSS | ground | RF and DC ground |
 | lg_in, tank_in, gate, src, out, ld_in, l2_in | inductor | terminals of the five off-cell inductors (Lg, L1, Ls, Ld, L2), on TopMetal2 |
@@ -172,19 +206,20 @@ packages and runs `make test`.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file: the six leaf cells (lna_core, sf_buffer, bias_gen, power_detector, test_switch, mode_control), the drawn top cell dualband_top and its twin lna_rf_top, the inductor model ind_q12 and the inductor set, and dualband_lna and lna_rf, each a top cell with its inductors |
+| `circuits/` | one subcircuit a file: the seven leaf cells (lna_core, sf_buffer, bias_gen, power_detector, test_switch, mode_control, bypass), the drawn top cell dualband_top and its twin lna_rf_top, the inductor model ind_q12 and the inductor set, and dualband_lna and lna_rf, each a top cell with its inductors |
 | `layout/` | one Magic script a leaf cell, the script that places and wires the leaves into the top cell and its twin, the script that marks rppd bodies for extraction, and the script that plots a layout |
-| `benches/` | ngspice decks: sparam, noise, loading, startup, slow_ramp, zero_state, function, detector, sort_tones, power_down and overstress, which the sign-off rows judge, supply, headroom, test_entry, edge_tones and linearity, which have no row, the datasheet's sweeps, one bench a drawn cell for its own configuration, and the crossings' and the screening's corners |
+| `benches/` | ngspice decks: sparam, noise, loading, startup, slow_ramp, zero_state, function, detector, sort_tones, power_down, overstress, compression and gain_switch, which the sign-off rows judge, supply, headroom, test_entry, edge_tones, linearity and gain_step, which have no row, the datasheet's sweeps, one bench a drawn cell for its own configuration, and the crossings' and the screening's corners |
 | `model/` | the equation model, its sign-off bench and the band-shift screening |
 | `measure/` | the noise breakdown printed after the noise bench |
 | `signoff/` | the main configuration, one configuration a drawn cell, the locked limits and the pending list |
 | `tests/` | tests of the measurement code on ideal devices and known files, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its plot scripts, the wafer-sort procedure, the power-down page, the model and screening pages, the design review table, the notes on design failures, and the records of the detector, linearity and crossings runs |
+| `doc/` | the datasheet and its plot scripts, the wafer-sort procedure, the power-down and low-gain pages, the model and screening pages, the design review table, the notes on design failures, and the records of the detector, linearity and crossings runs |
 
 The benches feed the IP as the chip does: RF from 50 ohm with 80 fF of pad
-estimate at RFIN and RFOUT, VDD through 0.5 ohm and 0.5 nH, TEST_EN and EN
-through 1 kohm with 1 ns edges, EN high except where the power_down,
-overstress and edge_tones benches lower it. In normal mode TEST is held at 0.2 V through 1 kohm, and in test mode
+estimate at RFIN and RFOUT, VDD through 0.5 ohm and 0.5 nH, TEST_EN, EN and
+LG through 1 kohm with 1 ns edges, EN high except where the power_down,
+overstress and edge_tones benches lower it, and LG low except in the
+low-gain runs. In normal mode TEST is held at 0.2 V through 1 kohm, and in test mode
 it is loaded by 1 Mohm and 10 pF. Every net between the blocks carries the
 capacitance that the extraction of the top cell gives it.
 
