@@ -8,7 +8,7 @@ one 50 ohm input into one 50 ohm output, with a notch between the bands. It runs
 a square-law detector on the LNA output to the TEST pin, so a wafer-sort tester can check
 the gain and the position of the bands with RF tones and a DC voltmeter. A low level on
 EN powers the amplifier down for the access point's own transmit bursts. A high level on LG
-selects a low-gain mode for the strongest signals, about 18 to 20 dB below high gain.
+selects a low-gain mode for the strongest signals, 17 to 20 dB below high gain.
 
 The core is an inductively degenerated cascode on sg13_lv MOS. A parallel L1-C1 tank in
 series with the gate of M1 matches both bands with one real part, and a series L2-C2
@@ -109,9 +109,9 @@ procedure page.
 Performance
 -----------
 
-Every row of the specification, and the project's own rows of the power-down mode, at each
-corner, from ``signoff run signoff/dualband_lna.toml``, run by ``.ci/run`` on a clean clone at
-commit ea384ba. Rows
+Every row of the specification, and the project's own rows of the power-down and low-gain
+modes, at each corner, from ``signoff run signoff/dualband_lna.toml``, run by ``.ci/run`` on a
+clean clone at commit 5e5b528. Rows
 marked extracted are simulated on the extracted layout of the whole drawn cell
 (dualband_top, flat, with its wiring) and the inductor models. The IIP3 rows and the model's
 S21 error come from the model, whose parameters come from simulations of the same
@@ -133,178 +133,178 @@ values and pasted here.
    * - S21 at 2.45 GHz, extracted
      - at least 8 dB
      - extracted
-     - 13.56
-     - 10.68
-     - 12.41
-     - 13.98
+     - 13.1
+     - 10.31
+     - 11.99
+     - 13.54
    * - S21 at 5.25 GHz, extracted
      - at least 8 dB
      - extracted
-     - 12.42
-     - 10.1
-     - 11.8
-     - 12.17
+     - 11.7
+     - 9.46
+     - 11.13
+     - 11.44
    * - Noise figure at 2.45 GHz from .noise, 290 K source, extracted
      - at most 5 dB
      - extracted
-     - 2.161
-     - 2.145
-     - 2.69
-     - 1.68
+     - 2.216
+     - 2.195
+     - 2.749
+     - 1.728
    * - Noise figure at 5.25 GHz from .noise, 290 K source, extracted
      - at most 5.5 dB
      - extracted
-     - 3.19
-     - 3.194
-     - 3.725
-     - 2.796
+     - 3.284
+     - 3.235
+     - 3.785
+     - 2.922
    * - Worst S11 from 2.40 to 2.4835 GHz, extracted
      - at most -7 dB
      - extracted
-     - -12.9
-     - -18.15
-     - -15.86
-     - -11.16
+     - -12.53
+     - -16.62
+     - -15.21
+     - -10.89
    * - Worst S11 from 5.15 to 5.35 GHz, extracted
      - at most -7 dB
      - extracted
-     - -16.74
-     - -10.61
-     - -11.84
-     - -12.96
+     - -17.96
+     - -11.3
+     - -12.58
+     - -12.48
    * - Frequency of the S21 minimum between the bands, extracted
      - at least 3.3 GHz, at most 3.9 GHz
      - extracted
-     - 3.581
-     - 3.421
-     - 3.421
-     - 3.764
+     - 3.577
+     - 3.417
+     - 3.418
+     - 3.758
    * - S21 at 2.45 GHz less S21 at the notch minimum, extracted
      - at least 12 dB
      - extracted
-     - 32.97
-     - 33.35
-     - 32.81
+     - 32.46
      - 32.85
+     - 32.32
+     - 32.35
    * - Least Rollett factor K from 0.1 to 15 GHz, above 1, extracted
      - at least 1
      - extracted
-     - 39.71
-     - 54.18
-     - 43.25
-     - 39.28
+     - 18.31
+     - 29.16
+     - 21.24
+     - 16.98
    * - IIP3 at 2.45 GHz, from the model
      - at least -12 dBm
      - model
-     - -7.326
-     - -9.51
-     - -7.111
-     - -7.635
+     - -6.934
+     - -9.274
+     - -6.578
+     - -7.186
    * - IIP3 at 5.25 GHz, from the model
      - at least -12 dBm
      - model
-     - -6.478
-     - -8.761
-     - -6.54
-     - -6.047
+     - -6.117
+     - -8.424
+     - -5.937
+     - -5.674
    * - Model S21 at 2.45 GHz against the extracted transistors, absolute error
      - at most 1 dB
      - model
-     - 0.0116
-     - 0.0293
-     - 0.0171
-     - 0.0096
+     - 0.0027
+     - 0.0081
+     - 0.0088
+     - 0.0129
    * - Model S21 at 5.25 GHz against the extracted transistors, absolute error
      - at most 1 dB
      - model
-     - 0.0255
-     - 0.0401
-     - 0.0337
-     - 0.0194
+     - 0.0398
+     - 0.0572
+     - 0.0513
+     - 0.032
    * - Test mode: detector output rise at the test pin with -25 dBm in at 2.45 GHz, extracted
      - at least 10 mV
      - extracted
-     - 33.33
-     - 29.09
-     - 24
-     - 40.46
+     - 30.21
+     - 26.91
+     - 22.09
+     - 36.87
    * - Test mode: detector output rise at the test pin with -25 dBm in at 5.25 GHz, extracted
      - at least 10 mV
      - extracted
-     - 27.94
-     - 27.83
-     - 23.09
-     - 29.93
+     - 23.5
+     - 24.02
+     - 19.87
+     - 24.98
    * - Normal mode: absolute change of S21 at 2.45 GHz caused by the detector and switches, extracted
      - at most 0.3 dB
      - extracted
-     - 0.04026
-     - 0.06062
-     - 0.05873
-     - 0.02018
+     - 0.04515
+     - 0.06268
+     - 0.06045
+     - 0.02932
    * - Normal mode: absolute change of S21 at 5.25 GHz caused by the detector and switches, extracted
      - at most 0.3 dB
      - extracted
-     - 0.08983
-     - 0.1717
-     - 0.1531
-     - 0.02442
+     - 0.1859
+     - 0.2538
+     - 0.2288
+     - 0.1436
    * - Supply power in normal mode, from a transient, extracted
      - at most 14 mW
      - extracted
-     - 12.7
+     - 12.58
      - 
      - 
      - 
    * - Bias settled after the start of a 1 us supply ramp
      - at most 2 us
      - extracted
-     - 0.9222
-     - 0.9857
-     - 0.9948
-     - 0.8911
+     - 0.927
+     - 0.9876
+     - 0.9988
+     - 0.8932
    * - Least concurrent gain of two tones at 2.45 and 5.25 GHz, whole circuit in transient
      - at least 8 dB
      - extracted
-     - 12.26
+     - 11.53
      - 
      - 
      - 
    * - Least concurrent gain of two tones at 2.45 and 5.25 GHz, whole circuit in transient
      - at least 8 dB
      - extracted
-     - 12.26
-     - 9.822
-     - 11.61
-     - 12.06
+     - 11.53
+     - 9.183
+     - 10.94
+     - 11.31
    * - S21 at 2.45 GHz over mismatch samples (10 mismatch samples)
      - at least 8 dB
      - extracted
-     - 13.33 to 13.89
+     - 12.88 to 13.26
      - 
      - 
      - 
    * - S21 at 5.25 GHz over mismatch samples (10 mismatch samples)
      - at least 8 dB
      - extracted
-     - 12.21 to 12.69
+     - 11.48 to 11.84
      - 
      - 
      - 
    * - Bias start-up over mismatch samples (10 mismatch samples)
      - at most 2 us
      - extracted
-     - 0.9188 to 0.9251
+     - 0.9244 to 0.9275
      - 
      - 
      - 
    * - Test mode: det idles at or below 0.3 V, where the test switch passes, in the sort-tone runs
      - at most 0.3 V
      - extracted
-     - 0.1573
-     - 0.1037
-     - 0.1733
-     - 0.1327
+     - 0.156
+     - 0.1023
+     - 0.1697
+     - 0.1319
    * - Bias settled after the end of a 100 us supply ramp
      - at most 2 us
      - extracted
@@ -315,95 +315,200 @@ values and pasted here.
    * - Bias settled after the loop is released from its zero-current state with the supply up
      - at most 2 us
      - extracted
-     - 0.2417
-     - 0.2924
-     - 0.3024
-     - 0.1793
+     - 0.2386
+     - 0.2882
+     - 0.3071
+     - 0.1804
    * - Least Edwards-Sinsky factor mu from 0.1 to 15 GHz, above 1
      - at least 1
      - extracted
      - 1.067
-     - 1.107
+     - 1.108
      - 1.086
-     - 1.053
+     - 1.054
    * - Supply current in power-down at typical, from a transient 3.5 us after EN falls
      - at most 1 uA
      - extracted
-     - 0.7152
+     - 0.7188
      - 
      - 
      - 
    * - Supply current in power-down, from a transient 3.5 us after EN falls
      - at most 10 uA
      - extracted
-     - 0.7152
-     - 0.6099
-     - 0.4883
-     - 1.225
+     - 0.7188
+     - 0.6096
+     - 0.4891
+     - 1.238
    * - Current at TEST in power-down, with the tester forcing 0.2 V
      - at least -0.1 uA, at most 0.1 uA
      - extracted
      - -0.000102
-     - -8.582e-08
-     - 0.0001857
-     - -1.441e-05
+     - -1.557e-06
+     - 0.0001637
+     - -1.437e-05
    * - In power-down, the worse of gate_p's distance below VDD and gate_n's above VSS
      - at most 50 mV
      - extracted
      - 0.017
-     - 3.285e-06
+     - 0.001
      - 0.081
      - 0.001
    * - EN falling to the supply current under 10 uA
      - at most 1 us
      - extracted
-     - 0.02413
-     - 0.02791
-     - 0.02956
-     - 0.02047
+     - 0.03036
+     - 0.03081
+     - 0.03388
+     - 0.02594
    * - EN rising to M1's and the follower's currents within 10% and M1's gate and out within the offsets that move S21 by 1 dB
      - at most 2 us
      - extracted
-     - 0.2436
-     - 0.3094
-     - 0.3116
-     - 0.1883
+     - 0.2433
+     - 0.3097
+     - 0.3146
+     - 0.1874
    * - Peak gate-source, gate-drain and drain-source voltage of the devices on the signal nets, 0 dBm at 2.45 and 5.25 GHz in power-down
      - at most 1.32 V
      - extracted
      - 1.2
-     - 1.082
-     - 1.112
+     - 1.084
+     - 1.114
      - 1.32
    * - The same in high gain with -10 dBm at 2.45 and 5.25 GHz
      - at most 1.32 V
      - extracted
-     - 1.197
-     - 1.078
-     - 1.076
-     - 1.317
+     - 1.199
+     - 1.08
+     - 1.079
+     - 1.318
    * - Largest reverse voltage across an n+ or p+ junction on a pin, in every overstress run
      - at most 5 V
      - extracted
-     - 1.678
-     - 1.529
-     - 1.518
-     - 1.81
+     - 1.621
+     - 1.483
+     - 1.47
+     - 1.748
+   * - S21 at 2.45 GHz in low gain
+     - at least -10 dB, at most 0 dB
+     - extracted
+     - -6.727
+     - -8.511
+     - -8.155
+     - -6.069
+   * - S21 at 5.25 GHz in low gain
+     - at least -10 dB, at most 0 dB
+     - extracted
+     - -6.033
+     - -7.632
+     - -7.195
+     - -6.091
+   * - High-gain S21 less low-gain S21 at 2.45 GHz
+     - at least 12 dB
+     - extracted
+     - 19.83
+     - 18.82
+     - 20.14
+     - 19.6
+   * - High-gain S21 less low-gain S21 at 5.25 GHz
+     - at least 12 dB
+     - extracted
+     - 17.73
+     - 17.09
+     - 18.32
+     - 17.53
+   * - Worst S11 from 2.40 to 2.4835 GHz in low gain
+     - at most -7 dB
+     - extracted
+     - -9.549
+     - -9.015
+     - -9.102
+     - -10.19
+   * - Worst S11 from 5.15 to 5.35 GHz in low gain
+     - at most -7 dB
+     - extracted
+     - -9.345
+     - -8.942
+     - -9.156
+     - -11.84
+   * - Least Edwards-Sinsky factor mu from 0.1 to 15 GHz in low gain, above 1
+     - at least 1
+     - extracted
+     - 1.068
+     - 1.108
+     - 1.086
+     - 1.054
+   * - Input 1 dB compression at 2.45 GHz in low gain, one tone
+     - at least -5 dBm
+     - extracted
+     - 3.611
+     - -0.7216
+     - 3.434
+     - 3.307
+   * - Input 1 dB compression at 5.25 GHz in low gain, one tone
+     - at least -5 dBm
+     - extracted
+     - 2.208
+     - -1.695
+     - 2.138
+     - 1.752
+   * - IIP3 at 2.45 GHz in low gain, two tones 70 MHz apart at -15 dBm each
+     - at least 5 dBm
+     - extracted
+     - 13.88
+     - 9.997
+     - 13.2
+     - 13.4
+   * - IIP3 at 5.25 GHz in low gain, two tones 70 MHz apart at -15 dBm each
+     - at least 5 dBm
+     - extracted
+     - 12.16
+     - 8.432
+     - 11.98
+     - 12.04
+   * - Each LG edge to the currents and DC levels of the new gain, within the offsets that move its S21 by 1 dB
+     - at most 0.5 us
+     - extracted
+     - 0.2403
+     - 0.3298
+     - 0.2855
+     - 0.1992
+   * - Peak gate-source, gate-drain and drain-source voltage of the devices on the signal nets, 0 dBm at 2.45 and 5.25 GHz in low gain
+     - at most 1.32 V
+     - extracted
+     - 1.199
+     - 1.08
+     - 1.094
+     - 1.319
+   * - Low-gain S21 at 2.45 GHz, model against the transistors, absolute error
+     - at most 1 dB
+     - model
+     - 0.0067
+     - 0.0002
+     - 0.0001
+     - 0.013
+   * - Low-gain S21 at 5.25 GHz, model against the transistors, absolute error
+     - at most 1 dB
+     - model
+     - 0.0111
+     - 0.0163
+     - 0.0158
+     - 0.0068
 
-The stretch rows are met too: NF at 2.45 GHz at most 2.69 dB (limit 4 dB), S11 at most
--11.16 and -10.61 dB in the low and high band (limit -10 dB), and the wake-up within
-0.312 us (aim 1 us).
+The stretch rows are met too: NF at 2.45 GHz at most 2.75 dB (limit 4 dB), S11 at most
+-10.89 and -11.30 dB in the low and high band (limit -10 dB), and the wake-up within
+0.315 us (aim 1 us). The low-gain noise figure's aim of 10 dB is missed (Low gain below).
 
 Other figures of the same run, printed by the benches and not held to a limit:
 
 ============================================  =======  =========  ========  =========
 Figure                                        tt       slow_cold  slow_hot  fast_cold
 ============================================  =======  =========  ========  =========
-Supply power, normal mode (mW)                12.70    6.32       10.93     13.89
+Supply power, normal mode (mW)                12.58    6.25       10.81     13.76
 irep into 0.2 V (uA)                          50.8     30.9       52.7      46.9
-Detector idle in test mode (V)                0.157    0.104      0.173     0.133
-Rise, -10 dBm at 3.3 GHz (mV)                 9.7      1.3        1.0       56.3
-Rise, -10 dBm at 3.9 GHz (mV)                 10.3     38.7       31.7      1.6
+Detector idle in test mode (V)                0.156    0.102      0.170     0.132
+Rise, -10 dBm at 3.3 GHz (mV)                 9.4      1.2        1.0       53.9
+Rise, -10 dBm at 3.9 GHz (mV)                 10.6     38.8       32.4      1.7
 ============================================  =======  =========  ========  =========
 
 M1's current follows the corner (2.76 mA at slow_cold against 5.09 mA at tt), because the
@@ -471,11 +576,12 @@ a CMOS output at VDD; the benches drive it through 1 kohm with 1 ns edges.
 =========================================  =======  =========  ========  =========
 Figure (same run as the table above)       tt       slow_cold  slow_hot  fast_cold
 =========================================  =======  =========  ========  =========
-Supply current 3.5 us after EN falls (uA)  0.72     0.61       0.49      1.23
-EN falling to under 10 uA (ns)             24       28         30        20
+Supply current 3.5 us after EN falls (uA)  0.72     0.61       0.49      1.24
+EN falling to under 10 uA (ns)             30       31         34        26
 EN rising to the amplifier settled (us)    0.24     0.31       0.31      0.19
-Current at TEST, 0.2 V forced (nA)         -0.10    -0.0001    0.19      -0.014
-Peak device voltage, 0 dBm at RFIN (V)     1.20     1.08       1.11      1.32
+Current at TEST, 0.2 V forced (nA)         -0.10    -0.0016    0.16      -0.014
+Peak device voltage, 0 dBm, LG any (V)     1.20     1.08       1.11      1.32
+RFOUT's peak, 0 dBm at RFIN (mV)           1.61     1.60       1.57      1.54
 =========================================  =======  =========  ========  =========
 
 The supply current still holds the follower's subthreshold charge of Cout 3.5 us after
@@ -485,8 +591,9 @@ power_down --corner tt --samples 10``, commit 9b0b709). At the crossing of fast
 transistors, 1.32 V and 85 C it was 3.5 uA (Crossings page). The wake-up is the time until
 M1's and the follower's currents are within 10% and M1's gate and RFOUT within the offsets
 that move S21 by 1 dB, inside the 10 us SIFS at 2.4 GHz and 16 us at 5 GHz with a wide
-margin. With 0 dBm of the transmitter's own signal at RFIN in power-down, M1's gate is held
-by its own switch and no device sees more than VDD.
+margin. With 0 dBm of the transmitter's own signal at RFIN in power-down, with LG open or
+high, M1's gate is held by its own switch, the bypass stays off, no device sees more than VDD,
+and RFOUT swings by at most 1.6 mV.
 
 A -30 dBm tone through each edge of EN (``make edges``: the edge_tones bench on the
 extracted top cell at the four corners, commit ea384ba, before the low-gain mode was built and

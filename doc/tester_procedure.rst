@@ -121,28 +121,34 @@ The gain step is read through the detector in step 5: each gain at its own level
 at -31 dBm and low gain at -15 dBm, so that both rises stay within the detector's square-law
 range of a few millivolts. The step is 10 log10 of the high-gain rise over the low-gain rise,
 plus the 16 dB between the levels. The gain_step bench does the same on the extracted top
-cell (``make screening`` at commit 90556e9), and the sparam bench's S21 step at the same commit
-is beside it:
+cell (``make screening`` at commit 90556e9, and ``signoff sim signoff/dualband_lna.toml
+gain_step --corner tt --samples 10`` on the circuit of the same commit), and the sparam
+bench's S21 step on that circuit is beside it:
 
-==========================  =========  ======  =========  =========  =========  =========
-Figure                      sort_slow  tt      sort_fast  slow_cold  slow_hot   fast_cold
-==========================  =========  ======  =========  =========  =========  =========
-Rise, high gain, 2.45 GHz   7.63       7.58    8.18       6.85       5.57       9.42
-(mV)
-Rise, low gain, 2.45 GHz    3.33       3.15    3.14       3.60       2.17       4.12
-(mV)
-Step read, 2.45 GHz (dB)    19.60      19.82   20.16      18.80      20.10      19.59
+==========================  =========  ======  =========  =========  =========  =========  =============
+Figure                      sort_slow  tt      sort_fast  slow_cold  slow_hot   fast_cold  tt, 10
+                                                                                           samples
+                                                                                           (sigma)
+==========================  =========  ======  =========  =========  =========  =========  =============
+Rise, high gain, 2.45 GHz   7.63       7.58    8.18       6.85       5.57       9.42       7.33 to 7.87
+(mV)                                                                                       (0.16)
+Rise, low gain, 2.45 GHz    3.33       3.15    3.14       3.60       2.17       4.12       3.05 to 3.21
+(mV)                                                                                       (0.05)
+Step read, 2.45 GHz (dB)    19.60      19.82   20.16      18.80      20.10      19.59      19.66 to 19.97
+                                                                                           (0.11)
 S21 step, 2.45 GHz (dB)                19.83              18.82      20.14      19.60
-Rise, high gain, 5.25 GHz   6.16       5.84    5.97       6.01       4.98       6.26
-(mV)
-Rise, low gain, 5.25 GHz    4.29       4.01    3.93       4.85       3.02       4.49
-(mV)
-Step read, 5.25 GHz (dB)    17.57      17.63   17.81      16.94      18.18      17.45
+Rise, high gain, 5.25 GHz   6.16       5.84    5.97       6.01       4.98       6.26       5.66 to 6.04
+(mV)                                                                                       (0.12)
+Rise, low gain, 5.25 GHz    4.29       4.01    3.93       4.85       3.02       4.49       3.89 to 4.09
+(mV)                                                                                       (0.07)
+Step read, 5.25 GHz (dB)    17.57      17.63   17.81      16.94      18.18      17.45      17.48 to 17.77
+                                                                                           (0.10)
 S21 step, 5.25 GHz (dB)                17.73              17.09      18.32      17.53
-==========================  =========  ======  =========  =========  =========  =========
+==========================  =========  ======  =========  =========  =========  =========  =============
 
-The reading follows the S21 step within 0.15 dB at every corner. The limits, 12 to 24 dB in
-each band, hold every reading above with more than 4 dB to spare. The low limit is the
+The reading follows the S21 step within 0.15 dB at every corner, and mismatch spreads it
+by about 0.1 dB (sigma). The limits, 12 to 24 dB in each band, hold every reading above with
+more than 3.8 dB to spare. The low limit is the
 lg_step rows' own 12 dB. The high limit sits above the largest step a die inside the
 specification and the low-gain rows can have, which is the high-gain S21 at its fast corner
 (13.5 dB at 2.45 GHz) less the low-gain S21's floor of -10 dB, 23.5 dB. The readings of a

@@ -16,9 +16,10 @@ leakage, and the amplifier is back within 0.32 us of EN rising at every
 corner, well inside the SIFS. A high level on LG selects low gain for a
 client next to the access point: M1's gate is grounded by the same switch, a
 bypass of NMOS switches and cap_cmim carries RFIN to the follower's input,
-and the gain falls by 17 to 20 dB to about -6 dB at tt, with its input
-compression near +3 dBm (figures from the extracted top cell, in the runs
-named under Results).
+and the gain falls by 17 to 20 dB, to -6.7 and -6.0 dB at tt, with its input
+1 dB compression at +3.6 and +2.2 dBm there against -17.2 and -15.3 dBm in
+high gain (figures from the extracted top cell, in the runs named under
+Results and Modes).
 
 ```
               Lg      L1 || C1                  VDD: Ld + Rd, L2 - C2
@@ -39,50 +40,65 @@ named under Results).
 Worst case over the corners tt, slow_cold (ss, wcs, 1.08 V, -40 C), slow_hot
 (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -40 C), from
 `signoff run signoff/dualband_lna.toml` run by `.ci/run` in a clean clone at
-commit ea384ba. Figures marked extracted are from the extracted layout of the
+commit 5e5b528. Figures marked extracted are from the extracted layout of the
 whole drawn circuit (the top cell dualband_top, with every block and the wiring
 between them) and the inductor models. The model's figures come from the model
 bench, whose parameters are simulated on the same extraction at the same
 corner. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
-The power-down rows are the project's own, not the specification's.
+The power-down and low-gain rows are the project's own, not the specification's.
 
 | Figure | Limit | Source | tt | Worst (corner) |
 |---|---|---|---|---|
-| S21 at 2.45 GHz | at least 8 dB | extracted | 13.56 dB | 10.68 dB (slow_cold) |
-| S21 at 5.25 GHz | at least 8 dB | extracted | 12.42 dB | 10.10 dB (slow_cold) |
-| Noise figure at 2.45 GHz | at most 5.0 dB | extracted | 2.16 dB | 2.69 dB (slow_hot) |
-| Noise figure at 5.25 GHz | at most 5.5 dB | extracted | 3.19 dB | 3.73 dB (slow_hot) |
-| Worst S11, 2.40 to 2.4835 GHz | at most -7 dB | extracted | -12.9 dB | -11.2 dB (fast_cold) |
-| Worst S11, 5.15 to 5.35 GHz | at most -7 dB | extracted | -16.7 dB | -10.6 dB (slow_cold) |
+| S21 at 2.45 GHz | at least 8 dB | extracted | 13.10 dB | 10.31 dB (slow_cold) |
+| S21 at 5.25 GHz | at least 8 dB | extracted | 11.70 dB | 9.46 dB (slow_cold) |
+| Noise figure at 2.45 GHz | at most 5.0 dB | extracted | 2.22 dB | 2.75 dB (slow_hot) |
+| Noise figure at 5.25 GHz | at most 5.5 dB | extracted | 3.28 dB | 3.78 dB (slow_hot) |
+| Worst S11, 2.40 to 2.4835 GHz | at most -7 dB | extracted | -12.5 dB | -10.9 dB (fast_cold) |
+| Worst S11, 5.15 to 5.35 GHz | at most -7 dB | extracted | -18.0 dB | -11.3 dB (slow_cold) |
 | Notch frequency | 3.3 to 3.9 GHz | extracted | 3.58 GHz | 3.42 to 3.76 GHz |
-| Notch depth below S21 at 2.45 GHz | at least 12 dB | extracted | 33.0 dB | 32.8 dB (slow_hot) |
-| Least Rollett K, 0.1 to 15 GHz | above 1 | extracted | | 39.3 (fast_cold) |
-| Least Edwards-Sinsky mu, 0.1 to 15 GHz | above 1 | extracted | | 1.053 (fast_cold) |
-| IIP3 at 2.45 GHz | at least -12 dBm | model | -7.3 dBm | -9.5 dBm (slow_cold) |
-| IIP3 at 5.25 GHz | at least -12 dBm | model | -6.5 dBm | -8.8 dBm (slow_cold) |
-| Model S21 against the transistors, 2.45 / 5.25 GHz | within 1 dB | model | | 0.029 / 0.040 dB (slow_cold) |
-| Detector rise, -25 dBm at 2.45 GHz | at least 10 mV | extracted | 33.3 mV | 24.0 mV (slow_hot) |
-| Detector rise, -25 dBm at 5.25 GHz | at least 10 mV | extracted | 27.9 mV | 23.1 mV (slow_hot) |
-| S21 change from detector and switches, 2.45 GHz | under 0.3 dB | extracted | 0.04 dB | 0.06 dB (slow_cold) |
-| S21 change from detector and switches, 5.25 GHz | under 0.3 dB | extracted | 0.09 dB | 0.17 dB (slow_cold) |
-| Supply power, normal mode | at most 14 mW at tt | extracted | 12.7 mW | |
-| Bias start-up, 1 us ramp | at most 2 us | extracted | 0.92 us | 0.99 us (slow_hot) |
+| Notch depth below S21 at 2.45 GHz | at least 12 dB | extracted | 32.5 dB | 32.3 dB (slow_hot) |
+| Least Rollett K, 0.1 to 15 GHz | above 1 | extracted | | 17.0 (fast_cold) |
+| Least Edwards-Sinsky mu, 0.1 to 15 GHz | above 1 | extracted | | 1.054 (fast_cold) |
+| IIP3 at 2.45 GHz | at least -12 dBm | model | -6.9 dBm | -9.3 dBm (slow_cold) |
+| IIP3 at 5.25 GHz | at least -12 dBm | model | -6.1 dBm | -8.4 dBm (slow_cold) |
+| Model S21 against the transistors, 2.45 / 5.25 GHz | within 1 dB | model | | 0.013 / 0.057 dB |
+| Detector rise, -25 dBm at 2.45 GHz | at least 10 mV | extracted | 30.2 mV | 22.1 mV (slow_hot) |
+| Detector rise, -25 dBm at 5.25 GHz | at least 10 mV | extracted | 23.5 mV | 19.9 mV (slow_hot) |
+| S21 change from detector and switches, 2.45 GHz | under 0.3 dB | extracted | 0.05 dB | 0.06 dB (slow_cold) |
+| S21 change from detector and switches, 5.25 GHz | under 0.3 dB | extracted | 0.19 dB | 0.25 dB (slow_cold) |
+| Supply power, high gain | at most 14 mW at tt | extracted | 12.58 mW | |
+| Bias start-up, 1 us ramp | at most 2 us | extracted | 0.93 us | 1.00 us (slow_hot) |
 | Bias settled after a 100 us ramp | at most 2 us | extracted | 0 us | 0 us |
-| Bias start from its zero-current state | at most 2 us | extracted | 0.24 us | 0.30 us (slow_hot) |
-| Least gain of two concurrent tones, -30 dBm each | at least 8 dB | extracted | 12.3 dB | 9.8 dB (slow_cold) |
-| S21 over 10 mismatch samples at tt, 2.45 / 5.25 GHz | at least 8 dB | extracted | | 13.3 / 12.2 dB |
+| Bias start from its zero-current state | at most 2 us | extracted | 0.24 us | 0.31 us (slow_hot) |
+| Least gain of two concurrent tones, -30 dBm each | at least 8 dB | extracted | 11.5 dB | 9.2 dB (slow_cold) |
+| S21 over 10 mismatch samples at tt, 2.45 / 5.25 GHz | at least 8 dB | extracted | | 12.9 / 11.5 dB |
 | Start-up over 10 mismatch samples at tt | at most 2 us | extracted | | 0.93 us |
-| Supply current in power-down, 3.5 us after EN falls | at most 1 uA at tt, 10 uA at every corner | extracted | 0.72 uA | 1.23 uA (fast_cold) |
-| Current at TEST in power-down, 0.2 V forced | within 0.1 uA | extracted | -0.1 nA | 0.19 nA (slow_hot) |
+| Supply current in power-down, 3.5 us after EN falls | at most 1 uA at tt, 10 uA at every corner | extracted | 0.72 uA | 1.24 uA (fast_cold) |
+| Current at TEST in power-down, 0.2 V forced | within 0.1 uA | extracted | -0.1 nA | 0.16 nA (slow_hot) |
 | Bias loop hold in power-down | at most 50 mV | extracted | 0.017 mV | 0.081 mV (slow_hot) |
-| Power-down entry, EN falling to under 10 uA | at most 1 us | extracted | 0.024 us | 0.030 us (slow_hot) |
+| Power-down entry, EN falling to under 10 uA | at most 1 us | extracted | 0.030 us | 0.034 us (slow_hot) |
 | Wake-up, EN rising to the bias and M1's gate settled | at most 2 us (aim 1 us) | extracted | 0.24 us | 0.31 us (slow_hot) |
-| Peak device voltage, 0 dBm at RFIN in power-down | at most 1.32 V | extracted | 1.20 V | 1.32 V (fast_cold) |
-| Peak device voltage, -10 dBm at RFIN in high gain | at most 1.32 V | extracted | 1.197 V | 1.317 V (fast_cold) |
-| Largest reverse junction voltage on a pin | at most 5 V | extracted | 1.68 V | 1.81 V (fast_cold) |
+| Peak device voltage, 0 dBm at RFIN in power-down, LG open or high | at most 1.32 V | extracted | 1.20 V | 1.32 V (fast_cold) |
+| Peak device voltage, -10 dBm at RFIN in high gain | at most 1.32 V | extracted | 1.199 V | 1.318 V (fast_cold) |
+| Largest reverse junction voltage on a pin | at most 5 V | extracted | 1.62 V | 1.75 V (fast_cold) |
+| Low gain: S21 at 2.45 GHz | -10 to 0 dB | extracted | -6.73 dB | -8.51 dB (slow_cold) |
+| Low gain: S21 at 5.25 GHz | -10 to 0 dB | extracted | -6.03 dB | -7.63 dB (slow_cold) |
+| Gain step, high less low gain, 2.45 GHz | at least 12 dB | extracted | 19.83 dB | 18.82 dB (slow_cold) |
+| Gain step, high less low gain, 5.25 GHz | at least 12 dB | extracted | 17.73 dB | 17.09 dB (slow_cold) |
+| Low gain: worst S11, 2.40 to 2.4835 GHz | at most -7 dB | extracted | -9.55 dB | -9.01 dB (slow_cold) |
+| Low gain: worst S11, 5.15 to 5.35 GHz | at most -7 dB | extracted | -9.34 dB | -8.94 dB (slow_cold) |
+| Low gain: least mu, 0.1 to 15 GHz | above 1 | extracted | 1.068 | 1.054 (fast_cold) |
+| Low gain: input 1 dB compression, 2.45 GHz | at least -5 dBm | extracted | +3.6 dBm | -0.7 dBm (slow_cold) |
+| Low gain: input 1 dB compression, 5.25 GHz | at least -5 dBm | extracted | +2.2 dBm | -1.7 dBm (slow_cold) |
+| Low gain: IIP3 at 2.45 GHz, transistors | at least +5 dBm | extracted | +13.9 dBm | +10.0 dBm (slow_cold) |
+| Low gain: IIP3 at 5.25 GHz, transistors | at least +5 dBm | extracted | +12.2 dBm | +8.4 dBm (slow_cold) |
+| Low gain: model S21 against the transistors, 2.45 / 5.25 GHz | within 1 dB | model | | 0.013 / 0.016 dB |
+| LG edges, both ways, to the new gain's bias and DC levels | at most 0.5 us | extracted | 0.24 us | 0.33 us (slow_cold) |
+| Peak device voltage, 0 dBm at RFIN in low gain | at most 1.32 V | extracted | 1.199 V | 1.319 V (fast_cold) |
+| Low gain: noise figure, 2.45 / 5.25 GHz | aim: at most 10 dB (not met) | extracted | 10.16 / 9.37 dB | 12.19 / 11.32 dB (slow_hot) |
 
 The verdict of that run is SIGNOFF PASS for the main configuration and for
-the configurations of the top cell and of the six leaves. What the run does
+the configurations of the top cell and of the seven leaves. What the run does
 not judge, the aims that are not met and the items outside CI, are listed in
 `signoff/pending`, which `make test` prints.
 
@@ -124,9 +140,10 @@ its limits, the gain step among them, are in `doc/tester_procedure.rst`.
 
 ![dualband_top layout](doc/dualband_top_layout.png)
 
-The drawn top cell, 386 by 300 um, inductors off-cell at their TopMetal2 pins
-on the left edge. The picture is generated by `layout/plot_layout.py` from
-`build/gds/dualband_top.gds` after `make layout`.
+The drawn top cell, 386 by 381 um, inductors off-cell at their TopMetal2 pins
+on the left edge; the bypass is the block at the bottom left, beside RFIN. The
+picture is generated by `layout/plot_layout.py` from `build/gds/dualband_top.gds`
+after `make layout` at commit 90556e9.
 
 ## Run time
 
