@@ -80,7 +80,8 @@ $(EDGE_RUNS) $(GAIN_EDGE_RUNS): CONFIG := signoff/dualband_lna.toml
 $(EDGE_RUNS) $(GAIN_EDGE_RUNS): BENCHES := edge_tones
 $(GAIN_EDGE_RUNS): AT := --at gain_edges=1
 
-# the compression bench with the high-gain compression added, at every corner, outside CI
+# the compression bench with the low-gain intercept and the high-gain compression added, at
+# every corner, outside CI
 COMPRESSION_CORNERS := tt slow_cold slow_hot fast_cold
 COMPRESSION_RUNS := $(COMPRESSION_CORNERS:%=build/compression/%.txt)
 
@@ -89,7 +90,7 @@ compression: $(COMPRESSION_RUNS)
 
 $(COMPRESSION_RUNS): CONFIG := signoff/dualband_lna.toml
 $(COMPRESSION_RUNS): BENCHES := compression
-$(COMPRESSION_RUNS): AT := --at high_gain_runs=1
+$(COMPRESSION_RUNS): AT := --at full_runs=1
 
 # the overstress bench with 0 dBm in high gain added, at every corner, outside CI
 STRONG_CORNERS := tt slow_cold slow_hot fast_cold

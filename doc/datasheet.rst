@@ -526,13 +526,18 @@ mean, needs low gain.
 
 The low-gain rows are in the table above. Their worst figures over the four corners are S21
 -8.51 and -7.63 dB, a step from high gain of 18.82 and 17.09 dB, S11 -8.94 dB, mu 1.054, an
-input 1 dB compression of -0.72 and -1.70 dBm and an IIP3 of +10.0 and +8.4 dBm, all at
-2.45 and 5.25 GHz (slow_cold for all but mu, at fast_cold). The compression and IIP3 rows
-come from transients of the extracted transistors (the compression bench: one tone at five
-levels from -20 to +11 dBm and two tones at -15 dBm 35 MHz either side of the band centre).
+input 1 dB compression of -0.72 and -1.70 dBm, and an IIP3 of +11.0 and +9.2 dBm from the
+model and +10.0 and +8.4 dBm from the transistors, all at 2.45 and 5.25 GHz (slow_cold for
+all but mu, at fast_cold). The compression rows come from one-tone transients of the
+extracted transistors in CI (the compression bench: levels of -20, -3, 3, 7 and 11 dBm, up to
+the first past 1 dB). The IIP3 rows hold the model's figure in CI: with the transistors' two
+tones in CI as well, the clean-clone run took 31 minutes on 8 cores, over the 30 allowed.
+The two-tone transients (two tones at -15 dBm 35 MHz either side of the band centre) run
+from ``make compression``, recorded below.
 
 Input 1 dB compression in both gains, and IIP3 in low gain, with the model's IIP3 beside the
-transistors' (``make compression`` at commit 90556e9, transistors on the extracted top cell;
+transistors' (``make compression`` at commit 90556e9, before the bench stopped at the first
+level past 1 dB, which leaves the figures as they are; transistors on the extracted top cell;
 the model's from the model bench of the sign-off run):
 
 =======================================  ======  =========  ========  =========
@@ -566,6 +571,30 @@ The noise figure misses the 10 dB aimed at by up to 2.2 dB at slow_hot (signoff/
 low gain no stage with gain sits ahead of the follower, so the load's Rd and the follower's
 own noise reach RFOUT behind the bypass's loss. At the input level where the receiver
 switches, near -20 dBm, the signal then sits about 70 dB above the noise in 20 MHz.
+
+A -30 dBm tone through each LG edge (``make edges``: the edge_tones bench with gain_edges=1
+on the extracted top cell at the four corners, commit 90556e9 with the bench's windows of
+commit 5e5b528, one 1.6 us transient a band with EN high, LG rising at 0.1 us and falling
+at 0.6 us, the gain taken in 8 ns windows every 4 ns). The entry is the time until the gain
+stays within 1 dB of its low-gain level, and the exit the time until it stays within 1 dB of
+its final high-gain level, both counted from the edge and rounded up to the 4 ns window step:
+
+===============================  =======  =========  ========  =========
+Figure                           tt       slow_cold  slow_hot  fast_cold
+===============================  =======  =========  ========  =========
+Gain at 2.45 GHz, high (dB)      12.92    10.01      11.69     13.44
+Gain at 2.45 GHz, low (dB)       -6.59    -8.07      -7.89     -5.98
+Gain at 5.25 GHz, high (dB)      11.40    9.00       10.74     11.27
+Gain at 5.25 GHz, low (dB)       -5.88    -7.22      -6.94     -5.84
+Entry at 2.45 / 5.25 GHz (ns)    8 / 12   16 / 16    16 / 16   8 / 8
+Exit at 2.45 GHz (us)            0.192    0.260      0.224     0.152
+Exit at 5.25 GHz (us)            0.180    0.256      0.220     0.148
+===============================  =======  =========  ========  =========
+
+Entry takes only the bypass's gates, fed through 50 kohm, and M1's gate switch; the exit waits
+for M1's gate to recharge through Rb, as after a wake-up. The exit agrees with row lg_switch,
+which times both edges on the bias currents and DC levels without RF (0.20 to 0.33 us). The
+transient's gains are within 0.5 dB of S21 from the sparam bench in both gains.
 
 Power-down
 ----------

@@ -492,7 +492,7 @@ def cubic_compression(gain, cubic):
 
 @pytest.mark.parametrize("cubic", [2.0, 1.0])
 def test_compression_of_a_cubic(tmp_path, cubic):
-    result = run_bench(tmp_path, "compression", "ideal_cubic.spice", cubic=cubic)
+    result = run_bench(tmp_path, "compression", "ideal_cubic.spice", cubic=cubic, full_runs=1)
     a = tone_amplitude(COMPRESSION_TWO_TONE)
     fundamental = 4.0 * a - 9 / 4 * cubic * a ** 3
     product = 3 / 4 * cubic * a ** 3
@@ -501,6 +501,24 @@ def test_compression_of_a_cubic(tmp_path, cubic):
         assert result[f"p1db_{band}_dbm_lg"] == pytest.approx(cubic_compression(4.0, cubic),
                                                               abs=0.05)
         assert result[f"iip3_{band}_dbm_lg"] == pytest.approx(iip3, abs=0.1)
+
+
+@pytest.mark.parametrize("cubic", [2.0, 1.0])
+def test_compression_in_ci_stops_past_1_db(tmp_path, cubic):
+    # without full_runs the bench reads the same compression, runs no level past the first
+    # beyond 1 dB, and runs neither the two tones nor high gain
+    result = run_bench(tmp_path, "compression", "ideal_cubic.spice", cubic=cubic)
+    expected = cubic_compression(4.0, cubic)
+    past = min(level for level in COMPRESSION_LEVELS if level > expected)
+    for band in ("2g45", "5g25"):
+        assert result[f"p1db_{band}_dbm_lg"] == pytest.approx(expected, abs=0.05)
+        assert result.missing(f"iip3_{band}_dbm_lg")
+        assert result.missing(f"p1db_{band}_dbm_hg")
+        for level in COMPRESSION_LEVELS[1:]:
+            run = any(line.startswith(f"compression: lg _{band} ")
+                      and line.endswith(f"dB at {level} dBm")
+                      for line in result.log.splitlines())
+            assert run == (level <= past), (band, level)
 
 
 def test_compression_past_the_last_level_prints_it(tmp_path):

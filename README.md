@@ -90,8 +90,8 @@ The power-down and low-gain rows are the project's own, not the specification's.
 | Low gain: least mu, 0.1 to 15 GHz | above 1 | extracted | 1.068 | 1.054 (fast_cold) |
 | Low gain: input 1 dB compression, 2.45 GHz | at least -5 dBm | extracted | +3.6 dBm | -0.7 dBm (slow_cold) |
 | Low gain: input 1 dB compression, 5.25 GHz | at least -5 dBm | extracted | +2.2 dBm | -1.7 dBm (slow_cold) |
-| Low gain: IIP3 at 2.45 GHz, transistors | at least +5 dBm | extracted | +13.9 dBm | +10.0 dBm (slow_cold) |
-| Low gain: IIP3 at 5.25 GHz, transistors | at least +5 dBm | extracted | +12.2 dBm | +8.4 dBm (slow_cold) |
+| Low gain: IIP3 at 2.45 GHz | at least +5 dBm | model | +14.9 dBm | +11.0 dBm (slow_cold) |
+| Low gain: IIP3 at 5.25 GHz | at least +5 dBm | model | +13.1 dBm | +9.2 dBm (slow_cold) |
 | Low gain: model S21 against the transistors, 2.45 / 5.25 GHz | within 1 dB | model | | 0.013 / 0.016 dB |
 | LG edges, both ways, to the new gain's bias and DC levels | at most 0.5 us | extracted | 0.24 us | 0.33 us (slow_cold) |
 | Peak device voltage, 0 dBm at RFIN in low gain | at most 1.32 V | extracted | 1.199 V | 1.319 V (fast_cold) |
@@ -111,14 +111,17 @@ not judge, the aims that are not met and the items outside CI, are listed in
 | 1 | either | 1 | test | | the detector drives TEST, in either gain |
 | 0 or open | any | either | power-down | 0.72 uA of supply current | every bias off, M1's gate grounded, the bypass off; EN low wins over LG |
 
-Input 1 dB compression, one tone, transistors of the extracted top cell
-(`make compression` at commit 90556e9); the receiver switches to low gain
-below the high-gain figure, less its signal's peak-to-average ratio:
+Input 1 dB compression, one tone, and the low-gain intercept of two tones,
+transistors of the extracted top cell (`make compression` at commit 90556e9);
+the receiver switches to low gain below the high-gain compression, less its
+signal's peak-to-average ratio. In CI the low-gain intercept rows hold the
+model's figure, 0.7 to 1.4 dB above the transistors':
 
 | Input 1 dB compression, 2.45 / 5.25 GHz | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
 | High gain | -17.2 / -15.3 dBm | -19.0 / -18.0 dBm | -16.2 / -15.0 dBm | -17.9 / -15.1 dBm |
 | Low gain | +3.6 / +2.2 dBm | -0.7 / -1.7 dBm | +3.4 / +2.1 dBm | +3.3 / +1.8 dBm |
+| Low-gain IIP3, transistors (two tones at -15 dBm) | +13.9 / +12.2 dBm | +10.0 / +8.4 dBm | +13.2 / +12.0 dBm | +13.4 / +12.0 dBm |
 
 S21 and S11 at the four corners in high gain (from 0.1 to 15 GHz and from 2 to
 6 GHz) and in low gain (from 2 to 6 GHz), from `make curves` at commit 90556e9
@@ -193,7 +196,7 @@ test_entry and edge_tones have no row and run only from `signoff sim` or make;
 | `make linearity` | two-tone intercept of the transistors in both bands at the four corners, outside CI |
 | `make crossings` | each block's shortest bench and the two-tone at the crossings of the specification's ranges, outside CI |
 | `make edges` | a -30 dBm tone through each EN edge and each LG edge at the four corners, outside CI |
-| `make compression` | one-tone compression and two-tone intercept of the transistors in low gain, with the high-gain compression added, at the four corners, outside CI |
+| `make compression` | the compression bench with the transistors' low-gain two-tone intercept and the high-gain compression added, at the four corners, outside CI |
 | `make strong` | the overstress bench with 0 dBm in high gain added, at the four corners, outside CI |
 
 The project needs ngspice (45), Magic (8.3) and the IHP SG13G2 PDK under
