@@ -111,7 +111,7 @@ Performance
 
 Every row of the specification, and the project's own rows of the power-down and low-gain
 modes, at each corner, from ``signoff run signoff/dualband_lna.toml``, run by ``.ci/run`` on a
-clean clone at commit 5e5b528. Rows
+clean clone at commit 4e6770c. Rows
 marked extracted are simulated on the extracted layout of the whole drawn cell
 (dualband_top, flat, with its wiring) and the inductor models. The IIP3 rows and the model's
 S21 error come from the model, whose parameters come from simulations of the same
@@ -452,20 +452,20 @@ values and pasted here.
      - -1.695
      - 2.138
      - 1.752
-   * - IIP3 at 2.45 GHz in low gain, two tones 70 MHz apart at -15 dBm each
+   * - IIP3 at 2.45 GHz in low gain, from the model
      - at least 5 dBm
-     - extracted
-     - 13.88
-     - 9.997
-     - 13.2
-     - 13.4
-   * - IIP3 at 5.25 GHz in low gain, two tones 70 MHz apart at -15 dBm each
+     - model
+     - 14.88
+     - 11.01
+     - 14.24
+     - 14.69
+   * - IIP3 at 5.25 GHz in low gain, from the model
      - at least 5 dBm
-     - extracted
-     - 12.16
-     - 8.432
-     - 11.98
-     - 12.04
+     - model
+     - 13.1
+     - 9.227
+     - 12.66
+     - 13.48
    * - Each LG edge to the currents and DC levels of the new gain, within the offsets that move its S21 by 1 dB
      - at most 0.5 us
      - extracted

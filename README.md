@@ -40,7 +40,7 @@ Results and Modes).
 Worst case over the corners tt, slow_cold (ss, wcs, 1.08 V, -40 C), slow_hot
 (ss, wcs, 1.08 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -40 C), from
 `signoff run signoff/dualband_lna.toml` run by `.ci/run` in a clean clone at
-commit 5e5b528. Figures marked extracted are from the extracted layout of the
+commit 4e6770c. Figures marked extracted are from the extracted layout of the
 whole drawn circuit (the top cell dualband_top, with every block and the wiring
 between them) and the inductor models. The model's figures come from the model
 bench, whose parameters are simulated on the same extraction at the same
@@ -152,38 +152,49 @@ after `make layout` at commit 90556e9.
 
 Measured on an AMD EPYC machine with 8 cores at 2.25 GHz, on the extracted top
 cell. The table gives each bench's wall time inside the clean-clone `.ci/run`
-at commit ea384ba (one thread a run, eight runs at once, with four edge_tones
-runs sharing the machine, so each figure is an upper bound on the bench's CPU
-time). Each bench's time-out in signoff/dualband_lna.toml is at least three
-times its worst figure here; most were set from a slower run at commit b5f0326,
-before the benches kept their save lists through each reset (failure notes).
-That `.ci/run` took 1045 s of wall time and 4371 s (73 minutes) of user time.
+at commit 4e6770c (one thread a run, eight runs at once, on a machine with no
+other runs; the model bench's time is that of its whole command). That
+`.ci/run` took 1290 s of wall time and 7262 s (121 minutes) of user time. Each
+bench's time-out in signoff/dualband_lna.toml is at least three times the
+slowest figure measured for it, most from slower runs that shared the machine
+(the compression and gain_switch ones from the clean-clone `.ci/run` at commit
+5e5b528, 893 and 124 s at slow_cold, with other runs sharing the machine).
 
 | Bench | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| sparam | 6 s | 9 s | 6 s | 5 s |
-| noise | 2 s | 3 s | 2 s | 2 s |
-| loading | 3 s | 4 s | 4 s | 6 s |
-| model | 21 s | 22 s | 21 s | 21 s |
-| startup | 20 s | 23 s | 21 s | 22 s |
-| zero_state | 24 s | 25 s | 13 s | 15 s |
-| slow_ramp | 42 s | 56 s | 51 s | 55 s |
-| power_down | 89 s | 86 s | 71 s | 75 s |
-| function | 108 s | 112 s | 104 s | 110 s |
-| overstress | 153 s | 204 s | 129 s | 170 s |
-| detector | 370 s | 417 s | 450 s | 331 s |
-| sort_tones | 476 s | 472 s | 498 s | 434 s |
+| sparam | 15 s | 18 s | 14 s | 16 s |
+| noise | 13 s | 14 s | 12 s | 11 s |
+| loading | 4 s | 5 s | 3 s | 4 s |
+| model | 25 s | 27 s | 31 s | 28 s |
+| startup | 17 s | 20 s | 15 s | 23 s |
+| zero_state | 12 s | 14 s | 9 s | 11 s |
+| slow_ramp | 40 s | 38 s | 33 s | 46 s |
+| power_down | 64 s | 71 s | 57 s | 67 s |
+| gain_switch | 76 s | 69 s | 46 s | 54 s |
+| function | 101 s | 108 s | 119 s | 120 s |
+| compression | 178 s | 154 s | 158 s | 176 s |
+| overstress | 267 s | 368 s | 279 s | 305 s |
+| detector | 347 s | 321 s | 315 s | 314 s |
+| sort_tones | 328 s | 373 s | 377 s | 356 s |
 
-Runs of one bench alone (`/usr/bin/time signoff sim signoff/dualband_lna.toml
-BENCH --corner C`, user time) took 330 s for sort_tones at slow_hot at commit
-ea384ba, and 81 s for test_entry at tt at commit 855fc56. The overstress bench
-in CI runs four transients (power-down and -10 dBm in high gain); the two at
-0 dBm in high gain, which carry no row, run from `make strong`. The sort tones
-stay at a 5 ps step, because their rises moved by 10 to 14% at 10 ps. supply,
-test_entry and edge_tones have no row and run only from `signoff sim` or make;
-`make -j4 edges` at commit ea384ba took up to 4379 s of wall time a corner
-(slow_cold), with a `.ci/run` sharing the machine for its first 17 minutes.
-`.ci/run` prints its own wall time on its last line.
+With the compression bench's two tones in CI as well, the clean-clone
+`.ci/run` at commit e5e41f4 took 1865 s and 8791 s of user time, over the 30
+minutes; the two tones and the high-gain compression therefore run from
+`make compression` (failure notes). In that target the compression bench took
+710 to 842 s of wall time a corner and 1606 s at slow_cold, with other runs
+sharing the machine, at commit 90556e9. Runs of one bench alone
+(`/usr/bin/time signoff sim signoff/dualband_lna.toml BENCH --corner C`, user
+time) took 330 s for sort_tones at slow_hot at commit ea384ba, and 81 s for
+test_entry at tt at commit 855fc56. The overstress bench in CI runs 0 dBm in
+power-down with LG open and high, -10 dBm in high gain and 0 dBm in low gain;
+the runs at 0 dBm in high gain, which carry no row, run from `make strong`. The
+sort tones stay at a 5 ps step, because their rises moved by 10 to 14% at
+10 ps. supply, test_entry, edge_tones, gain_step and the sweeps have no row and
+run only from `signoff sim` or make. `make -j4 edges` at commit ea384ba took up
+to 4379 s of wall time a corner for the EN edges (slow_cold), and the LG edges
+about 75 minutes of CPU a corner at commit 90556e9; `make curves` took about
+33 minutes of CPU for each detector sweep. `.ci/run` prints its own wall time on
+its last line.
 
 ## Using it
 
