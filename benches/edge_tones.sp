@@ -76,9 +76,10 @@ repeat 2
   * 1 dB of the low gain. After the rise, the last window outside 1 dB of the final gain.
   * Each is counted from its edge. The windows of the first edge end by the second edge (the
   * last is centred 4 ns before it), so that none of them holds the second edge's change.
-  let off = (gain gt start_gain - 20)*(centre gt 0.1u)*(centre lt 0.598u)
+  let first_edge = (centre gt 0.1u)*(centre lt 0.598u)
+  let off = (gain gt start_gain - 20)*first_edge
   if gain_edges > 0
-    let off = (abs(gain - middle_gain) gt 1)*(centre gt 0.1u)*(centre lt 0.598u)
+    let off = (abs(gain - middle_gain) gt 1)*first_edge
   end
   let fall_us = (vecmax(centre*off) + 4n - 0.1u)/1u
   let on = (abs(gain - hg_gain) gt 1)*(centre gt 0.6u)
