@@ -104,6 +104,9 @@ not judge, the aims that are not met and the items outside CI, are listed in
 
 ## Modes
 
+Supply figures and gain steps from the sign-off run named under Results
+(extracted top cell); the compression step from `make compression` below.
+
 | EN | LG | TEST_EN | Mode | Supply power at tt | What changes |
 |---|---|---|---|---|---|
 | 1 | 0 or open | 0 | high gain | 12.58 mW | the amplifier as specified |
