@@ -65,8 +65,12 @@ Inductors
 ---------
 
 You supply the five inductors next to the cell. Every figure on this page assumes a
-lumped inductor with a Q of 12 at 2.45 and 5.25 GHz (circuits/ind_q12.spice) and 80 fF of
-pad and ESD capacitance at RFIN and RFOUT.
+lumped inductor with a Q of 12 at 2.45 and 5.25 GHz (circuits/ind_q12.spice), 80 fF of
+pad and ESD capacitance at RFIN and RFOUT, VDD fed through 0.5 ohm and 0.5 nH, and VSS
+tied to the ground of the RF ports with no inductance between them. Inductance in series
+with VSS adds to Ls and is shared by the input and the output, so it moves the match and
+lowers the stability margin; keep VSS on a low-inductance ground such as a downbonded
+paddle.
 
 ========  =======  =================  =====================================================
 Name      Value    Terminals          Role
@@ -102,7 +106,7 @@ is grounded by a switch of its own against the transmitter's leakage at RFIN, an
 follower, the replica and the detector are off. The amplifier is back when EN rises, with
 the bias start-up device running at every wake-up (Power-down mode page).
 
-In normal mode the detector and switches change S21 by at most 0.06 and 0.17 dB at 2.45
+In normal mode the detector and switches change S21 by at most 0.06 and 0.25 dB at 2.45
 and 5.25 GHz. The wafer-sort procedure, its tones and its limits are in the Wafer-sort
 procedure page.
 

@@ -250,12 +250,16 @@ packages and runs `make test`.
 | `doc/` | the datasheet and its plot scripts, the wafer-sort procedure, the power-down and low-gain pages, the model and screening pages, the design review table, the notes on design failures, and the records of the detector, linearity and crossings runs |
 
 The benches feed the IP as the chip does: RF from 50 ohm with 80 fF of pad
-estimate at RFIN and RFOUT, VDD through 0.5 ohm and 0.5 nH, TEST_EN, EN and
+estimate at RFIN and RFOUT, VDD through 0.5 ohm and 0.5 nH, VSS tied to the
+ground of the RF ports with no inductance between them, TEST_EN, EN and
 LG through 1 kohm with 1 ns edges, EN high except where the power_down,
 overstress and edge_tones benches lower it, and LG low except in the
 low-gain runs. In normal mode TEST is held at 0.2 V through 1 kohm, and in test mode
 it is loaded by 1 Mohm and 10 pF. Every net between the blocks carries the
 capacitance that the extraction of the top cell gives it.
+Inductance in series with VSS adds to Ls and is shared by the input and the
+output, so it moves the match and lowers the stability margin; keep VSS on a
+low-inductance ground such as a downbonded paddle.
 
 Benches probe inner nets by their names in the flat extraction of the top cell
 (`xdut.xtop.xcore_mid`), because signoff maps only one level of a schematic
