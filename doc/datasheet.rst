@@ -107,8 +107,8 @@ follower, the replica and the detector are off. The amplifier is back when EN ri
 the bias start-up device running at every wake-up (Power-down mode page).
 
 In normal mode the detector and switches change S21 by at most 0.06 and 0.25 dB at 2.45
-and 5.25 GHz. The wafer-sort procedure, its tones and its limits are in the Wafer-sort
-procedure page.
+and 5.25 GHz (extracted top cell, the sign-off run of the Performance table). The
+wafer-sort procedure, its tones and its limits are in the Wafer-sort procedure page.
 
 Performance
 -----------
