@@ -168,14 +168,16 @@ proc draw_top {name full} {
     stack 21 47 27 52.4 6 7
     rect metal6 20 46.4 28 68.6
     stack 21 63 27 68 6 7
-    rect metal7 20 62.4 50 68.6
-    rect metal7 43 62.4 50 174
-    rect metal7 -80 168 50 174
+    # The VSS and VDD straps run side by side for over 100 um, so each stays 4.5 um wide
+    # and 5 um from the other (TM2.bR asks 5 um beside a line over 5 um wide).
+    rect metal7 20 62.4 48.5 68.6
+    rect metal7 43 62.4 48.5 172.5
+    rect metal7 -80 168 48.5 172.5
 
     # Tap the core's VDD strap and carry VDD up to the blocks
     edge_pin VDD 302 56 306 60
-    rect metal7 52 60 60 182
-    rect metal7 -80 176 60 182
+    rect metal7 53.5 60 60 182
+    rect metal7 -80 177.5 60 182
 
     # Tie the buffer's supplies and the generator's VDD to the straps
     rect metal4 43.8 161.3 45.31 167
@@ -188,7 +190,7 @@ proc draw_top {name full} {
     # Tie the generator's VSS down the left edge to the strap
     via_stack -79.7 190.7 3 4
     rect metal4 -79.9 106.0 -78.9 190.9
-    stack -79.4 169 -77.4 173 4 7
+    stack -79.4 168.75 -77.4 171.75 4 7
 
     # Bring RFOUT from the buffer's output plates up to the top edge
     stack 141.8 140 143.8 145 6 7
