@@ -115,7 +115,7 @@ Performance
 
 Every row of the specification, and the project's own rows of the power-down and low-gain
 modes, at each corner, from ``signoff run signoff/dualband_lna.toml``, run by ``.ci/run`` on a
-clean clone at commit 4e6770c. Rows
+clean clone at commit 37179b7. Rows
 marked extracted are simulated on the extracted layout of the whole drawn cell
 (dualband_top, flat, with its wiring) and the inductor models. The IIP3 rows and the model's
 S21 error come from the model, whose parameters come from simulations of the same
@@ -175,7 +175,7 @@ values and pasted here.
      - -17.96
      - -11.3
      - -12.58
-     - -12.48
+     - -12.47
    * - Frequency of the S21 minimum between the bands, extracted
      - at least 3.3 GHz, at most 3.9 GHz
      - extracted
@@ -195,22 +195,22 @@ values and pasted here.
      - extracted
      - 18.31
      - 29.16
-     - 21.24
+     - 21.25
      - 16.98
    * - IIP3 at 2.45 GHz, from the model
      - at least -12 dBm
      - model
-     - -6.934
-     - -9.274
-     - -6.578
-     - -7.186
+     - -6.933
+     - -9.273
+     - -6.577
+     - -7.185
    * - IIP3 at 5.25 GHz, from the model
      - at least -12 dBm
      - model
-     - -6.117
-     - -8.424
-     - -5.937
-     - -5.674
+     - -6.113
+     - -8.42
+     - -5.934
+     - -5.67
    * - Model S21 at 2.45 GHz against the extracted transistors, absolute error
      - at most 1 dB
      - model
@@ -222,22 +222,22 @@ values and pasted here.
      - at most 1 dB
      - model
      - 0.0398
-     - 0.0572
+     - 0.0571
      - 0.0513
      - 0.032
    * - Test mode: detector output rise at the test pin with -25 dBm in at 2.45 GHz, extracted
      - at least 10 mV
      - extracted
-     - 30.21
+     - 30.2
      - 26.91
      - 22.09
      - 36.87
    * - Test mode: detector output rise at the test pin with -25 dBm in at 5.25 GHz, extracted
      - at least 10 mV
      - extracted
-     - 23.5
+     - 23.49
      - 24.02
-     - 19.87
+     - 19.86
      - 24.98
    * - Normal mode: absolute change of S21 at 2.45 GHz caused by the detector and switches, extracted
      - at most 0.3 dB
@@ -250,8 +250,8 @@ values and pasted here.
      - at most 0.3 dB
      - extracted
      - 0.1859
-     - 0.2538
-     - 0.2288
+     - 0.2537
+     - 0.2287
      - 0.1436
    * - Supply power in normal mode, from a transient, extracted
      - at most 14 mW
@@ -263,8 +263,8 @@ values and pasted here.
    * - Bias settled after the start of a 1 us supply ramp
      - at most 2 us
      - extracted
-     - 0.927
-     - 0.9876
+     - 0.9264
+     - 0.9874
      - 0.9988
      - 0.8932
    * - Least concurrent gain of two tones at 2.45 and 5.25 GHz, whole circuit in transient
@@ -298,7 +298,7 @@ values and pasted here.
    * - Bias start-up over mismatch samples (10 mismatch samples)
      - at most 2 us
      - extracted
-     - 0.9244 to 0.9275
+     - 0.9243 to 0.9278
      - 
      - 
      - 
@@ -319,9 +319,9 @@ values and pasted here.
    * - Bias settled after the loop is released from its zero-current state with the supply up
      - at most 2 us
      - extracted
-     - 0.2386
+     - 0.2429
      - 0.2882
-     - 0.3071
+     - 0.3072
      - 0.1804
    * - Least Edwards-Sinsky factor mu from 0.1 to 15 GHz, above 1
      - at least 1
@@ -348,8 +348,8 @@ values and pasted here.
      - at least -0.1 uA, at most 0.1 uA
      - extracted
      - -0.000102
-     - -1.557e-06
-     - 0.0001637
+     - -1.559e-06
+     - 0.0001636
      - -1.437e-05
    * - In power-down, the worse of gate_p's distance below VDD and gate_n's above VSS
      - at most 50 mV
@@ -361,17 +361,17 @@ values and pasted here.
    * - EN falling to the supply current under 10 uA
      - at most 1 us
      - extracted
-     - 0.03036
-     - 0.03081
-     - 0.03388
-     - 0.02594
+     - 0.03026
+     - 0.03058
+     - 0.03385
+     - 0.02582
    * - EN rising to M1's and the follower's currents within 10% and M1's gate and out within the offsets that move S21 by 1 dB
      - at most 2 us
      - extracted
-     - 0.2433
+     - 0.2437
      - 0.3097
-     - 0.3146
-     - 0.1874
+     - 0.3144
+     - 0.1873
    * - Peak gate-source, gate-drain and drain-source voltage of the devices on the signal nets, 0 dBm at 2.45 and 5.25 GHz in power-down
      - at most 1.32 V
      - extracted
@@ -390,8 +390,8 @@ values and pasted here.
      - at most 5 V
      - extracted
      - 1.621
-     - 1.483
-     - 1.47
+     - 1.482
+     - 1.471
      - 1.748
    * - S21 at 2.45 GHz in low gain
      - at least -10 dB, at most 0 dB
@@ -403,10 +403,10 @@ values and pasted here.
    * - S21 at 5.25 GHz in low gain
      - at least -10 dB, at most 0 dB
      - extracted
-     - -6.033
-     - -7.632
-     - -7.195
-     - -6.091
+     - -6.032
+     - -7.631
+     - -7.194
+     - -6.09
    * - High-gain S21 less low-gain S21 at 2.45 GHz
      - at least 12 dB
      - extracted
@@ -445,17 +445,17 @@ values and pasted here.
    * - Input 1 dB compression at 2.45 GHz in low gain, one tone
      - at least -5 dBm
      - extracted
-     - 3.611
-     - -0.7216
-     - 3.434
-     - 3.307
+     - 3.612
+     - -0.7205
+     - 3.435
+     - 3.308
    * - Input 1 dB compression at 5.25 GHz in low gain, one tone
      - at least -5 dBm
      - extracted
-     - 2.208
-     - -1.695
-     - 2.138
-     - 1.752
+     - 2.213
+     - -1.691
+     - 2.141
+     - 1.757
    * - IIP3 at 2.45 GHz in low gain, from the model
      - at least 5 dBm
      - model
@@ -467,16 +467,16 @@ values and pasted here.
      - at least 5 dBm
      - model
      - 13.1
-     - 9.227
+     - 9.23
      - 12.66
      - 13.48
    * - Each LG edge to the currents and DC levels of the new gain, within the offsets that move its S21 by 1 dB
      - at most 0.5 us
      - extracted
-     - 0.2403
-     - 0.3298
-     - 0.2855
-     - 0.1992
+     - 0.2388
+     - 0.3316
+     - 0.2866
+     - 0.1989
    * - Peak gate-source, gate-drain and drain-source voltage of the devices on the signal nets, 0 dBm at 2.45 and 5.25 GHz in low gain
      - at most 1.32 V
      - extracted
@@ -496,7 +496,7 @@ values and pasted here.
      - model
      - 0.0111
      - 0.0163
-     - 0.0158
+     - 0.0157
      - 0.0068
 
 The stretch rows are met too: NF at 2.45 GHz at most 2.75 dB (limit 4 dB), S11 at most
@@ -530,7 +530,7 @@ mean, needs low gain.
 
 The low-gain rows are in the table above. Their worst figures over the four corners are S21
 -8.51 and -7.63 dB, a step from high gain of 18.82 and 17.09 dB, S11 -8.94 dB, mu 1.054, an
-input 1 dB compression of -0.72 and -1.70 dBm, and an IIP3 of +11.0 and +9.2 dBm from the
+input 1 dB compression of -0.72 and -1.69 dBm, and an IIP3 of +11.0 and +9.2 dBm from the
 model and +10.0 and +8.4 dBm from the transistors, all at 2.45 and 5.25 GHz (slow_cold for
 all but mu, at fast_cold). The compression rows come from one-tone transients of the
 extracted transistors in CI (the compression bench: levels of -20, -3, 3, 7 and 11 dBm, up to
@@ -614,7 +614,7 @@ EN falling to under 10 uA (ns)             30       31         34        26
 EN rising to the amplifier settled (us)    0.24     0.31       0.31      0.19
 Current at TEST, 0.2 V forced (nA)         -0.10    -0.0016    0.16      -0.014
 Peak device voltage, 0 dBm, LG any (V)     1.20     1.08       1.11      1.32
-RFOUT's peak, 0 dBm at RFIN (mV)           1.61     1.60       1.57      1.54
+RFOUT's peak, 0 dBm at RFIN (mV)           1.61     1.60       1.57      1.55
 =========================================  =======  =========  ========  =========
 
 The supply current still holds the follower's subthreshold charge of Cout 3.5 us after
@@ -661,12 +661,12 @@ corner, with no limit (same run as the table above, extracted top cell):
 =====================================  =============  =============  =============  =============
 Figure, 2.45 / 5.25 GHz (dB)           tt             slow_cold      slow_hot       fast_cold
 =====================================  =============  =============  =============  =============
-S22, high gain                         -6.39 / -7.03  -8.68 / -9.98  -6.99 / -7.84  -6.02 / -6.49
-S22, low gain                          -6.32 / -6.23  -8.53 / -7.90  -6.90 / -6.74  -5.95 / -5.92
+S22, high gain                         -6.39 / -7.03  -8.68 / -9.98  -6.99 / -7.85  -6.02 / -6.49
+S22, low gain                          -6.32 / -6.24  -8.54 / -7.90  -6.90 / -6.74  -5.95 / -5.92
 S12, high gain                         -66.5 / -48.1  -73.2 / -46.4  -69.0 / -47.8  -64.3 / -48.2
 S12, low gain                          -36.4 / -28.4  -39.5 / -26.9  -38.5 / -28.8  -34.5 / -28.7
 S11, power-down                        -2.00 / -4.59  -2.05 / -3.82  -2.16 / -4.05  -1.96 / -6.63
-S21, power-down                        -60.2 / -46.0  -60.7 / -45.9  -60.8 / -46.1  -59.7 / -46.4
+S21, power-down                        -60.2 / -46.0  -60.7 / -45.9  -60.8 / -46.1  -59.7 / -46.3
 =====================================  =============  =============  =============  =============
 
 The output is the follower's source, about 1/gm = 17 ohm at tt, behind Cout. Against 50 ohm
@@ -735,11 +735,12 @@ places the seven leaf cells, each drawn by its own script, and wires them; mode_
 (40 by 13 um) sits near the left edge, above the pins EN and LG, and the bypass (120 by
 80 um) sits below the core, between RFIN at the bottom edge and a Metal4 riser up to out.
 The RF path runs up the cell from RFIN through the core, out and the follower to RFOUT at
-the top edge. The inductor terminals sit on TopMetal2 at the left edge. The same script
+the top edge. The inductor terminals sit on TopMetal2 at the left edge. The VSS and VDD
+straps that feed the blocks above the core run side by side on TopMetal2, each 4.5 um wide,
+5 um apart, as the kit's rule asks beside a line over 5 um wide. The same script
 draws lna_rf_top, the cell without the detector and test switch, with the same placement and
 the same wiring of out, which the loading rows compare against. The picture is made by
-``layout/plot_layout.py`` from ``build/gds/dualband_top.gds`` at commit 90556e9, with the
-low-gain mode drawn.
+``layout/plot_layout.py`` from ``build/gds/dualband_top.gds`` at commit 37179b7.
 
 Linearity
 ---------

@@ -139,7 +139,7 @@ Figure                              Hand calculation           As built
 ==================================  =========================  ================================
 S21 at 2.45 GHz, tt / slow_cold     about -5 / -8 dB           -6.73 / -8.51 dB
 Worst S11 in a band                 -8.7 dB (one-off run)      -8.94 dB (slow_cold, high band)
-Input 1 dB compression, slow_cold   above -5 dBm               -0.72 / -1.70 dBm
+Input 1 dB compression, slow_cold   above -5 dBm               -0.72 / -1.69 dBm
 Supply power at tt                  about 6.5 mW               6.50 mW
 ==================================  =========================  ================================
 
